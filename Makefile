@@ -1,0 +1,47 @@
+DESIGN ?= pa2g45
+BUILD := build/$(DESIGN)
+TALLOAD := tclsh bin/talload
+PYTHON ?= python3
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff clean
+
+all: table layout
+
+size: $(BUILD)/network.tcl
+device: $(BUILD)/device.tcl
+netlist: $(BUILD)/pa2g45_switch.spice
+
+$(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl bin/talload
+	$(TALLOAD) size designs/$(DESIGN).tcl
+
+$(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl $(wildcard decks/device/*)
+	$(TALLOAD) device designs/$(DESIGN).tcl
+
+$(BUILD)/pa2g45_switch.spice: $(BUILD)/device.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl
+	$(TALLOAD) netlist designs/$(DESIGN).tcl
+
+table: $(BUILD)/device.tcl
+	@$(TALLOAD) table designs/$(DESIGN).tcl
+
+-include layout/Makefile.inc
+
+ringcheck: layout
+	$(PYTHON) rules/guard_ring.py $(BUILD)/gds/pa2g45_switch.gds --top pa2g45_switch
+
+tcltest:
+	tclsh tests/all.tcl
+
+pytest: layout
+	$(PYTHON) -m pytest -q tests
+
+test: all tcltest pytest ringcheck signoff
+
+signoff: all
+	signoff run signoff/$(DESIGN).toml
+
+clean:
+	rm -rf build

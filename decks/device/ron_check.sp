@@ -1,0 +1,20 @@
+* sg13_hv_nmos ron check, forced drain current, W 10 um, mos_tt at 27 C
+.lib cornerMOShv.lib mos_tt
+.temp 27
+
+idrain 0 drain dc 0
+vg gate 0 dc 2.5
+xcheck drain gate 0 0 sg13_hv_nmos w=10u l=0.45u ng=1
+
+.control
+set num_threads=1
+set rndseed=1
+
+* sweep the drain current, find where V_DS crosses 50 mV
+dc idrain 0 0.6m 1u
+meas dc current_at_50mv when v(drain)=0.05
+let ron_w_check = 0.05 / current_at_50mv * 10
+print ron_w_check
+.endc
+
+.end

@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below is a failing case that the review worked by hand or in a short ngspice run, the fix that the plan took, and what covers the case now. "Not run yet" means that the part is not built, and its row stays in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The peak V_DS of 3.30 VDD1 assumed a DC feed at Q = 12. With the bond-wire feed an ideal switch gives 3.56 VDD1 (3.92 V at VDD1 = 1.1 V), and fast_cold with best-case MIM reached 3.93 V. A 40 % conduction angle still gave 3.88 V, and 35 % cost Pout at slow_hot.
+     - high
+     - Ceiling and loss budget use the benches' part models. The padding above the class-E value is the lever, bounded at 3.45 V at fast_cold and 1.1 V in the device sweep. The conduction angle stays at 50 %.
+     - Not run yet: the vds_peak row and the device sweep. The design file states the peak ratio 3.56, which the device step uses for the Coss average.
+   * - 2
+     - A driver cascode gate at VDD2 does not switch (4.86 kohm um at V_GS = 1.2 V, 6.98 at ss and 85 C). Had the drain reached 3.3 VDD2 at +10 %, the cascode would see 3.61 to 3.72 V. L3 in bond-wire range forces at least 31 mW of driver power, which the budget left out.
+     - high
+     - Cascode gate on its own pin VB3 at 2.0 to 2.2 V, decoupled on the macro. Driver drain peak held to 3.0 VDD2. L3 and L4 may be parallel bond wires. Driver DC power in the loss budget.
+     - Not run yet: the driver step and the lv_stress and hv_vds_stress rows.
+   * - 3
+     - AM-AM misses the 1 dB row (+1.05 to +2.03 dB at tt, +1.29 dB at slow_hot). Gate drive leaks through C_GD into the load as a term that does not fall with VDD1.
+     - high
+     - The amam bench prints the output at VDD1 = 0. The device sweep bounds the error at 0.178 V to 0.7 dB. Levers are width, gate swing and a neutralising inductor, then a cascode main stage, then out_of_reach after three recorded attempts.
+     - Not run yet: the amam bench and the device sweep.
+   * - 4
+     - The main stage alone missed Pout and PAE at tt with 1530 um (14.5 dBm, 48 % drain efficiency, 33.7 mW of gate power). The small-signal switch model leaves out about 3.6 pC of charge per edge.
+     - high
+     - A transient sweep of the real switch with the planned gate waveform picks width, gate swing and padding, gate power counted, before the driver is sized.
+     - Not run yet. The device step of this landing gives only the small-signal start point (Ron, Coss, C_GG per micron).
+   * - 5
+     - L4 at 0.3 nH caps the width near 1940 um, and Pout at slow_hot stayed below 15.5 dBm up to 2000 um.
+     - high
+     - L4 may be 1 to 3 parallel bond wires. The width is sized at slow_hot for 0.5 dB over the pout row. The L4 bound counts the driver seen through the coupling cap.
+     - Not run yet: the device sweep and the driver step. The device step reports C_GG per micron at 2 f0 at all three corners.
+   * - 6
+     - One 160-period pss of a 300-finger switch with RC straps took 335 s on one thread, about 530 core-minutes for a whole run.
+     - high
+     - Short forms, a measured settling count and a runtime table in every landing. The whole CI is held to 90 core-minutes.
+     - ``doc/runtime.md`` of this landing. No bench runs yet.
+   * - 7
+     - Half width raised PAE at tt, and padding removal left PAE above 30 % while the peak V_DS reached 5.30 V, so these faults could not catch on PAE alone.
+     - medium
+     - Faults re-run once the width comes from the sweep. Padding removal also names the vds_peak row. An own check holds the macro to the tool's prediction.
+     - ``padding_removed_lvs`` runs in every signoff run. The PAE and V_DS variants and the half-width faults are not added yet.
+   * - 8
+     - A coupling cap above 3 C_GS makes the f0 transfer exceed 1, and the main gate peaks at VB1 + 3.0 to 3.4 V against the 3.3 V row.
+     - medium
+     - The driver step sizes the coupling cap and the drive for a main-gate V_GS below 3.1 V at +10 % supplies.
+     - Not run yet: the driver step and the hv_vgs_stress row.
+   * - 9
+     - The datasheet read report.json before signoff wrote it, Magic wrote the LEF into the committed path, and no bench swept Pin for the Verilog-A fit.
+     - medium
+     - LEF built into ``build/`` and compared with the committed view. Datasheet after ``signoff run``. A Pin bench outside CI feeds the fit.
+     - Not run yet: no views are written in this landing.
+   * - 10
+     - VDD1 = -1.0 V gave a valid-looking design, Pout = 0 was refused naming RL, and Pout = -0.06 failed inside sqrt naming no key.
+     - low
+     - Each key is checked alone (present, finite, above zero) and named, then RL > R_E.
+     - ``tests/core.test``: 0, -1, nan, inf, a garbled number and a missing key for every input, VDD1 = -1.0 V, RL at and just above R_E, and the kit name nokit.

@@ -1,0 +1,157 @@
+package require Tcl 8.6
+package provide talload::core 0.1
+
+namespace eval talload::core {
+    variable kits {ihp-sg13g2}
+    variable positive {pout loss_db f0 vdd1 rl q}
+
+    # paper's values for the comparison column
+    variable paper {re 21.5 f0 2.5e9 l 0.93e-9 cds 2.17e-12 l2 1.18e-9}
+}
+
+proc talload::core::number {key value} {
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$key is not a finite number (got '$value')"
+    }
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        error "$key is not a number (got '$value')"
+    }
+    set value [expr {double($value)}]
+    if {abs($value) > 1e300} {
+        error "$key is not a finite number (got $value)"
+    }
+    if {$value <= 0.0} {
+        error "$key must be above zero (got $value)"
+    }
+    return $value
+}
+
+proc talload::core::check {design} {
+    variable kits
+    variable positive
+
+    if {[catch {dict size $design}]} {
+        error "design is not a dict"
+    }
+    if {![dict exists $design kit]} {
+        error "kit is missing"
+    }
+    set kit [dict get $design kit]
+    if {$kit ni $kits} {
+        error "kit '$kit' is not supported (known: [join $kits {, }])"
+    }
+
+    set clean [dict create]
+    foreach key $positive {
+        if {![dict exists $design $key]} {
+            error "$key is missing"
+        }
+        dict set clean $key [number $key [dict get $design $key]]
+    }
+    return $clean
+}
+
+# eq. (1) with the parallel-circuit tank
+proc talload::core::load_angle {re l cds f0} {
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set phi [expr {atan($re / ($w0 * $l) - $w0 * $re * $cds)}]
+    return [expr {$phi * 180.0 / acos(-1)}]
+}
+
+proc talload::core::tank {re rl f0} {
+    foreach key {re rl f0} {
+        set $key [number $key [set $key]]
+    }
+    if {!($rl > $re)} {
+        error "rl ($rl ohm) must exceed re ($re ohm) for eq. (3) and (4)"
+    }
+
+    set pi [expr {acos(-1)}]
+    set w0 [expr {2.0 * $pi * $f0}]
+    set root [expr {sqrt($rl / $re - 1.0)}]
+
+    set cds [expr {0.685 / ($w0 * $re)}]
+    set l [expr {0.732 * $re / $w0}]
+    set c1 [expr {$root / ($w0 * $rl)}]
+    set l2 [expr {3.0 * $re / (8.0 * $pi * $f0) * $root}]
+    set c2 [expr {1.0 / (4.0 * $w0 * $w0 * $l2)}]
+
+    dict create re $re rl $rl f0 $f0 cds $cds l $l \
+        phi_deg [load_angle $re $l $cds $f0] c1 $c1 l2 $l2 c2 $c2 \
+        f_tank [expr {1.0 / (2.0 * $pi * sqrt($l * $cds))}]
+}
+
+proc talload::core::size {design} {
+    set in [check $design]
+    dict with in {}
+
+    set pout_design [expr {$pout * pow(10.0, $loss_db / 10.0)}]
+    set re [expr {1.365 * $vdd1 * $vdd1 / $pout_design}]
+    set network [tank $re $rl $f0]
+
+    # L2 series loss at the stated Q
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set r2 [expr {$w0 * [dict get $network l2] / $q}]
+
+    dict merge [dict create name [dict get $design name] kit [dict get $design kit] \
+        pout $pout loss_db $loss_db pout_design $pout_design vdd1 $vdd1 q $q r2 $r2] \
+        $network
+}
+
+proc talload::core::write {path value} {
+    file mkdir [file dirname $path]
+    set out [open $path.tmp w]
+    puts $out "dict create \\"
+    set keys [dict keys $value]
+    set last [lindex $keys end]
+    foreach key $keys {
+        set tail [expr {$key eq $last ? "" : " \\"}]
+        puts $out "    $key [list [dict get $value $key]]$tail"
+    }
+    close $out
+    file rename -force $path.tmp $path
+}
+
+proc talload::core::read {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set value [uplevel #0 [list source $path]]
+    if {[catch {dict size $value}]} {
+        error "$path does not hold a dict"
+    }
+    return $value
+}
+
+proc talload::core::table {network} {
+    variable paper
+    set rows {
+        pout_design "Pout_design" mW 1e-3
+        re          "R_E"         ohm 1
+        cds         "C_DS"        pF 1e-12
+        l           "L"           nH 1e-9
+        f_tank      "f(L C_DS)"   GHz 1e9
+        phi_deg     "phi"         deg 1
+        c1          "C1"          pF 1e-12
+        l2          "L2"          nH 1e-9
+        c2          "C2"          pF 1e-12
+        r2          "R(L2)"       ohm 1
+    }
+    set lines [list [format "%-12s %10s  %s" quantity value unit]]
+    foreach {key label unit scale} $rows {
+        lappend lines [format "%-12s %10.4g  %s" $label [expr {[dict get $network $key] / $scale}] $unit]
+    }
+    return [join $lines \n]
+}
+
+# paper comparison, printed only
+proc talload::core::paper_table {} {
+    variable paper
+    set net [tank [dict get $paper re] 50.0 [dict get $paper f0]]
+    set lines [list [format "%-6s %10s %10s  %s" quantity computed paper unit]]
+    foreach {key unit scale} {l nH 1e-9 cds pF 1e-12 l2 nH 1e-9} {
+        lappend lines [format "%-6s %10.4g %10.4g  %s" $key \
+            [expr {[dict get $net $key] / $scale}] [expr {[dict get $paper $key] / $scale}] $unit]
+    }
+    return [join $lines \n]
+}

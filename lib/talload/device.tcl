@@ -1,0 +1,423 @@
+package require Tcl 8.6
+package require talload::core
+package provide talload::device 0.1
+
+namespace eval talload::device {
+    variable decks [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] decks device]
+    variable ngspice ngspice
+    variable seed 1
+    variable points 32
+    variable vds_ron 0.05
+    variable tolerance 0.02
+
+    # ngspice runs are bounded by count for the whole process, never by a timeout
+    variable run_limit 32
+    variable runs 0
+
+    variable corners {
+        tt {section mos_tt temp 27}
+        ss {section mos_ss temp 85}
+        ff {section mos_ff temp -40}
+    }
+    variable figures {
+        ron_w coss_per_um coss_per_um_group coss_0_per_um coss_peak_per_um
+        coss_min_per_um coss_min_per_um_group cgg_off_per_um cgg_on_per_um cgg_per_um
+    }
+
+    # cap_cmim at cap_typ, per um2 and per um of edge
+    variable mim_area 1.5e-15
+    variable mim_edge 40e-18
+    variable mim_side_min 2.0
+}
+
+proc talload::device::get {where values key} {
+    if {![dict exists $values $key]} {
+        error "$where key $key is missing"
+    }
+    talload::core::number "$where $key" [dict get $values $key]
+}
+
+proc talload::device::count {where values key} {
+    set value [get $where $values $key]
+    if {$value != floor($value)} {
+        error "$where $key must be a whole number (got $value)"
+    }
+    return [expr {int($value)}]
+}
+
+proc talload::device::kit {design} {
+    global env
+    if {![dict exists $design kit]} {
+        error "design key kit is missing"
+    }
+    set kit [dict get $design kit]
+    if {$kit ni $talload::core::kits} {
+        error "kit '$kit' is not supported (known: [join $talload::core::kits {, }])"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the $kit models cannot load"
+    }
+    set init [file join $env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+    if {![file exists $init]} {
+        error "$init is missing"
+    }
+    return $kit
+}
+
+proc talload::device::values {design network corner} {
+    variable corners
+    variable seed
+    variable points
+    variable vds_ron
+
+    if {![dict exists $corners $corner]} {
+        error "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
+    }
+    foreach key {finger_w length vgs_on vds_peak_ratio} {
+        set $key [get design $design $key]
+    }
+    set group_fingers [count design $design group_fingers]
+    foreach key {f0 vdd1} {
+        set $key [get network $network $key]
+    }
+
+    set values [dict get $corners $corner]
+    foreach {key value} [list finger_w $finger_w length $length vgs_on $vgs_on \
+            vdd1 $vdd1 f0 $f0 vpeak [expr {$vds_peak_ratio * $vdd1}] \
+            group_w [expr {$group_fingers * $finger_w}]] {
+        dict set values $key [format %.10g $value]
+    }
+    dict set values group_fingers $group_fingers
+    dict set values vds_ron $vds_ron
+    dict set values seed $seed
+    dict set values points $points
+    return $values
+}
+
+proc talload::device::render {template values} {
+    if {![file exists $template]} {
+        error "deck template $template is missing"
+    }
+    set in [open $template]
+    set text [read $in]
+    close $in
+
+    set map [list]
+    dict for {key value} $values {
+        lappend map %$key% $value
+    }
+    set text [string map $map $text]
+    if {[regexp {%[a-z0-9_]+%} $text token]} {
+        error "[file tail $template]: $token has no value"
+    }
+    return $text
+}
+
+# run folder with the kit's .spiceinit, one thread and a fixed seed
+proc talload::device::prepare {folder kit} {
+    global env
+    variable seed
+
+    file mkdir $folder
+    foreach old [glob -nocomplain -directory $folder *.log] {
+        file delete $old
+    }
+    set in [open [file join $env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]]
+    set init [read $in]
+    close $in
+    set out [open [file join $folder .spiceinit] w]
+    puts -nonewline $out $init
+    puts $out "\nset num_threads=1\nset rndseed=$seed"
+    close $out
+}
+
+proc talload::device::simulate {folder deck kit} {
+    global env
+    variable ngspice
+    variable runs
+    variable run_limit
+
+    set folder [file normalize $folder]
+    set name [file rootname [file tail $deck]]
+    set log [file join $folder $name.log]
+    set messages [file join $folder $name.stderr.log]
+
+    if {$runs >= $run_limit} {
+        error "run limit reached ($run_limit ngspice runs), $deck not run"
+    }
+    set program [auto_execok $ngspice]
+    if {$program eq ""} {
+        error "ngspice ($ngspice) is not found, $deck not run"
+    }
+    incr runs
+
+    set saved [dict create]
+    foreach key {PDK OMP_NUM_THREADS} {
+        if {[info exists env($key)]} {
+            dict set saved $key $env($key)
+        }
+    }
+    set env(PDK) $kit
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {
+        exec {*}$program -b [file tail $deck] > $log 2> $messages
+    } message options]
+    cd $here
+    foreach key {PDK OMP_NUM_THREADS} {
+        if {[dict exists $saved $key]} {
+            set env($key) [dict get $saved $key]
+        } else {
+            unset env($key)
+        }
+    }
+
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {
+                error "ngspice exited with status [lindex $code 2] on $deck (log $log)"
+            }
+            CHILDKILLED {
+                error "ngspice was killed by [lindex $code 2] on $deck (log $log)"
+            }
+            default {
+                error "ngspice failed on $deck: $message"
+            }
+        }
+    }
+
+    # ngspice -b exits with 0 after a failed command of the control section
+    if {[file exists $messages]} {
+        set in [open $messages]
+        set text [read $in]
+        close $in
+        foreach line [split $text \n] {
+            if {[regexp -nocase {error|failed|checkvalid} $line]} {
+                error "ngspice reported a failure on $deck: [string trim $line] (log $messages)"
+            }
+        }
+    }
+    return $log
+}
+
+proc talload::device::parse {log names} {
+    if {![file exists $log]} {
+        error "ngspice log $log is missing"
+    }
+    set in [open $log]
+    set text [read $in]
+    close $in
+
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "figure $name is printed twice in $log"
+        }
+        dict set found $name $value
+    }
+
+    set figures [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "figure $name is missing from $log"
+        }
+        dict set figures $name [talload::core::number "figure $name in $log" [dict get $found $name]]
+    }
+    return $figures
+}
+
+proc talload::device::characterise {design network corner root} {
+    variable decks
+    variable figures
+
+    set kit [kit $design]
+    set values [values $design $network $corner]
+    set folder [file join $root device $corner]
+    prepare $folder $kit
+
+    set deck [file join $folder unit.sp]
+    set text [render [file join $decks unit.sp] $values]
+    set out [open $deck w]
+    puts -nonewline $out $text
+    close $out
+
+    parse [simulate $folder $deck $kit] $figures
+}
+
+# hand-written decks at fixed bias, each in its own run folder
+proc talload::device::fixed {design root name names} {
+    variable decks
+
+    set kit [kit $design]
+    set template [file join $decks $name.sp]
+    if {![file exists $template]} {
+        error "deck $template is missing"
+    }
+    set folder [file join $root device $name]
+    prepare $folder $kit
+    file copy -force $template [file join $folder $name.sp]
+
+    parse [simulate $folder [file join $folder $name.sp] $kit] $names
+}
+
+proc talload::device::ron_check {design root} {
+    fixed $design $root ron_check {ron_w_check}
+}
+
+proc talload::device::compare {ron_w ron_w_check} {
+    variable tolerance
+    set deviation [expr {($ron_w_check - $ron_w) / $ron_w}]
+    if {abs($deviation) > $tolerance} {
+        error [format "Ron x W of the unit deck (%.1f ohm um) and the forced-current check (%.1f ohm um) differ by %.2f %%, above %.0f %%" \
+            $ron_w $ron_w_check [expr {100.0 * $deviation}] [expr {100.0 * $tolerance}]]
+    }
+    return $deviation
+}
+
+proc talload::device::pick {design network figures} {
+    variable mim_area
+    variable mim_edge
+    variable mim_side_min
+
+    foreach key {finger_w length ron_fraction mim_side} {
+        set $key [get design $design $key]
+    }
+    set group_fingers [count design $design group_fingers]
+    foreach key {re cds} {
+        set $key [get network $network $key]
+    }
+    foreach corner {tt ss ff} {
+        foreach name {ron_w cgg_per_um} {
+            set ${name}($corner) [get figures $figures ${name}_$corner]
+        }
+        set coss_per_um($corner) [get figures $figures coss_per_um_group_$corner]
+    }
+
+    # width from the corner with the largest Ron x W
+    set worst tt
+    foreach corner {ss ff} {
+        if {$ron_w($corner) > $ron_w($worst)} {
+            set worst $corner
+        }
+    }
+    set target [expr {$ron_fraction * $re}]
+    set needed [expr {$ron_w($worst) / $target}]
+    set group_width [expr {$group_fingers * $finger_w}]
+
+    # a width within 1 ppb of a whole group stays on that group
+    set groups [expr {max(1, int(ceil($needed / $group_width - 1e-9)))}]
+    set fingers [expr {$groups * $group_fingers}]
+    set width [expr {$fingers * $finger_w}]
+
+    # shared-drain group figure, as the layout draws the fingers
+    set largest tt
+    foreach corner {ss ff} {
+        if {$coss_per_um($corner) > $coss_per_um($largest)} {
+            set largest $corner
+        }
+    }
+    set coss_largest [expr {$coss_per_um($largest) * $width}]
+    if {$coss_largest >= $cds} {
+        error [format "width %g um: Coss %.4g pF at %s is not below C_DS %.4g pF" \
+            $width [expr {$coss_largest * 1e12}] $largest [expr {$cds * 1e12}]]
+    }
+    set coss [expr {$coss_per_um(tt) * $width}]
+    set padding [expr {$cds - $coss}]
+
+    # fewest units of at most mim_side, then the side that gives the padding exactly
+    set unit_largest [expr {$mim_area * $mim_side * $mim_side + $mim_edge * 4.0 * $mim_side}]
+    set mim_units [expr {max(1, int(ceil($padding / $unit_largest - 1e-9)))}]
+    set share [expr {$padding / $mim_units}]
+    set edge [expr {4.0 * $mim_edge}]
+    set side [expr {(-$edge + sqrt($edge * $edge + 4.0 * $mim_area * $share)) / (2.0 * $mim_area)}]
+    set side [expr {min($mim_side, max($mim_side_min, round($side * 100.0) / 100.0))}]
+    set mim_unit [expr {$mim_area * $side * $side + $mim_edge * 4.0 * $side}]
+
+    set result [dict create finger_w $finger_w length $length group_fingers $group_fingers \
+        groups $groups fingers $fingers width $width \
+        ron [expr {$ron_w(tt) / $width}] \
+        ron_tt [expr {$ron_w(tt) / $width}] \
+        ron_ss [expr {$ron_w(ss) / $width}] \
+        ron_ff [expr {$ron_w(ff) / $width}] \
+        ron_target $target ron_corner $worst \
+        coss $coss coss_largest $coss_largest coss_corner $largest \
+        padding $padding mim_side $side mim_unit $mim_unit mim_units $mim_units \
+        padding_drawn [expr {$mim_units * $mim_unit}] \
+        cgg [expr {$cgg_per_um(tt) * $width}]]
+    dict for {key value} $figures {
+        if {[regexp {_(tt|ss|ff)$} $key]} {
+            dict set result $key $value
+        }
+    }
+    return $result
+}
+
+proc talload::device::run {design network build} {
+    variable corners
+
+    set figures [dict create]
+    foreach corner [dict keys $corners] {
+        dict for {key value} [characterise $design $network $corner $build] {
+            dict set figures ${key}_$corner $value
+        }
+    }
+
+    set ron_w_check [dict get [ron_check $design $build] ron_w_check]
+    set deviation [compare [dict get $figures ron_w_tt] $ron_w_check]
+
+    set result [pick $design $network $figures]
+    dict set result ron_w_check $ron_w_check
+    dict set result ron_check_deviation $deviation
+    return $result
+}
+
+proc talload::device::table {device} {
+    set rows {
+        width           "width"               um      1
+        fingers         "fingers"             ""      1
+        groups          "groups"              ""      1
+        ron_tt          "Ron tt"              ohm     1
+        ron_ss          "Ron ss"              ohm     1
+        ron_ff          "Ron ff"              ohm     1
+        ron_target      "Ron target"          ohm     1
+        coss            "Coss tt"             pF      1e-12
+        coss_largest    "Coss largest"        pF      1e-12
+        padding         "padding"             pF      1e-12
+        padding_drawn   "padding drawn"       pF      1e-12
+        mim_side        "MIM side"            um      1
+        mim_unit        "MIM unit"            fF      1e-15
+        mim_units       "MIM units"           ""      1
+        cgg             "C_GG tt"             pF      1e-12
+        ron_w_tt        "Ron x W tt"          "ohm um" 1
+        ron_w_ss        "Ron x W ss"          "ohm um" 1
+        ron_w_ff        "Ron x W ff"          "ohm um" 1
+        ron_w_check     "Ron x W check"       "ohm um" 1
+        coss_per_um_tt  "Coss/W tt"           fF/um   1e-15
+        coss_per_um_ss  "Coss/W ss"           fF/um   1e-15
+        coss_per_um_ff  "Coss/W ff"           fF/um   1e-15
+        coss_per_um_group_tt "Coss/W group tt" fF/um  1e-15
+        coss_per_um_group_ss "Coss/W group ss" fF/um  1e-15
+        coss_per_um_group_ff "Coss/W group ff" fF/um  1e-15
+        cgg_per_um_tt   "C_GG/W tt"           fF/um   1e-15
+        cgg_per_um_ss   "C_GG/W ss"           fF/um   1e-15
+        cgg_per_um_ff   "C_GG/W ff"           fF/um   1e-15
+    }
+    set lines [list [format "%-16s %10s  %s" quantity value unit]]
+    foreach {key label unit scale} $rows {
+        if {[dict exists $device $key]} {
+            lappend lines [format "%-16s %10.4g  %s" $label [expr {[dict get $device $key] / $scale}] $unit]
+        }
+    }
+    if {[dict exists $device ron_corner]} {
+        lappend lines "width sized at the [dict get $device ron_corner] corner"
+    }
+    return [join $lines \n]
+}

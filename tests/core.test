@@ -1,0 +1,137 @@
+package require tcltest 2.5
+namespace import tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib talload]
+package require talload::core
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+set design [dict create name t kit ihp-sg13g2 pout 0.0316 loss_db 2.8 \
+    f0 2.45e9 vdd1 1.0 rl 50.0 q 12.0]
+
+# paper values, section III-A
+test core-l2-paper {L2 of eq. (4) at R_E 21.5 ohm, RL 50 ohm, 2.5 GHz} -body {
+    set l2 [dict get [talload::core::tank 21.5 50.0 2.5e9] l2]
+    if {![near $l2 1.18e-9 0.01]} {
+        error "L2 = [format %.4g $l2] H, expected 1.18 nH within 1 %"
+    }
+    format %.3f [expr {$l2 * 1e9}]
+} -result 1.182
+
+test core-angle {eq. (1) gives 34.24 degrees for the parallel-circuit tank} -body {
+    set phi [dict get [talload::core::tank 21.5 50.0 2.5e9] phi_deg]
+    # 0.732 and 0.685 are rounded, which moves the angle by 0.02 degree
+    expr {abs($phi - 34.24) < 0.05}
+} -result 1
+
+test core-tank-resonance {L and C_DS resonate at 1.41 f0} -body {
+    set net [talload::core::tank 21.5 50.0 2.5e9]
+    format %.2f [expr {[dict get $net f_tank] / 2.5e9}]
+} -result 1.41
+
+test core-c2-resonance {L2 and C2 resonate at 2 f0} -body {
+    set net [talload::core::tank 21.5 50.0 2.5e9]
+    set f [expr {1.0 / (2 * acos(-1) * sqrt([dict get $net l2] * [dict get $net c2]))}]
+    format %.4f [expr {$f / 2.5e9}]
+} -result 2.0000
+
+# hand values: C_DS = 0.685/(2 pi 2.5e9 21.5) = 2.028 pF, L = 1.002 nH,
+# C1 = sqrt(50/21.5 - 1)/(2 pi 2.5e9 50) = 1.466 pF
+test core-hand {C_DS, L and C1 against a hand calculation} -body {
+    set net [talload::core::tank 21.5 50.0 2.5e9]
+    list [format %.3f [expr {[dict get $net cds] * 1e12}]] \
+        [format %.3f [expr {[dict get $net l] * 1e9}]] \
+        [format %.3f [expr {[dict get $net c1] * 1e12}]]
+} -result {2.028 1.002 1.466}
+
+test core-re-60mw {60 mW design power at 1.0 V gives R_E 22.75 ohm} -body {
+    set net [talload::core::size [dict replace $design pout 0.06 loss_db 1e-12]]
+    format %.2f [dict get $net re]
+} -result 22.75
+
+test core-loss-estimate {the stated loss raises the design power} -body {
+    set net [talload::core::size $design]
+    format %.1f [expr {[dict get $net pout_design] * 1e3}]
+} -result 60.2
+
+# rl against re
+test core-rl-above {RL just above R_E is accepted} -body {
+    dict exists [talload::core::tank 21.5 21.5001 2.5e9] l2
+} -result 1
+
+test core-rl-equal {RL equal to R_E is refused} -body {
+    talload::core::tank 21.5 21.5 2.5e9
+} -returnCodes error -match glob -result {rl (21.5 ohm) must exceed re*}
+
+test core-rl-below-design {a design whose R_E exceeds RL is refused} -body {
+    talload::core::size [dict replace $design rl 20.0]
+} -returnCodes error -match glob -result {rl (20.0 ohm) must exceed re*}
+
+# each key alone
+set count 0
+foreach key {pout loss_db f0 vdd1 rl q} {
+    foreach {value expected} {
+        0      {must be above zero*}
+        -1     {must be above zero*}
+        -1.0e0 {must be above zero*}
+        nan    {is not a finite number*}
+        inf    {is not a finite number*}
+        -inf   {is not a finite number*}
+        1e999  {is not a finite number*}
+        1,5    {is not a number*}
+        0x10   {is not a number*}
+        {}     {is not a number*}
+    } {
+        test core-refuse-[incr count] "$key = '$value' is refused naming $key" -body {
+            talload::core::size [dict replace $design $key $value]
+        } -returnCodes error -match glob -result "$key $expected"
+    }
+    test core-missing-$key "a missing $key is refused naming it" -body {
+        talload::core::size [dict remove $design $key]
+    } -returnCodes error -result "$key is missing"
+}
+
+test core-negative-vdd {VDD1 = -1.0 V is refused naming vdd1} -body {
+    talload::core::size [dict replace $design vdd1 -1.0]
+} -returnCodes error -match glob -result {vdd1 must be above zero*}
+
+test core-kit {the kit name nokit is refused} -body {
+    talload::core::size [dict replace $design kit nokit]
+} -returnCodes error -match glob -result {kit 'nokit' is not supported*}
+
+test core-kit-missing {a missing kit is refused} -body {
+    talload::core::size [dict remove $design kit]
+} -returnCodes error -result {kit is missing}
+
+test core-not-dict {a design that is not a dict is refused} -body {
+    talload::core::size {pout 0.03 f0}
+} -returnCodes error -result {design is not a dict}
+
+# files
+test core-write-read {a written network reads back equal} -body {
+    set path [file join [configure -tmpdir] network.tcl]
+    set net [talload::core::size $design]
+    talload::core::write $path $net
+    set back [talload::core::read $path]
+    file delete $path
+    expr {$back eq $net}
+} -result 1
+
+test core-read-missing {a missing result file fails} -body {
+    talload::core::read [file join [configure -tmpdir] nothing.tcl]
+} -returnCodes error -match glob -result {*is missing}
+
+test core-read-garbled {a garbled result file fails} -body {
+    set path [file join [configure -tmpdir] garbled.tcl]
+    set out [open $path w]
+    puts $out "dict create a 1 b"
+    close $out
+    try {
+        talload::core::read $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {wrong # args*}
+
+cleanupTests

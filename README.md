@@ -1,0 +1,34 @@
+# talload-sizer
+
+talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide switch in ngspice, and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
+
+The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step and the main switch cell `pa2g45_switch`. The driver, the other capacitor banks, the benches and the whole macro are not built yet, and `signoff/pending` lists them.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
+| `make test` | every Tcl and Python test, the guard ring check on the built cell, then `signoff run signoff/pa2g45.toml` |
+
+Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `tclsh tests/all.tcl` runs the Tcl tests alone.
+
+## Tools
+
+tclsh 8.6 with tcltest, ngspice 45, Magic 8.3 with the kit's sg13g2 tech, KLayout 0.30 with its Python module, make, and pytest for the Python checks. The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Every named package was served, so none was replaced.
+
+The project needs `signoff`, the sign-off command installed on the build machine. It runs the kit's DRC and LVS, the extraction and the specification rows. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| `designs/` | design files |
+| `lib/talload/` | sizing core, device step, netlist writer |
+| `decks/device/` | ngspice decks of the device step |
+| `templates/` | SPICE templates of the cells |
+| `layout/` | Magic Tcl generators |
+| `rules/` | the KLayout guard ring check |
+| `signoff/` | sign-off configuration, the locked specification and the pending list |
+| `tests/` | tcltest and pytest suites, cases and fault patches |
+| `doc/` | design review table, runtime, cell notes |
