@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff clean
+.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle clean
 
 all: table layout
 
@@ -45,3 +45,6 @@ signoff: all
 
 clean:
 	rm -rf build
+
+study-idle:
+	bash decks/study/run_idle.sh all

@@ -65,3 +65,38 @@ Plan review
      - low
      - Each key is checked alone (present, finite, above zero) and named, then RL > R_E.
      - ``tests/core.test``: 0, -1, nan, inf, a garbled number and a missing key for every input, VDD1 = -1.0 V, RL at and just above R_E, and the kit name nokit.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised four more cases. Each was checked with the shortest run or hand calculation named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A main stage at its 15.5 dBm bound at slow_hot carries about 120 mA rms in the switch, so 0.3 ohm of strap and via resistance beside a 1.1 ohm Ron loses about the whole 0.5 dB margin. A capacitance-only extraction in CI would show the pout and pae rows met while an rc run misses them.
+     - high
+     - Every cell is extracted with R and C (``parasitics = "rc"`` in ``signoff/pa2g45.toml``), so the rows that signoff judges, in CI and at a release, run on the rc netlist of the layout just built. No capacitance-only figure gates anything.
+     - The switch cell's pex in every signoff run. The strap resistance of the drawn switch is in ``doc/switch_cell.md``.
+   * - 12
+     - With the supplies and VB1 on and the RF off, the main switch idles on (gm about 0.25 S). The planned benches all apply full drive, so an idle oscillation would go unseen.
+     - high
+     - The driver step must hold the idle main stage stable with RF off at every corner and VDD1, by gate damping or by the bias state, and an idle bench with a gate kick must show the ringing decay.
+     - ``decks/study/idle_stability.sp``, run outside CI (``doc/idle_stability.md``). The case holds once the gate resistance is taken per group or per finger: the stage oscillates near 3.7 GHz at VDD1 = 1.0 and 1.1 V at every corner. It is stable only with the kit card's 35 ohm per instance. Still open, under the driver step's pending row.
+   * - 13
+     - Parallel bond wires were modelled without mutual inductance. Two 0.54 mm wires at 0.1 mm pitch have M = 0.168 nH by the Grover filament formula, so the pair is 0.354 nH instead of 0.27 nH and the main gate resonates at 1.75 f0 with 3.9 pF.
+     - high
+     - The bond-wire model states its pitch and couples parallel wires, the downbond array included, and the driver step chooses wire count and length from the coupled inductance.
+     - Hand calculation above. Not built yet: the off-macro models and the driver step, under their pending rows.
+   * - 14
+     - ``talload size`` needed the loss figures of later steps. On a clean build it would design for zero loss (R_E 43 ohm), and a ``device.tcl`` left by an earlier run would make two builds differ.
+     - high
+     - The design file states a loss estimate (``loss_db``), ``talload size`` reads nothing else, and no step reads a file of an earlier build. The loop over size, device and driver until Pout_design settles comes with the loss budget.
+     - ``tests/core.test`` (core-loss-estimate, core-re-60mw). The loop is not built yet, under the sizing core's pending row.

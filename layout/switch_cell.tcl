@@ -1,0 +1,279 @@
+if {[info exists env(SWITCH_DEVICE)]} {
+    set device_file [file normalize $env(SWITCH_DEVICE)]
+} else {
+    set device_file [file join $root build pa2g45 device.tcl]
+}
+if {[info exists env(SWITCH_BUILD)]} {
+    set build [file normalize $env(SWITCH_BUILD)]
+} else {
+    set build [file join $root build pa2g45]
+}
+set device [source $device_file]
+set cell pa2g45_switch
+
+# sizes in nm
+set finger_w [nm [dict get $device finger_w]]
+set length [nm [dict get $device length]]
+set group_fingers [dict get $device group_fingers]
+set groups [dict get $device groups]
+set mim_side [nm [dict get $device mim_side]]
+set mim_units [dict get $device mim_units]
+
+if {$groups * $group_fingers != [dict get $device fingers]} {
+    error "device.tcl: fingers is not groups * group_fingers"
+}
+# the drain and source halves of a finger each need one via row
+if {$finger_w < 1200} {
+    error "device.tcl: finger_w under 1.2 um leaves no room for the split straps"
+}
+
+# finger group rules
+set contact 160
+set contact_gate 110
+set pitch [expr {$length + 2 * ($contact_gate + $contact / 2)}]
+set diff_end 150
+set diff_width [expr {2 * $diff_end + $group_fingers * $pitch}]
+set bar_gap 300
+set bar_height 360
+set group_pitch [expr {$finger_w + 2 * $bar_gap + $bar_height}]
+
+# floorplan
+set bus_width 1000
+set bus_gap 600
+set spine_gap 600
+set drain_gap 1000
+set ring_width 600
+set ring_gap 600
+set vss_spine_width 8000
+set drain_spine_width 12000
+set header_height 12000
+set header_gap 2000
+set pad_size 2000
+set mim_space 600
+set mim_m5_margin 600
+set mim_row_gap 1000
+
+# columns of groups, every other one mirrored so that neighbours share a spine
+set column_width [expr {$spine_gap + $bus_width + $bus_gap + $diff_width + $drain_gap}]
+set spine_width [expr {($vss_spine_width + $drain_spine_width) / 2}]
+set columns [expr {round(sqrt(double($groups) * $group_pitch / ($column_width + $spine_width)))}]
+set columns [expr {max(1, min($groups, $columns))}]
+set rows [expr {($groups + $columns - 1) / $columns}]
+set columns [expr {($groups + $rows - 1) / $rows}]
+
+# spines alternate vss (even) and drain (odd)
+set x 0
+for {set spine 0} {$spine <= $columns} {incr spine} {
+    set spine_x0($spine) $x
+    set spine_x1($spine) [expr {$x + ($spine % 2 ? $drain_spine_width : $vss_spine_width)}]
+    set x [expr {$spine_x1($spine) + $column_width}]
+}
+for {set column 0} {$column < $columns} {incr column} {
+    set left $spine_x1($column)
+    if {$column % 2 == 0} {
+        set bus_x0($column) [expr {$left + $spine_gap}]
+        set diff_x0($column) [expr {$bus_x0($column) + $bus_width + $bus_gap}]
+        set drain_spine($column) [expr {$column + 1}]
+        set vss_spine($column) $column
+    } else {
+        set diff_x0($column) [expr {$left + $drain_gap}]
+        set bus_x0($column) [expr {$diff_x0($column) + $diff_width + $bus_gap}]
+        set drain_spine($column) $column
+        set vss_spine($column) [expr {$column + 1}]
+    }
+    set bus_x1($column) [expr {$bus_x0($column) + $bus_width}]
+    set count($column) [expr {min($rows, $groups - $column * $rows)}]
+}
+set last_spine $columns
+set x_max $spine_x1($last_spine)
+
+set array_y0 [expr {-$bar_gap - $bar_height}]
+set array_y1 [expr {$rows * $group_pitch - $bar_gap}]
+set gate_y0 [expr {$array_y1 + $ring_gap}]
+set gate_y1 [expr {$gate_y0 + $bus_width}]
+
+set ring_x0 [expr {$spine_x1(0) - $ring_width}]
+set ring_x1 [expr {$spine_x0($last_spine) + $ring_width}]
+set ring_y0 [expr {$array_y0 - $ring_gap - $ring_width}]
+set ring_y1 [expr {$gate_y1 + $ring_gap + $ring_width}]
+
+proc draw_group {x0 y drain_x0 drain_x1 source_x0 source_x1} {
+    global finger_w length group_fingers contact contact_gate pitch diff_end diff_width
+    set half [expr {5 * ($finger_w / 10)}]
+    set top [expr {$y + $finger_w}]
+
+    rect hvndiff $x0 $y [expr {$x0 + $diff_width}] $top
+
+    # gates, with poly out to the bars
+    for {set finger 0} {$finger < $group_fingers} {incr finger} {
+        set gx0 [expr {$x0 + $diff_end + $finger * $pitch + $contact / 2 + $contact_gate}]
+        set gx1 [expr {$gx0 + $length}]
+        rect hvnmos $gx0 $y $gx1 $top
+        rect poly $gx0 [expr {$y - 300}] $gx1 $y
+        rect poly $gx0 $top $gx1 [expr {$top + 300}]
+    }
+
+    # straps: drain over the upper half, source over the lower half
+    set strap_gap [expr {10 * (min(1000, $finger_w - 840) / 10)}]
+    set dy0 [expr {$y + $half + $strap_gap / 2}]
+    set dy1 [expr {$top - 50}]
+    set sy0 [expr {$y + 50}]
+    set sy1 [expr {$y + $half - $strap_gap / 2}]
+
+    # source and drain columns; even columns are drains
+    for {set column 0} {$column <= $group_fingers} {incr column} {
+        set cx [expr {$x0 + $diff_end + $column * $pitch}]
+        rect hvndc [expr {$cx - $contact / 2}] [expr {$y + 70}] [expr {$cx + $contact / 2}] [expr {$top - 70}]
+        rect m1 [expr {$cx - 130}] [expr {$y + 20}] [expr {$cx + 130}] [expr {$top - 20}]
+        # metal2 only under its own strap, to keep drain and source apart
+        if {$column % 2 == 0} {
+            set my0 $dy0
+            set my1 [expr {$top - 80}]
+        } else {
+            set my0 [expr {$y + 80}]
+            set my1 $sy1
+        }
+        # short fingers need a wider landing for the metal2 minimum area
+        set m2_half [expr {max(130, 10 * (144000 / ($my1 - $my0) / 20 + 1))}]
+        rect m2 [expr {$cx - $m2_half}] $my0 [expr {$cx + $m2_half}] $my1
+        rect via1 [expr {$cx - 100}] [expr {$my0 + 70}] [expr {$cx + 100}] [expr {$my1 - 70}]
+        rect via2 [expr {$cx - 100}] [expr {$my0 + 70}] [expr {$cx + 100}] [expr {$my1 - 70}]
+    }
+
+    foreach layer {m3 m4} {
+        rect $layer $drain_x0 $dy0 $drain_x1 $dy1
+        rect $layer $source_x0 $sy0 $source_x1 $sy1
+    }
+    set vx1 [expr {$x0 + $diff_width}]
+    rect via3 $x0 [expr {$dy0 + 70}] $vx1 [expr {$dy1 - 70}]
+    rect via3 $x0 [expr {$sy0 + 70}] $vx1 [expr {$sy1 - 70}]
+}
+
+proc draw_gate_bar {x0 y bus_x0 bus_x1} {
+    global diff_width bar_height
+    set x1 [expr {$x0 + $diff_width}]
+    rect poly $x0 $y $x1 [expr {$y + $bar_height}]
+    rect pc [expr {$x0 + 100}] [expr {$y + 100}] [expr {$x1 - 100}] [expr {$y + 260}]
+    rect m1 [expr {$x0 + 50}] [expr {$y + 50}] [expr {$x1 - 50}] [expr {$y + 310}]
+    rect via1 [expr {$x0 + 200}] [expr {$y + 80}] [expr {$x1 - 200}] [expr {$y + 280}]
+    rect m2 [expr {min($x0, $bus_x0)}] [expr {$y + 30}] [expr {max($x1, $bus_x1)}] [expr {$y + 330}]
+}
+
+prepare_cell $build $cell
+
+# finger groups, straps out to their spines
+for {set column 0} {$column < $columns} {incr column} {
+    set x0 $diff_x0($column)
+    set x1 [expr {$x0 + $diff_width}]
+    set drain $drain_spine($column)
+    set vss $vss_spine($column)
+    if {$drain > $column} {
+        set drain_strap [list [expr {$x0 - 50}] $spine_x1($drain)]
+        set source_strap [list $spine_x0($vss) $x1]
+    } else {
+        set drain_strap [list $spine_x0($drain) [expr {$x1 + 50}]]
+        set source_strap [list $x0 $spine_x1($vss)]
+    }
+    for {set row 0} {$row < $count($column)} {incr row} {
+        draw_group $x0 [expr {$row * $group_pitch}] {*}$drain_strap {*}$source_strap
+    }
+    for {set bar 0} {$bar <= $count($column)} {incr bar} {
+        draw_gate_bar $x0 [expr {$bar * $group_pitch - $bar_gap - $bar_height}] $bus_x0($column) $bus_x1($column)
+    }
+    rect m2 $bus_x0($column) $array_y0 $bus_x1($column) $gate_y1
+}
+
+# gate header and its single feed to the pin
+rect m2 $bus_x0(0) $gate_y0 $bus_x1([expr {$columns - 1}]) $gate_y1
+set pad_x0 [expr {($bus_x0(0) + $bus_x1(0)) / 2 - $pad_size / 2}]
+set pad_y0 [expr {$ring_y1 + 1000}]
+set pad_y1 [expr {$pad_y0 + $pad_size}]
+rect m2 $pad_x0 $pad_y0 [expr {$pad_x0 + $pad_size}] $pad_y1
+rect m2 $bus_x0(0) $gate_y1 $bus_x1(0) $pad_y0
+
+# guard ring, tied to the outer vss spines
+draw_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width
+rect m2 $spine_x0(0) $ring_y0 $spine_x1(0) $ring_y1
+via via1 $ring_x0 $ring_y0 $spine_x1(0) $ring_y1 200
+via via2 $spine_x0(0) $ring_y0 [expr {$ring_x0 - 100}] $ring_y1 300
+if {$last_spine % 2 == 0} {
+    rect m2 $spine_x0($last_spine) $ring_y0 $x_max $ring_y1
+    via via1 $spine_x0($last_spine) $ring_y0 $ring_x1 $ring_y1 200
+    via via2 [expr {$ring_x1 + 100}] $ring_y0 $x_max $ring_y1 300
+}
+
+# taps under the inner vss spines keep every column within the latch-up distance
+for {set spine 2} {$spine < $last_spine} {incr spine 2} {
+    set x0 $spine_x0($spine)
+    set x1 $spine_x1($spine)
+    set middle [expr {($x0 + $x1) / 2}]
+    draw_tap [expr {$middle - $ring_width / 2}] $array_y0 [expr {$middle + $ring_width / 2}] $array_y1
+    rect m2 $x0 $array_y0 $x1 $array_y1
+    via via1 [expr {$middle - $ring_width / 2}] $array_y0 [expr {$middle + $ring_width / 2}] $array_y1 200
+    via via2 $x0 $array_y0 [expr {$middle - $ring_width / 2 - 100}] $array_y1 300
+    via via2 [expr {$middle + $ring_width / 2 + 100}] $array_y0 $x1 $array_y1 300
+}
+
+# drain header under the array, padding bank under the header
+set header_y1 [expr {$ring_y0 - $header_gap}]
+set header_y0 [expr {$header_y1 - $header_height}]
+set bank_y1 [expr {$header_y0 - 1000}]
+set bank_x0 [expr {$spine_x0(0) + $mim_m5_margin}]
+set row_units [expr {max(1, ($x_max - $mim_m5_margin - $bank_x0 + $mim_space) / ($mim_side + $mim_space))}]
+set bank_rows [expr {($mim_units + $row_units - 1) / $row_units}]
+set row_pitch [expr {$mim_side + 2 * $mim_m5_margin + $mim_row_gap}]
+set bank_y0 [expr {$bank_y1 - $bank_rows * $row_pitch + $mim_row_gap}]
+set unit 0
+for {set row 0} {$row < $bank_rows} {incr row} {
+    set plate_y1 [expr {$bank_y1 - $row * $row_pitch}]
+    set mim_y1 [expr {$plate_y1 - $mim_m5_margin}]
+    set mim_y0 [expr {$mim_y1 - $mim_side}]
+    set count_in_row [expr {min($row_units, $mim_units - $unit)}]
+    set mim_x1 $bank_x0
+    for {set position 0} {$position < $count_in_row} {incr position} {
+        set mim_x0 [expr {$bank_x0 + $position * ($mim_side + $mim_space)}]
+        set mim_x1 [expr {$mim_x0 + $mim_side}]
+        draw_mim $mim_x0 $mim_y0 $mim_side
+        incr unit
+    }
+    rect m5 $spine_x0(0) [expr {$mim_y0 - $mim_m5_margin}] [expr {$mim_x1 + $mim_m5_margin}] $plate_y1
+    rect m6 [expr {$bank_x0 + 200}] [expr {$mim_y0 + 200}] [expr {max($spine_x1(1), $mim_x1 - 200)}] [expr {$mim_y1 - 200}]
+}
+set tm1_y0 [expr {$bank_y0 + $mim_m5_margin + 200}]
+rect m6 $spine_x0(1) $header_y0 $spine_x1([expr {$last_spine - 1 + $last_spine % 2}]) $header_y1
+
+# spines
+for {set spine 0} {$spine <= $last_spine} {incr spine} {
+    set x0 $spine_x0($spine)
+    set x1 $spine_x1($spine)
+    rect m3 $x0 $ring_y0 $x1 $ring_y1
+    rect m4 $x0 $ring_y0 $x1 $ring_y1
+    via via3 $x0 $ring_y0 $x1 $ring_y1 300
+    via via4 $x0 $ring_y0 $x1 $ring_y1 300
+    via via5 $x0 $ring_y0 $x1 $ring_y1 450
+    if {$spine % 2 == 0} {
+        rect m5 $x0 [expr {$spine == 0 ? $bank_y0 : $ring_y0}] $x1 $ring_y1
+        rect m6 $x0 $ring_y0 $x1 $ring_y1
+        rect m7 $x0 $ring_y0 $x1 $ring_y1
+        via via6 $x0 $ring_y0 $x1 $ring_y1 100
+    } else {
+        # metal5 reaches down into the drain header, so the pin sits on vias
+        rect m5 $x0 $header_y0 $x1 $ring_y1
+        rect m6 $x0 $tm1_y0 $x1 $ring_y1
+        via via5 $x0 $header_y0 $x1 $ring_y0 450
+    }
+}
+
+# vss header over the top of the array
+set vss_x1 $spine_x1([expr {$last_spine - $last_spine % 2}])
+rect m7 $spine_x0(0) [expr {$ring_y1 - $header_height}] $vss_x1 $ring_y1
+
+# pins, the supplies at the middle of their headers
+set last_drain [expr {$last_spine - 1 + $last_spine % 2}]
+set drain_middle [expr {($spine_x0(1) + $spine_x1($last_drain)) / 2}]
+set vss_middle [expr {($spine_x0(0) + $vss_x1) / 2}]
+pin main_gate m2 $pad_x0 $pad_y0 [expr {$pad_x0 + $pad_size}] $pad_y1
+pin main_drain m6 [expr {$drain_middle - 2000}] $header_y0 [expr {$drain_middle + 2000}] $header_y1
+pin vss m7 [expr {$vss_middle - 2000}] [expr {$ring_y1 - $header_height}] [expr {$vss_middle + 2000}] $ring_y1
+
+finish_cell $build $cell

@@ -1,0 +1,90 @@
+# Main switch cell pa2g45_switch
+
+The class-E main switch is a single `sg13_hv_nmos` of `fingers` fingers (W = `finger_w`, L = `length`) with its C_DS padding bank of `mim_units` square `cap_cmim` units beside it. The cell is drawn by a Magic Tcl generator from the sizing in `build/pa2g45/device.tcl`, so it follows any change of `groups`, `group_fingers`, `finger_w`, `length`, `mim_side` or `mim_units`.
+
+## Ports
+
+| port | layer | connects to |
+|---|---|---|
+| main_gate | Metal2 pad above the guard ring | every gate, through one feed from the gate header |
+| main_drain | TopMetal1, middle of the drain header under the array | drains and the MIM top plates |
+| vss | TopMetal2, middle of the vss header over the top of the array | sources, bulk through the guard ring, and the MIM bottom plates |
+
+## Structure
+
+The fingers are drawn in groups of `group_fingers`. Each group is one Activ strip with its gates between contact columns at a pitch of L + 0.38 um, and even columns are drains. A poly bar with a contact row, Metal1 and Metal2 runs above and below every group, so each gate finger is contacted at both ends and neighbouring groups share a bar.
+
+Inside a group the drain is collected over the upper half of the fingers and the source over the lower half. Metal2 is drawn on a drain column only under the drain strap and on a source column only under the source strap, with stacked Via1 and Via2 into Metal3 and Metal4 straps that run across the group. The straps of the two nets are 1 um apart (less for fingers under 1.84 um). This keeps drain and source metal from overlapping, which halved the drain-to-vss wiring capacitance against full-length Metal2 on every column.
+
+Groups are stacked into columns, and the number of columns is chosen to make the transistor region roughly square. Columns alternate in direction, so neighbouring columns share a vertical spine. Spines alternate between vss (8 um, Metal3 to TopMetal2) and drain (12 um, Metal3 to TopMetal1). The drain spines drop to a TopMetal1 header under the array, and the vss spines join a TopMetal2 header over its top. Each column has its own 1 um Metal2 gate bus on its vss side, and a Metal2 header above the top bars joins the buses. Exactly one Metal2 feed leads from that header to the main_gate pad, so cutting the feed leaves every gate open.
+
+A closed p+ guard ring (Activ, pSD and ThickGateOx with one contact row and Metal1, 0.6 um wide) surrounds all columns, the buses and the gate header, and is tied to vss through Via1 and Via2 under the outer vss spines. With three or more columns, a p+ tap of the same build is placed under each inner vss spine, so every column has a tie along its vss side. The far end of a 16-finger group is then 15.8 um from a tie, within the 20 um of LU.b.
+
+The padding bank is placed under the drain header. Its units are drawn in rows at the MIM.b spacing of 0.6 um, each row on its own Metal5 bottom plate (0.6 um margin) joined to the first vss spine, and under one TopMetal1 strip that covers the Vmim fields of the row and joins the drain spines. Rows are kept separate so that no plate is wider than the 30 um that needs slits.
+
+## Building
+
+The cell is built by `make layout`, which runs
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/switch.tcl
+```
+
+with `SWITCH_DEVICE` (the sizing dict) and `SWITCH_BUILD` (the output folder) set, and writes `build/pa2g45/gds/pa2g45_switch.gds` and `build/pa2g45/mag/pa2g45_switch.mag`. Without these variables the generator reads `build/pa2g45/device.tcl` and writes under `build/pa2g45`. A Tcl error makes Magic exit with status 1. All coordinates are handled in integer nanometres on the 5 nm grid. The schematic is `templates/pa2g45_switch.spice`, one `sg13_hv_nmos` with m = `fingers` and one `cap_cmim` with m = `mim_units`, which LVS matches after parallel devices are merged.
+
+Fingers narrower than 1.2 um are refused, because each half of a finger must hold a via row under its strap.
+
+## Results
+
+The figures below come from signoff 1.6c, run from the project root as `signoff run CONFIG --only drc,lvs,pex -v` on a configuration named `swdev-rc`. That configuration includes `signoff/pa2g45.limits.toml`, lists the cell with ports `main_gate main_drain vss` and `parasitics = "rc"`, and reads the GDS and the rendered schematic from `build/pa2g45`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 9 units of 9.52 um. A run named `swdev` with the default `parasitics = "c"` gave the same area and capacitance.
+
+| item | result |
+|---|---|
+| drc | pass, no violation in the kit's KLayout decks as signoff runs them (front end, back end and the maximal set) |
+| lvs | pass, 2 devices and 3 ports match, port order as configured |
+| pex | pass, 4039 wiring resistors |
+| pa2g45_switch.area_um2 | 7527.6 (61.56 um x 122.28 um) |
+| pa2g45_switch.wiring_fF | 622.7 |
+
+The wiring capacitance splits as follows in the extracted netlist.
+
+| between | fF |
+|---|---|
+| main_drain and vss | 265.7 |
+| main_gate and vss | 258.6 |
+| main_drain and main_gate | 98.3 |
+
+The drain-to-vss part adds to C_oss and the padding bank, so the sizing must take it off the padding. Note that Magic counts the fringe from the contact columns onto the gate poly as wiring, which makes up most of the two gate terms.
+
+Wiring resistance was estimated by a DC run in ngspice (typical corner, V_DS = 50 mV) of the extracted `rc` netlist against the schematic. This was a check outside signoff, run once on the layout above.
+
+| V_GS | schematic R_on | extracted R_on |
+|---|---|---|
+| 1.2 V | 2.371 ohm | 2.563 ohm |
+| 2.4 V | 0.881 ohm | 1.076 ohm |
+
+About 0.06 ohm of the 0.19 ohm is the contact resistance that Magic puts in series with each finger terminal, and the rest is spread over the straps, spines and headers between the fingers and the port labels.
+
+## Other sizings
+
+The generator was also run with these sizings, and signoff passed drc, lvs and pex for each.
+
+| groups x fingers | finger_w (um) | L (um) | MIM units x side (um) |
+|---|---|---|---|
+| 2 x 4 | 5.0 | 0.45 | 2 x 10.0 |
+| 3 x 5 | 1.2 | 0.45 | 7 x 4.0 |
+| 4 x 48 | 5.0 | 0.45 | 3 x 10.0 |
+| 10 x 64 | 5.0 | 0.455 | 3 x 10.0 |
+| 5 x 7 | 3.33 | 0.5 | 5 x 7.5 |
+| 30 x 16 | 8.0 | 0.6 | 14 x 20.0 |
+
+Note that the kit's LU.b rule flags only diffusion shapes with no part within 20 um of a tie. Groups of more than about 21 fingers at L = 0.45 um therefore pass DRC although their far fingers lie more than 20 um from a tie.
+
+## Planted faults
+
+| patch | change | check that fails |
+|---|---|---|
+| tests/faults/gate_feed_open.patch | the Metal2 feed from the gate header to the pad is not drawn | lvs (main_gate lacks the gates) |
+| tests/faults/padding_removed_lvs.patch | the bank rows are not drawn | lvs (no cap_cmim in the layout) |
+| tests/faults/mim_spacing_cut.patch | the second unit of the first bank row moves 0.1 um toward the first | drc (MIM.b) |
+| tests/faults/guard_ring_deleted.patch | the guard ring is not drawn | `make ringcheck`, and lvs and drc as well |
