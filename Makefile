@@ -9,7 +9,7 @@ export PDK_ROOT PDK
 
 .PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle clean
 
-all: table layout
+all: table netlist layout
 
 size: $(BUILD)/network.tcl
 device: $(BUILD)/device.tcl
