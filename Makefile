@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle clean
+.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle study-ron clean
 
 all: table netlist layout
 
@@ -48,3 +48,19 @@ clean:
 
 study-idle:
 	bash decks/study/run_idle.sh all
+
+# on-resistance of the schematic and of signoff's rc netlist, after signoff run
+study-ron:
+	@for view in schematic extracted; do \
+	    folder=build/study/ron/$$view; mkdir -p $$folder; \
+	    case $$view in \
+	        schematic) netlist=$(CURDIR)/$(BUILD)/pa2g45_switch.spice ;; \
+	        extracted) netlist=$(CURDIR)/build/signoff/$(DESIGN)/netlists/pa2g45_switch.spice ;; \
+	    esac; \
+	    test -f $$netlist || { echo "study-ron: $$netlist is missing"; exit 1; }; \
+	    cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$folder/; \
+	    sed "s|%NETLIST%|$$netlist|" decks/study/ron_extracted.sp > $$folder/ron.sp; \
+	    (cd $$folder && OMP_NUM_THREADS=1 ngspice -b ron.sp > ron.log 2>&1) || { cat $$folder/ron.log; exit 1; }; \
+	    printf '%s ' $$view; grep -E '^ron(_vgs_1v2)? = ' $$folder/ron.log | tr '\n' ' '; echo; \
+	    test $$(grep -cE '^ron(_vgs_1v2)? = ' $$folder/ron.log) -eq 2 || { echo "study-ron: figures missing"; exit 1; }; \
+	done

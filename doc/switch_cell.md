@@ -36,17 +36,17 @@ Fingers narrower than 1.2 um are refused, because each half of a finger must hol
 
 ## Results
 
-The figures below come from signoff 1.6c, run from the project root as `signoff run CONFIG --only drc,lvs,pex -v` on a configuration named `swdev-rc`. That configuration includes `signoff/pa2g45.limits.toml`, lists the cell with ports `main_gate main_drain vss` and `parasitics = "rc"`, and reads the GDS and the rendered schematic from `build/pa2g45`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 9 units of 9.52 um. A run named `swdev` with the default `parasitics = "c"` gave the same area and capacitance.
+The figures below come from `signoff run signoff/pa2g45.toml` (signoff 1.6c) in a clean clone of this landing on 2026-12-22, with `parasitics = "rc"`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 9 units of 9.52 um.
 
 | item | result |
 |---|---|
-| drc | pass, no violation in the kit's KLayout decks as signoff runs them (front end, back end and the maximal set) |
+| drc | pass, no violation in the kit's KLayout decks as signoff runs them |
 | lvs | pass, 2 devices and 3 ports match, port order as configured |
 | pex | pass, 4039 wiring resistors |
 | pa2g45_switch.area_um2 | 7527.6 (61.56 um x 122.28 um) |
 | pa2g45_switch.wiring_fF | 622.7 |
 
-The wiring capacitance splits as follows in the extracted netlist.
+The wiring capacitance splits as follows in the extracted netlist of an earlier run of the same layout (`--only drc,lvs,pex`, same cell settings).
 
 | between | fF |
 |---|---|
@@ -54,16 +54,16 @@ The wiring capacitance splits as follows in the extracted netlist.
 | main_gate and vss | 258.6 |
 | main_drain and main_gate | 98.3 |
 
-The drain-to-vss part adds to C_oss and the padding bank, so the sizing must take it off the padding. Note that Magic counts the fringe from the contact columns onto the gate poly as wiring, which makes up most of the two gate terms.
+The drain-to-vss part adds to C_oss and the padding bank, and the sizing does not take it off the padding yet. Note that Magic counts the fringe from the contact columns onto the gate poly as wiring, which makes up most of the two gate terms.
 
-Wiring resistance was estimated by a DC run in ngspice (typical corner, V_DS = 50 mV) of the extracted `rc` netlist against the schematic. This was a check outside signoff, run once on the layout above.
+The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once outside signoff after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
 
 | V_GS | schematic R_on | extracted R_on |
 |---|---|---|
+| 2.5 V | 0.852 ohm | 1.046 ohm |
 | 1.2 V | 2.371 ohm | 2.563 ohm |
-| 2.4 V | 0.881 ohm | 1.076 ohm |
 
-About 0.06 ohm of the 0.19 ohm is the contact resistance that Magic puts in series with each finger terminal, and the rest is spread over the straps, spines and headers between the fingers and the port labels.
+About 0.06 ohm of the 0.19 ohm is the contact resistance that Magic puts in series with each finger terminal, and the rest is spread over the straps, spines and headers between the fingers and the port labels. This is the reason the cell is extracted with R and C in every signoff run.
 
 ## Other sizings
 
