@@ -1,0 +1,1 @@
+dict create name nokit_case kit nokit pout 0.0316 loss_db 2.8 f0 2.45e9 vdd1 1.0 rl 50.0 q 12.0
