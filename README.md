@@ -9,7 +9,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | Command | Does |
 |---|---|
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
-| `make test` | every Tcl and Python test, the guard ring check on the built cell, then `signoff run signoff/pa2g45.toml` |
+| `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 
 Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `tclsh tests/all.tcl` runs the Tcl tests alone.
 

@@ -12,7 +12,7 @@ CI is held to 90 core-minutes in all. The figures below were taken on 2026-12-22
 | `make layout` (Magic) | 0.33 | 0.33 |
 | `tclsh tests/all.tcl` | 0.48 | 0.48 |
 | `pytest tests` | 5.8 | 5.8 |
-| `make ringcheck` | 1.1 | 1.1 |
+| `make ringcheck` (guard_ring_deleted fault only, since pytest runs the same check on the built cell) | 1.1 | 1.1 |
 
 ## Sign-off
 
