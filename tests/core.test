@@ -10,14 +10,15 @@ proc near {value expected tolerance} {
 set design [dict create name t kit ihp-sg13g2 pout 0.0316 loss_db 2.8 \
     f0 2.45e9 vdd1 1.0 rl 50.0 q 12.0]
 
-# paper values, section III-A
+# paper values, section III-A; a failure prints the value, which the eq4_four_pi fault looks for
 test core-l2-paper {L2 of eq. (4) at R_E 21.5 ohm, RL 50 ohm, 2.5 GHz} -body {
     set l2 [dict get [talload::core::tank 21.5 50.0 2.5e9] l2]
+    set value [format "L2 = %.3f nH" [expr {$l2 * 1e9}]]
     if {![near $l2 1.18e-9 0.01]} {
-        error "L2 = [format %.4g $l2] H, expected 1.18 nH within 1 %"
+        error "$value, not within 1 % of 1.18 nH"
     }
-    format %.3f [expr {$l2 * 1e9}]
-} -result 1.182
+    set value
+} -result {L2 = 1.182 nH}
 
 test core-angle {eq. (1) gives 34.24 degrees for the parallel-circuit tank} -body {
     set phi [dict get [talload::core::tank 21.5 50.0 2.5e9] phi_deg]
