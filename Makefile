@@ -18,7 +18,7 @@ netlist: $(BUILD)/pa2g45_switch.spice
 $(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl bin/talload
 	$(TALLOAD) size designs/$(DESIGN).tcl
 
-$(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl $(wildcard decks/device/*)
+$(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
 	$(TALLOAD) device designs/$(DESIGN).tcl
 
 $(BUILD)/pa2g45_switch.spice: $(BUILD)/device.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl

@@ -6,7 +6,8 @@ SWITCH_GDS := $(BUILD)/gds/pa2g45_switch.gds
 
 layout: $(SWITCH_GDS)
 
-$(SWITCH_GDS): $(BUILD)/device.tcl layout/switch.tcl layout/switch_cell.tcl layout/draw.tcl
+$(SWITCH_GDS): $(BUILD)/device.tcl layout/switch.tcl layout/switch_cell.tcl layout/draw.tcl \
+    lib/talload/core.tcl lib/talload/finger.tcl
 	@mkdir -p $(BUILD)
 	SWITCH_DEVICE=$(BUILD)/device.tcl SWITCH_BUILD=$(BUILD) \
 	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/switch.tcl \

@@ -8,7 +8,10 @@ if {[info exists env(SWITCH_BUILD)]} {
 } else {
     set build [file join $root build pa2g45]
 }
-set device [source $device_file]
+lappend auto_path [file join $root lib talload]
+package require talload::core
+package require talload::finger
+set device [talload::core::read $device_file]
 set cell pa2g45_switch
 
 # sizes in nm
@@ -28,10 +31,10 @@ if {$finger_w < 1200} {
 }
 
 # finger group rules
-set contact 160
-set contact_gate 110
+set contact [nm $talload::finger::contact]
+set contact_gate [nm $talload::finger::contact_gate]
+set diff_end [nm $talload::finger::diff_end]
 set pitch [expr {$length + 2 * ($contact_gate + $contact / 2)}]
-set diff_end 150
 set diff_width [expr {2 * $diff_end + $group_fingers * $pitch}]
 set bar_gap 300
 set bar_height 360

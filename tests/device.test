@@ -3,6 +3,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib talload]
 package require talload::device
+package require talload::netlist
 
 # a run outside tests/all.tcl keeps its folders out of the source tree
 if {[file normalize [configure -tmpdir]] eq [file normalize [pwd]]} {
@@ -61,11 +62,23 @@ proc write_log {name text} {
 
 # ron cross-check
 test device-ron-check {Ron x W of the unit deck and the forced-current deck at 10 um agree within 2 %} -body {
-    set ron_w [dict get [tt_figures] ron_w]
+    set ron_w [dict get [tt_figures] ron_w_fixed]
     set check [dict get [talload::device::ron_check $design [file join $scratch run]] ron_w_check]
     set deviation [talload::device::compare $ron_w $check]
     expr {abs($deviation) <= 0.02}
 } -result 1
+
+test device-ron-like {at the check deck's width and bias the unit and the fixed instance give the same Ron x W} -body {
+    set same [dict replace $design finger_w 10.0 vgs_on 2.5 length 0.45]
+    set figures [talload::device::characterise $same $network tt [file join $scratch like]]
+    expr {[dict get $figures ron_w] == [dict get $figures ron_w_fixed]}
+} -result 1
+
+test device-ron-other-width {a design with 1.2 um fingers passes the Ron check} -body {
+    set narrow [dict replace $design finger_w 1.2]
+    set result [talload::device::run $narrow $network [file join $scratch narrow]]
+    list [dict get $result finger_w] [expr {abs([dict get $result ron_check_deviation]) <= 0.02}]
+} -result {1.2 1}
 
 test device-ron-compare-refused {a 2.5 % difference is refused} -body {
     talload::device::compare 1000.0 1025.0
@@ -136,6 +149,31 @@ test device-run-folder {each corner runs in its own folder with the kit's .spice
     list [file exists [file join $folder unit.log]] [string match *psp103.osdi* $init] \
         [string match "*set num_threads=1*" $init] [string match "*set rndseed=*" $init]
 } -result {1 1 1 1}
+
+# written switch netlist against the padding figure
+test device-written-coss {the drain capacitance of the written switch is Coss plus the padding within 3 %} -body {
+    set written [file join $scratch written]
+    set device [talload::device::run $design $network $written]
+    set netlist [file join $written pa2g45_switch.spice]
+    talload::netlist::write [file join $::root templates pa2g45_switch.spice] \
+        [dict merge $design $network $device] $netlist
+    set folder [file join $written drain_cap]
+    talload::device::prepare $folder ihp-sg13g2
+    set values [dict create netlist [file normalize $netlist] seed 1 points 32 f0 2.45e9 \
+        vpeak [expr {3.56 * 1.0}]]
+    set deck [file join $folder drain_cap.sp]
+    set out [open $deck w]
+    puts -nonewline $out [talload::device::render [file join $::root tests cases switch drain_cap.sp] $values]
+    close $out
+    set measured [dict get [talload::device::parse \
+        [talload::device::simulate $folder $deck ihp-sg13g2] {drain_cap drain_cap_min}] drain_cap]
+    set sized [expr {[dict get $device coss] + [dict get $device padding_drawn]}]
+    if {![near $measured $sized 0.03]} {
+        error [format "written netlist %.4g pF, Coss plus padding %.4g pF" \
+            [expr {$measured * 1e12}] [expr {$sized * 1e12}]]
+    }
+    return ok
+} -result ok
 
 # pick
 set figures [dict create]
@@ -252,6 +290,7 @@ test device-pick-fraction-groups {a fractional group_fingers is refused} -body {
 
 # parser
 set full_log {ron_w = 1.703179e+03
+ron_w_fixed = 1.703412e+03
 coss_per_um = 5.974080e-16
 coss_per_um_group = 3.623588e-16
 coss_0_per_um = 7.303364e-16
@@ -309,7 +348,7 @@ test device-short-log {a run that prints part of the figures fails naming the fi
     with_ngspice $program {
         talload::device::characterise $design $network tt [file join $scratch short]
     }
-} -returnCodes error -match glob -result {figure coss_per_um is missing from *unit.log}
+} -returnCodes error -match glob -result {figure ron_w_fixed is missing from *unit.log}
 
 test device-stderr-error {an error on stderr fails although the exit status is 0} -body {
     set program [fake_ngspice stderr.sh "cat <<'EOF'\n${full_log}EOF\necho 'Error: no such vector i(vd)' >&2\nexit 0"]
@@ -324,15 +363,15 @@ test device-no-ngspice {a missing ngspice fails} -body {
     }
 } -returnCodes error -match glob -result {ngspice (*absent/ngspice) is not found*}
 
-test device-stale-log {a log of an earlier run is removed before the next run} -body {
-    set folder [file join $scratch stale device tt]
+test device-stale-log {prepare removes the logs of an earlier run} -body {
+    set folder [file join $scratch stale]
     file mkdir $folder
-    write_log [file join stale device tt unit.log] $full_log
-    set program [fake_ngspice crash.sh "exit 0"]
-    with_ngspice $program {
-        talload::device::characterise $design $network tt [file join $scratch stale]
-    }
-} -returnCodes error -match glob -result {figure ron_w is missing from *unit.log}
+    write_log [file join stale unit.log] $full_log
+    write_log [file join stale unit.stderr.log] "Error: old\n"
+    write_log [file join stale keep.sp] "* kept\n"
+    talload::device::prepare $folder ihp-sg13g2
+    lsort [glob -tails -directory $folder *]
+} -result {keep.sp}
 
 test device-run-limit {runs past the limit are refused} -body {
     set saved $talload::device::run_limit

@@ -2,14 +2,21 @@
 .lib cornerMOShv.lib %section%
 .temp %temp%
 
-* one finger as characterised, one shared-drain group for comparison
+* one lone finger
 vd drain 0 dc %vds_ron% ac 0
 vg gate 0 dc %vgs_on% ac 0
 xunit drain gate 0 0 sg13_hv_nmos w=%finger_w%u l=%length%u ng=1
 
+* one group as the layout draws it, one finger per multiplicity
 vgd group_drain 0 dc %vds_ron% ac 0
 vgg group_gate 0 dc %vgs_on% ac 0
-xgroup group_drain group_gate 0 0 sg13_hv_nmos w=%group_w%u l=%length%u ng=%group_fingers%
+xgroup group_drain group_gate 0 0 sg13_hv_nmos w=%finger_w%u l=%length%u ng=1 m=%group_fingers%
++ as=%finger_as%p ad=%finger_ad%p ps=%finger_ps%u pd=%finger_pd%u
+
+* width, length and bias of the ron check deck
+vcd check_drain 0 dc %vds_ron%
+vcg check_gate 0 dc %check_vgs%
+xcheck check_drain check_gate 0 0 sg13_hv_nmos w=%check_w%u l=%check_length%u ng=1
 
 .control
 set num_threads=1
@@ -25,7 +32,9 @@ let cgg_pair = vector(2)
 * ron in deep triode
 op
 let ron_w = v(drain) / (-i(vd)) * width
+let ron_w_fixed = v(check_drain) / (-i(vcd)) * %check_w%
 print ron_w
+print ron_w_fixed
 destroy
 setplot const
 

@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require talload::core
+package require talload::finger
 package provide talload::device 0.1
 
 namespace eval talload::device {
@@ -9,6 +10,9 @@ namespace eval talload::device {
     variable points 32
     variable vds_ron 0.05
     variable tolerance 0.02
+
+    # width, length and bias of the second ron deck, also run in the unit deck
+    variable check {check_w 10.0 check_length 0.45 check_vgs 2.5}
 
     # ngspice runs are bounded by count for the whole process, never by a timeout
     variable run_limit 32
@@ -20,7 +24,7 @@ namespace eval talload::device {
         ff {section mos_ff temp -40}
     }
     variable figures {
-        ron_w coss_per_um coss_per_um_group coss_0_per_um coss_peak_per_um
+        ron_w ron_w_fixed coss_per_um coss_per_um_group coss_0_per_um coss_peak_per_um
         coss_min_per_um coss_min_per_um_group cgg_off_per_um cgg_on_per_um cgg_per_um
     }
 
@@ -69,6 +73,7 @@ proc talload::device::values {design network corner} {
     variable seed
     variable points
     variable vds_ron
+    variable check
 
     if {![dict exists $corners $corner]} {
         error "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
@@ -88,7 +93,11 @@ proc talload::device::values {design network corner} {
         dict set values $key [format %.10g $value]
     }
     dict set values group_fingers $group_fingers
+    dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
+        dict set values finger_$key [format %.10g $value]
+    }
     dict set values vds_ron $vds_ron
+    set values [dict merge $values $check]
     dict set values seed $seed
     dict set values points $points
     return $values
@@ -255,6 +264,7 @@ proc talload::device::characterise {design network corner root} {
 # hand-written decks at fixed bias, each in its own run folder
 proc talload::device::fixed {design root name names} {
     variable decks
+    variable check
 
     set kit [kit $design]
     set template [file join $decks $name.sp]
@@ -263,7 +273,9 @@ proc talload::device::fixed {design root name names} {
     }
     set folder [file join $root device $name]
     prepare $folder $kit
-    file copy -force $template [file join $folder $name.sp]
+    set out [open [file join $folder $name.sp] w]
+    puts -nonewline $out [render $template $check]
+    close $out
 
     parse [simulate $folder [file join $folder $name.sp] $kit] $names
 }
@@ -276,7 +288,7 @@ proc talload::device::compare {ron_w ron_w_check} {
     variable tolerance
     set deviation [expr {($ron_w_check - $ron_w) / $ron_w}]
     if {abs($deviation) > $tolerance} {
-        error [format "Ron x W of the unit deck (%.1f ohm um) and the forced-current check (%.1f ohm um) differ by %.2f %%, above %.0f %%" \
+        error [format "Ron x W of the unit deck (%.1f ohm um) and of the forced-current check (%.1f ohm um) differ by %.2f %%, above %.0f %%" \
             $ron_w $ron_w_check [expr {100.0 * $deviation}] [expr {100.0 * $tolerance}]]
     }
     return $deviation
@@ -352,6 +364,9 @@ proc talload::device::pick {design network figures} {
         padding $padding mim_side $side mim_unit $mim_unit mim_units $mim_units \
         padding_drawn [expr {$mim_units * $mim_unit}] \
         cgg [expr {$cgg_per_um(tt) * $width}]]
+    dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
+        dict set result finger_$key [format %.6g $value]
+    }
     dict for {key value} $figures {
         if {[regexp {_(tt|ss|ff)$} $key]} {
             dict set result $key $value
@@ -371,7 +386,7 @@ proc talload::device::run {design network build} {
     }
 
     set ron_w_check [dict get [ron_check $design $build] ron_w_check]
-    set deviation [compare [dict get $figures ron_w_tt] $ron_w_check]
+    set deviation [compare [dict get $figures ron_w_fixed_tt] $ron_w_check]
 
     set result [pick $design $network $figures]
     dict set result ron_w_check $ron_w_check

@@ -1,0 +1,43 @@
+package require Tcl 8.6
+package provide talload::finger 0.1
+
+# finger group rules of the switch layout, in um
+namespace eval talload::finger {
+    variable contact 0.16
+    variable contact_gate 0.11
+    variable diff_end 0.15
+}
+
+# diffusion length beside a contact column, gate edge to gate edge or to the end
+proc talload::finger::column_length {column group_fingers} {
+    variable contact
+    variable contact_gate
+    variable diff_end
+    if {$column == 0 || $column == $group_fingers} {
+        return [expr {$diff_end + $contact / 2.0 + $contact_gate}]
+    }
+    return [expr {2.0 * ($contact / 2.0 + $contact_gate)}]
+}
+
+# area and perimeter per finger, averaged over a group as drawn: even columns
+# are drains, inner columns are shared by two fingers, the end columns are not
+proc talload::finger::diffusion {finger_w group_fingers} {
+    set totals [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0]
+    for {set column 0} {$column <= $group_fingers} {incr column} {
+        set length [column_length $column $group_fingers]
+        if {$column % 2 == 0} {
+            set area ad
+            set perimeter pd
+        } else {
+            set area as
+            set perimeter ps
+        }
+        dict set totals $area [expr {[dict get $totals $area] + $finger_w * $length}]
+        dict set totals $perimeter [expr {[dict get $totals $perimeter] + 2.0 * ($finger_w + $length)}]
+    }
+    set result [dict create]
+    dict for {key value} $totals {
+        dict set result $key [expr {$value / $group_fingers}]
+    }
+    return $result
+}
