@@ -29,6 +29,9 @@ if {$groups * $group_fingers != [dict get $device fingers]} {
 if {$finger_w < 1200} {
     error "device.tcl: finger_w under 1.2 um leaves no room for the split straps"
 }
+if {$group_fingers > [talload::finger::group_fingers_max [dict get $device length]]} {
+    error "device.tcl: a group of $group_fingers fingers reaches past the latch-up tie distance"
+}
 
 # finger group rules
 set contact [nm $talload::finger::contact]
@@ -41,13 +44,13 @@ set bar_height 360
 set group_pitch [expr {$finger_w + 2 * $bar_gap + $bar_height}]
 
 # floorplan
-set bus_width 1000
-set bus_gap 600
-set spine_gap 600
+set bus_width [nm $talload::finger::bus_width]
+set bus_gap [nm $talload::finger::bus_gap]
+set spine_gap [nm $talload::finger::spine_gap]
 set drain_gap 1000
-set ring_width 600
+set ring_width [nm $talload::finger::tap_width]
 set ring_gap 600
-set vss_spine_width 8000
+set vss_spine_width [nm $talload::finger::vss_spine_width]
 set drain_spine_width 12000
 set header_height 12000
 set header_gap 2000

@@ -288,6 +288,46 @@ test device-pick-fraction-groups {a fractional group_fingers is refused} -body {
     talload::device::pick [dict replace $design group_fingers 16.5] $pick_network $figures
 } -returnCodes error -match glob -result {design group_fingers must be a whole number*}
 
+# design ranges
+set count 0
+foreach {key low high} {finger_w 1.2 10.0 length 0.45 10.0 vgs_on 1.0 3.3 vds_peak_ratio 3.0 4.0
+        ron_fraction 0.01 0.2 mim_side 2.0 28.8} {
+    foreach value [list [expr {$low * (1 - 1e-6)}] [expr {$high * (1 + 1e-6)}]] {
+        test device-range-[incr count] "$key = $value is refused naming the key and the range" -body {
+            talload::device::check [dict replace $design $key $value]
+        } -returnCodes error -match glob -result "design $key = $value is outside $low to $high*"
+    }
+    # one finger a group, so that the longest gate stays within the tie distance
+    test device-range-edges-$key "$key at $low and at $high is accepted" -body {
+        talload::device::check [dict replace $design $key $low group_fingers 1]
+        talload::device::check [dict replace $design $key $high group_fingers 1]
+        return ok
+    } -result ok
+}
+
+test device-range-group {16 fingers at 0.45 um are accepted, 17 are refused} -body {
+    talload::device::check [dict replace $design group_fingers 16]
+    talload::device::check [dict replace $design group_fingers 17]
+} -returnCodes error -match glob -result {design group_fingers = 17 is outside 1 to 16 at length 0.45 um*}
+
+test device-range-group-length {a longer gate takes fewer fingers in a group} -body {
+    talload::device::check [dict replace $design group_fingers 16 length 0.5]
+} -returnCodes error -match glob -result {design group_fingers = 16 is outside 1 to 15 at length 0.5 um*}
+
+test device-range-group-zero {a group of no fingers is refused} -body {
+    talload::device::check [dict replace $design group_fingers 0]
+} -returnCodes error -match glob -result {design group_fingers must be above zero*}
+
+test device-range-missing {a missing design key is refused naming it} -body {
+    talload::device::check [dict remove $design mim_side]
+} -returnCodes error -result {design key mim_side is missing}
+
+test device-range-before-run {an out-of-range design is refused before ngspice runs} -body {
+    with_ngspice [file join $scratch absent ngspice] {
+        talload::device::run [dict replace $design length 0.1] $network [file join $scratch range]
+    }
+} -returnCodes error -match glob -result {design length = 0.1 is outside 0.45 to 10.0 um*}
+
 # parser
 set full_log {ron_w = 1.703179e+03
 ron_w_fixed = 1.703412e+03

@@ -32,6 +32,36 @@ namespace eval talload::device {
     variable mim_area 1.5e-15
     variable mim_edge 40e-18
     variable mim_side_min 2.0
+
+    # design ranges: the kit's sg13_hv_nmos and cap_cmim, the generator, the tool
+    variable ranges [list \
+        finger_w       {1.2 10.0 um "the split straps of the layout need 1.2 um, the kit draws sg13_hv_nmos up to 10 um"} \
+        length         {0.45 10.0 um "the kit's sg13_hv_nmos"} \
+        vgs_on         {1.0 3.3 V "above threshold, and within the specification's hv_vgs_stress limit"} \
+        vds_peak_ratio {3.0 4.0 "" "class-E peak over supply"} \
+        ron_fraction   {0.01 0.2 "" "switch Ron over R_E"} \
+        mim_side       [list $mim_side_min 28.8 um "the sizing's smallest unit, and a bank row's metal5 plate under 30 um without slits"]]
+}
+
+# design keys against their ranges, before any run
+proc talload::device::check {design} {
+    variable ranges
+    foreach {key range} $ranges {
+        lassign $range low high unit reason
+        set value [get design $design $key]
+        if {$value < $low || $value > $high} {
+            error [format "design %s = %s is outside %s to %s%s (%s)" $key [dict get $design $key] \
+                $low $high [expr {$unit eq "" ? "" : " $unit"}] $reason]
+        }
+    }
+    set group_fingers [count design $design group_fingers]
+    set length [get design $design length]
+    set largest [talload::finger::group_fingers_max $length]
+    if {$group_fingers < 1 || $group_fingers > $largest} {
+        error [format "design group_fingers = %s is outside 1 to %d at length %s um (the far finger must stay within %g um of a tie)" \
+            [dict get $design group_fingers] $largest $length $talload::finger::tie_distance_max]
+    }
+    return $design
 }
 
 proc talload::device::get {where values key} {
@@ -377,6 +407,8 @@ proc talload::device::pick {design network figures} {
 
 proc talload::device::run {design network build} {
     variable corners
+
+    check $design
 
     set figures [dict create]
     foreach corner [dict keys $corners] {

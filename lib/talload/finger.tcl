@@ -1,11 +1,20 @@
 package require Tcl 8.6
 package provide talload::finger 0.1
 
-# finger group rules of the switch layout, in um
+# finger group and column rules of the switch layout, in um
 namespace eval talload::finger {
     variable contact 0.16
     variable contact_gate 0.11
     variable diff_end 0.15
+
+    variable spine_gap 0.6
+    variable bus_width 1.0
+    variable bus_gap 0.6
+    variable vss_spine_width 8.0
+    variable tap_width 0.6
+
+    # LU.b, diffusion to the nearest substrate tie
+    variable tie_distance_max 20.0
 }
 
 # diffusion length beside a contact column, gate edge to gate edge or to the end
@@ -40,4 +49,28 @@ proc talload::finger::diffusion {finger_w group_fingers} {
         dict set result $key [expr {$value / $group_fingers}]
     }
     return $result
+}
+
+# far end of a group from the tap under an inner vss spine, the farthest tie
+proc talload::finger::tie_distance {length group_fingers} {
+    variable contact
+    variable contact_gate
+    variable diff_end
+    variable spine_gap
+    variable bus_width
+    variable bus_gap
+    variable vss_spine_width
+    variable tap_width
+    set pitch [expr {$length + 2.0 * ($contact_gate + $contact / 2.0)}]
+    expr {($vss_spine_width - $tap_width) / 2.0 + $spine_gap + $bus_width + $bus_gap \
+        + 2.0 * $diff_end + $group_fingers * $pitch}
+}
+
+proc talload::finger::group_fingers_max {length} {
+    variable tie_distance_max
+    set fingers 0
+    while {[tie_distance $length [expr {$fingers + 1}]] <= $tie_distance_max + 1e-9} {
+        incr fingers
+    }
+    return $fingers
 }
