@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below is a failing case that the review worked by hand or in a short ngspice run, the fix that the plan took, and what covers the case now. "Not run yet" means that the part is not built, and its row stays in ``signoff/pending``.
+The plan was reviewed before any design work. Each finding below is a failing case, the fix that the plan took, and what covers the case now. "Not run yet" means that the part is not built, and its row stays in ``signoff/pending``.
+
+The figures in the failing cases of findings 1 to 11 and 15 to 19 come from the plan's reviews (ngspice 45, the kit's models, ideal gate sources, no extraction). They were not run in this repository, and each is marked "(plan review)" until a bench of the project reproduces it. The figures of findings 12 to 14 come from this repository, from the run or the hand calculation that the row names.
 
 Plan review
 -----------
@@ -16,52 +18,52 @@ Plan review
      - Fix
      - Covered by
    * - 1
-     - The peak V_DS of 3.30 VDD1 assumed a DC feed at Q = 12. With the bond-wire feed an ideal switch gives 3.56 VDD1 (3.92 V at VDD1 = 1.1 V), and fast_cold with best-case MIM reached 3.93 V. A 40 % conduction angle still gave 3.88 V, and 35 % cost Pout at slow_hot.
+     - The peak V_DS of 3.30 VDD1 assumed a DC feed at Q = 12. With the bond-wire feed an ideal switch gives 3.56 VDD1 (3.92 V at VDD1 = 1.1 V), and fast_cold with best-case MIM reached 3.93 V. A 40 % conduction angle still gave 3.88 V, and 35 % cost Pout at slow_hot. (plan review)
      - high
      - Ceiling and loss budget use the benches' part models. The padding above the class-E value is the lever, bounded at 3.45 V at fast_cold and 1.1 V in the device sweep. The conduction angle stays at 50 %.
      - Not run yet: the vds_peak row and the device sweep. The design file states the peak ratio 3.56, which the device step uses for the Coss average.
    * - 2
-     - A driver cascode gate at VDD2 does not switch (4.86 kohm um at V_GS = 1.2 V, 6.98 at ss and 85 C). Had the drain reached 3.3 VDD2 at +10 %, the cascode would see 3.61 to 3.72 V. L3 in bond-wire range forces at least 31 mW of driver power, which the budget left out.
+     - A driver cascode gate at VDD2 does not switch (4.86 kohm um at V_GS = 1.2 V, 6.98 at ss and 85 C). Had the drain reached 3.3 VDD2 at +10 %, the cascode would see 3.61 to 3.72 V. L3 in bond-wire range forces at least 31 mW of driver power, which the budget left out. (plan review)
      - high
      - Cascode gate on its own pin VB3 at 2.0 to 2.2 V, decoupled on the macro. Driver drain peak held to 3.0 VDD2. L3 and L4 may be parallel bond wires. Driver DC power in the loss budget.
      - Not run yet: the driver step and the lv_stress and hv_vds_stress rows.
    * - 3
-     - AM-AM misses the 1 dB row (+1.05 to +2.03 dB at tt, +1.29 dB at slow_hot). Gate drive leaks through C_GD into the load as a term that does not fall with VDD1.
+     - AM-AM misses the 1 dB row (+1.05 to +2.03 dB at tt, +1.29 dB at slow_hot). Gate drive leaks through C_GD into the load as a term that does not fall with VDD1. (plan review)
      - high
      - The amam bench prints the output at VDD1 = 0. The device sweep bounds the error at 0.178 V to 0.7 dB. Levers are width, gate swing and a neutralising inductor, then a cascode main stage, then out_of_reach after three recorded attempts.
      - Not run yet: the amam bench and the device sweep.
    * - 4
-     - The main stage alone missed Pout and PAE at tt with 1530 um (14.5 dBm, 48 % drain efficiency, 33.7 mW of gate power). The small-signal switch model leaves out about 3.6 pC of charge per edge.
+     - The main stage alone missed Pout and PAE at tt with 1530 um (14.5 dBm, 48 % drain efficiency, 33.7 mW of gate power). The small-signal switch model leaves out about 3.6 pC of charge per edge. (plan review)
      - high
      - A transient sweep of the real switch with the planned gate waveform picks width, gate swing and padding, gate power counted, before the driver is sized.
      - Not run yet. The device step of this landing gives only the small-signal start point (Ron, Coss, C_GG per micron).
    * - 5
-     - L4 at 0.3 nH caps the width near 1940 um, and Pout at slow_hot stayed below 15.5 dBm up to 2000 um.
+     - L4 at 0.3 nH caps the width near 1940 um, and Pout at slow_hot stayed below 15.5 dBm up to 2000 um. (plan review)
      - high
      - L4 may be 1 to 3 parallel bond wires. The width is sized at slow_hot for 0.5 dB over the pout row. The L4 bound counts the driver seen through the coupling cap.
      - Not run yet: the device sweep and the driver step. The device step reports C_GG per micron at 2 f0 at all three corners.
    * - 6
-     - One 160-period pss of a 300-finger switch with RC straps took 335 s on one thread, about 530 core-minutes for a whole run.
+     - One 160-period pss of a 300-finger switch with RC straps took 335 s on one thread, about 530 core-minutes for a whole run. (plan review)
      - high
      - Short forms, a measured settling count and a runtime table in every landing. The whole CI is held to 90 core-minutes.
      - ``doc/runtime.md`` of this landing. No bench runs yet.
    * - 7
-     - Half width raised PAE at tt, and padding removal left PAE above 30 % while the peak V_DS reached 5.30 V, so these faults could not catch on PAE alone.
+     - Half width raised PAE at tt, and padding removal left PAE above 30 % while the peak V_DS reached 5.30 V, so these faults could not catch on PAE alone. (plan review)
      - medium
      - Faults re-run once the width comes from the sweep. Padding removal also names the vds_peak row. An own check holds the macro to the tool's prediction.
      - ``padding_removed_lvs`` runs in every signoff run. The PAE and V_DS variants and the half-width faults are not added yet.
    * - 8
-     - A coupling cap above 3 C_GS makes the f0 transfer exceed 1, and the main gate peaks at VB1 + 3.0 to 3.4 V against the 3.3 V row.
+     - A coupling cap above 3 C_GS makes the f0 transfer exceed 1, and the main gate peaks at VB1 + 3.0 to 3.4 V against the 3.3 V row. (plan review)
      - medium
      - The driver step sizes the coupling cap and the drive for a main-gate V_GS below 3.1 V at +10 % supplies.
      - Not run yet: the driver step and the hv_vgs_stress row.
    * - 9
-     - The datasheet read report.json before signoff wrote it, Magic wrote the LEF into the committed path, and no bench swept Pin for the Verilog-A fit.
+     - The datasheet read report.json before signoff wrote it, Magic wrote the LEF into the committed path, and no bench swept Pin for the Verilog-A fit. (plan review)
      - medium
      - LEF built into ``build/`` and compared with the committed view. Datasheet after ``signoff run``. A Pin bench outside CI feeds the fit.
      - Not run yet: no views are written in this landing.
    * - 10
-     - VDD1 = -1.0 V gave a valid-looking design, Pout = 0 was refused naming RL, and Pout = -0.06 failed inside sqrt naming no key.
+     - VDD1 = -1.0 V gave a valid-looking design, Pout = 0 was refused naming RL, and Pout = -0.06 failed inside sqrt naming no key. (plan review)
      - low
      - Each key is checked alone (present, finite, above zero) and named, then RL > R_E.
      - ``tests/core.test``: 0, -1, nan, inf, a garbled number and a missing key for every input, VDD1 = -1.0 V, RL at and just above R_E, and the kit name nokit.
@@ -69,7 +71,7 @@ Plan review
 Second review
 -------------
 
-A second reading of the plan and the specification raised four more cases. Each was checked with the shortest run or hand calculation named below.
+A second reading of the plan and the specification raised four more cases. Cases 12 to 14 were checked in this repository, by the run or hand calculation that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +83,7 @@ A second reading of the plan and the specification raised four more cases. Each 
      - Fix
      - Covered by
    * - 11
-     - A main stage at its 15.5 dBm bound at slow_hot carries about 120 mA rms in the switch, so 0.3 ohm of strap and via resistance beside a 1.1 ohm Ron loses about the whole 0.5 dB margin. A capacitance-only extraction in CI would show the pout and pae rows met while an rc run misses them.
+     - A main stage at its 15.5 dBm bound at slow_hot carries about 120 mA rms in the switch, so 0.3 ohm of strap and via resistance beside a 1.1 ohm Ron loses about the whole 0.5 dB margin. A capacitance-only extraction in CI would show the pout and pae rows met while an rc run misses them. (plan review)
      - high
      - Every cell is extracted with R and C (``parasitics = "rc"`` in ``signoff/pa2g45.toml``), so the rows that signoff judges, in CI and at a release, run on the rc netlist of the layout just built. No capacitance-only figure gates anything.
      - The switch cell's pex in every signoff run. The strap resistance of the drawn switch is in ``doc/switch_cell.md``.
@@ -94,9 +96,49 @@ A second reading of the plan and the specification raised four more cases. Each 
      - Parallel bond wires were modelled without mutual inductance. Two 0.54 mm wires at 0.1 mm pitch have M = 0.168 nH by the Grover filament formula, so the pair is 0.354 nH instead of 0.27 nH and the main gate resonates at 1.75 f0 with 3.9 pF.
      - high
      - The bond-wire model states its pitch and couples parallel wires, the downbond array included, and the driver step chooses wire count and length from the coupled inductance.
-     - Hand calculation above. Not built yet: the off-macro models and the driver step, under their pending rows.
+     - Hand calculation: M = 0.2 l (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l) nH with l = 0.54 mm and d = 0.1 mm gives 0.168 nH, and (0.54 + 0.168) / 2 = 0.354 nH. Not built yet: the off-macro models and the driver step, under their pending rows.
    * - 14
      - ``talload size`` needed the loss figures of later steps. On a clean build it would design for zero loss (R_E 43 ohm), and a ``device.tcl`` left by an earlier run would make two builds differ.
      - high
      - The design file states a loss estimate (``loss_db``), ``talload size`` reads nothing else, and no step reads a file of an earlier build. The loop over size, device and driver until Pout_design settles comes with the loss budget.
      - ``tests/core.test`` (core-loss-estimate, core-re-60mw). The loop is not built yet, under the sizing core's pending row.
+
+Review of the main-stage change
+-------------------------------
+
+The device step, the main-stage topology, the benches and the data flow changed after studies of the main stage alone. A review of that change raised five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The sweep ran in every CI build. One candidate needs about 12 transients at about 9 core-minutes on the schematic, so 90 core-minutes hold about ten candidates against 81 for a three-level grid of the single switch. (plan review)
+     - high
+     - The sweep runs outside CI (``make sweep``) and writes the chosen point with its predicted figures to the committed, generated ``designs/pa2g45.point.tcl``. CI builds from it, and the sizing prediction check holds the benches to the prediction.
+     - Not built yet, under the sweep's and the sizing prediction check's pending rows.
+   * - 16
+     - With VB1 below threshold the two-harmonic drive conducts for 36.7 to 37.3 % of the period, while eqs. (1) to (5) assume 50 %. An ideal switch at 37 % gave 1.24 V at turn-on and 37.0 mW against 48.1 mW at 50 %. (plan review)
+     - high
+     - The sweep trims the padding and C1 around the closed form and reports the duty and the V_DS at turn-on of every point. The ideal-switch ZVS check of the closed form stays at 50 %.
+     - Not built yet: the sweep and the zvs_ideal check, under their pending rows.
+   * - 17
+     - The single thick-oxide switch cannot hold V_GD: a run at fast_cold, 1.1 V and +10 % drive gave a peak V_DS of 3.09 V with V_GD 3.59 V. The cascode alone missed AM-AM (0.85 dB against 0.7 dB) and its stack held 3.9 pF against 1.96 pF of C_DS. (plan review)
+     - high
+     - The single switch stays only as the first recorded attempt, with V_GD held to 3.3 V as a row of the project's own. The cascode is the main stage, and the sweep treats R_E, the widths and a finite gate capacitor on the common-gate device as variables.
+     - Not built yet: the main bench and the sweep's three recorded attempts, under their pending rows.
+   * - 18
+     - The idle oscillation of the study lay at 3.1 to 3.5 GHz, next to 1.41 f0, where the driver's L3C3 tank is tuned, so a cell-only idle bench misses the loop through the coupling cap. (plan review)
+     - medium
+     - The idle bench also runs on the whole macro with the driver biased and rf_in on 50 ohm, at every corner.
+     - Not built yet: the idle bench and the macro, under their pending rows.
+   * - 19
+     - The device step read the extracted cell, but the layout is drawn after the device step, so the checked cell was not the built cell and the padding could go negative.
+     - medium
+     - ``make`` draws, extracts, trims the padding by the extracted drain capacitance and redraws until the padding changes by less than one MIM unit, at most three passes, and stops with the figures if the padding would go negative.
+     - Not built yet, under the device step's pending row. The device step reads only the design file and the network today.
