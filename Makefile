@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle study-ron clean
+.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings clean
 
 all: table netlist layout
 
@@ -49,6 +49,9 @@ clean:
 
 study-idle:
 	bash decks/study/run_idle.sh all
+
+study-sizings:
+	bash decks/study/other_sizings.sh
 
 # on-resistance of the schematic and of signoff's rc netlist, after signoff run
 study-ron:

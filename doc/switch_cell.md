@@ -14,13 +14,30 @@ The class-E main switch is a single `sg13_hv_nmos` of `fingers` fingers (W = `fi
 
 The fingers are drawn in groups of `group_fingers`. Each group is one Activ strip with its gates between contact columns at a pitch of L + 0.38 um, and even columns are drains. A poly bar with a contact row, Metal1 and Metal2 runs above and below every group, so each gate finger is contacted at both ends and neighbouring groups share a bar.
 
-Inside a group the drain is collected over the upper half of the fingers and the source over the lower half. Metal2 is drawn on a drain column only under the drain strap and on a source column only under the source strap, with stacked Via1 and Via2 into Metal3 and Metal4 straps that run across the group. The straps of the two nets are 1 um apart (less for fingers under 1.84 um). This keeps drain and source metal from overlapping, which halved the drain-to-vss wiring capacitance against full-length Metal2 on every column.
+Inside a group the drain is collected over the upper half of the fingers and the source over the lower half. Metal2 is drawn on a drain column only under the drain strap and on a source column only under the source strap, with stacked Via1 and Via2 into Metal3 and Metal4 straps that run across the group. The straps of the two nets are 1 um apart (less for fingers under 1.84 um). This keeps drain and source metal from overlapping.
 
 Groups are stacked into columns, and the number of columns is chosen to make the transistor region roughly square. Columns alternate in direction, so neighbouring columns share a vertical spine. Spines alternate between vss (8 um, Metal3 to TopMetal2) and drain (12 um, Metal3 to TopMetal1). The drain spines drop to a TopMetal1 header under the array, and the vss spines join a TopMetal2 header over its top. Each column has its own 1 um Metal2 gate bus on its vss side, and a Metal2 header above the top bars joins the buses. Exactly one Metal2 feed leads from that header to the main_gate pad, so cutting the feed leaves every gate open.
 
-A closed p+ guard ring (Activ, pSD and ThickGateOx with one contact row and Metal1, 0.6 um wide) surrounds all columns, the buses and the gate header, and is tied to vss through Via1 and Via2 under the outer vss spines. With three or more columns, a p+ tap of the same build is placed under each inner vss spine, so every column has a tie along its vss side. The far end of a 16-finger group is then 15.8 um from a tie, within the 20 um of LU.b.
+A closed p+ guard ring (Activ, pSD and ThickGateOx with one contact row and Metal1, 0.6 um wide) surrounds all columns, the buses and the gate header, and is tied to vss through Via1 and Via2 under the outer vss spines. With three or more columns, a p+ tap of the same build is placed under each inner vss spine, so every column has a tie along its vss side. The far end of a 16-finger group at L = 0.45 um is then 15.8 um from the guard ring and 19.5 um from an inner tap, within the 20 um of LU.b.
 
 The padding bank is placed under the drain header. Its units are drawn in rows at the MIM.b spacing of 0.6 um, each row on its own Metal5 bottom plate (0.6 um margin) joined to the first vss spine, and under one TopMetal1 strip that covers the Vmim fields of the row and joins the drain spines. Rows are kept separate so that no plate is wider than the 30 um that needs slits.
+
+## Schematic
+
+The schematic `templates/pa2g45_switch.spice` holds one `sg13_hv_nmos` line with ng = 1 and m = `fingers`, and one `cap_cmim` line with m = `mim_units`. LVS matches it after parallel devices are merged. One finger per multiplicity keeps the card's 35 ohm gate offset per finger, as in the extracted netlist, where Magic writes each finger as its own device.
+
+The drain and source diffusion of a finger is given explicitly as `as`, `ad`, `ps` and `pd`, averaged over a group as drawn. Inner contact columns are 0.38 um long and shared by two fingers. The end columns are 0.34 um long and belong to one finger, and both are drains. Perimeters count the gate edge, as Magic's extraction does. The rules come from `lib/talload/finger.tcl`, which the generator reads too.
+
+| quantity | per finger, W = 5 um, 16-finger group |
+|---|---|
+| as | 0.95 um2 |
+| ad | 1.04375 um2 |
+| ps | 5.38 um |
+| pd | 6.0425 um |
+
+Because the junction capacitance is linear in area and perimeter, the averaged line has the drain capacitance of the fingers as extracted (test `finger-forms`, within 1e-4 at 0, 1.78 and 3.56 V). The kit's formula for ng = 16 puts sources on both ends and gives less, and a lone finger with the card's defaults gives more. The device step characterises the same averaged form, so the padding is sized from the capacitance that the schematic and the extracted cell carry. Test `device-written-coss` runs the written netlist in ngspice (gate off, charge-averaged over 0 to 3.56 V at f0, tt and cap_typ) and holds its drain capacitance to Coss plus the drawn padding within 3 %.
+
+A group may hold at most as many fingers as keep its far end within the 20 um of LU.b from the tap under an inner vss spine (16 at L = 0.45 um, 15 at 0.5 um). The design range check refuses a larger group before any run, and the generator refuses it too.
 
 ## Building
 
@@ -30,7 +47,7 @@ The cell is built by `make layout`, which runs
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/switch.tcl
 ```
 
-with `SWITCH_DEVICE` (the sizing dict) and `SWITCH_BUILD` (the output folder) set, and writes `build/pa2g45/gds/pa2g45_switch.gds` and `build/pa2g45/mag/pa2g45_switch.mag`. Without these variables the generator reads `build/pa2g45/device.tcl` and writes under `build/pa2g45`. A Tcl error makes Magic exit with status 1. All coordinates are handled in integer nanometres on the 5 nm grid. The schematic is `templates/pa2g45_switch.spice`, one `sg13_hv_nmos` with m = `fingers` and one `cap_cmim` with m = `mim_units`, which LVS matches after parallel devices are merged.
+with `SWITCH_DEVICE` (the sizing dict) and `SWITCH_BUILD` (the output folder) set, and writes `build/pa2g45/gds/pa2g45_switch.gds` and `build/pa2g45/mag/pa2g45_switch.mag`. Without these variables the generator reads `build/pa2g45/device.tcl` and writes under `build/pa2g45`. A Tcl error makes Magic exit with status 1. All coordinates are handled in integer nanometres on the 5 nm grid.
 
 Fingers narrower than 1.2 um are refused, because each half of a finger must hold a via row under its strap.
 
@@ -46,15 +63,7 @@ The figures below come from `signoff run signoff/pa2g45.toml` (signoff 1.6c) in 
 | pa2g45_switch.area_um2 | 7527.6 (61.56 um x 122.28 um) |
 | pa2g45_switch.wiring_fF | 622.7 |
 
-The wiring capacitance splits as follows in the extracted netlist of an earlier run of the same layout (`--only drc,lvs,pex`, same cell settings).
-
-| between | fF |
-|---|---|
-| main_drain and vss | 265.7 |
-| main_gate and vss | 258.6 |
-| main_drain and main_gate | 98.3 |
-
-The drain-to-vss part adds to C_oss and the padding bank, and the sizing does not take it off the padding yet. Note that Magic counts the fringe from the contact columns onto the gate poly as wiring, which makes up most of the two gate terms.
+The extracted drain-to-vss wiring adds to C_oss and the padding bank, and the sizing does not take it off the padding yet. The split of the wiring capacitance between the ports was not recorded for this layout.
 
 The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once outside signoff after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
 
@@ -63,28 +72,23 @@ The on-resistance of the schematic and of signoff's rc netlist was compared by `
 | 2.5 V | 0.852 ohm | 1.046 ohm |
 | 1.2 V | 2.371 ohm | 2.563 ohm |
 
-About 0.06 ohm of the 0.19 ohm is the contact resistance that Magic puts in series with each finger terminal, and the rest is spread over the straps, spines and headers between the fingers and the port labels. This is the reason the cell is extracted with R and C in every signoff run.
+The difference is the wiring resistance of the extracted cell, which is the reason the cell is extracted with R and C in every signoff run.
 
 ## Other sizings
 
-The generator was also run with these sizings, and signoff passed drc, lvs and pex for each.
+`make study-sizings` (script `decks/study/other_sizings.sh`, outside CI) draws the cell with the sizings below from a copy of the repository each, and runs `signoff run signoff/pa2g45.toml --only drc,lvs` on it. The figures come from one run on copies of commit f5f3df5. Pex was not run on these sizings.
 
-| groups x fingers | finger_w (um) | L (um) | MIM units x side (um) |
-|---|---|---|---|
-| 2 x 4 | 5.0 | 0.45 | 2 x 10.0 |
-| 3 x 5 | 1.2 | 0.45 | 7 x 4.0 |
-| 4 x 48 | 5.0 | 0.45 | 3 x 10.0 |
-| 10 x 64 | 5.0 | 0.455 | 3 x 10.0 |
-| 5 x 7 | 3.33 | 0.5 | 5 x 7.5 |
-| 30 x 16 | 8.0 | 0.6 | 14 x 20.0 |
-
-Note that the kit's LU.b rule flags only diffusion shapes with no part within 20 um of a tie. Groups of more than about 21 fingers at L = 0.45 um therefore pass DRC although their far fingers lie more than 20 um from a tie.
+| groups x fingers | finger_w (um) | L (um) | MIM units x side (um) | drc | lvs | area (um2) |
+|---|---|---|---|---|---|---|
+| 2 x 4 | 5.0 | 0.45 | 2 x 10.0 | pass | pass | 1219.8 |
+| 3 x 5 | 1.2 | 0.45 | 7 x 4.0 | pass | pass | 1112.6 |
+| 4 x 16 | 5.0 | 0.45 | 3 x 10.0 | pass | pass | 2111.2 |
+| 10 x 14 | 5.0 | 0.6 | 3 x 10.0 | pass | pass | 3467.4 |
+| 5 x 7 | 3.33 | 0.5 | 5 x 7.5 | pass | pass | 1845.1 |
+| 30 x 16 | 8.0 | 0.45 | 14 x 20.0 | pass | pass | 18046.3 |
+| 6 x 1 | 10.0 | 10.0 | 2 x 28.8 | pass | pass | 6481.5 |
+| 4 x 48 | 5.0 | 0.45 | 3 x 10.0 | refused by the range check | | |
 
 ## Planted faults
 
-| patch | change | check that fails |
-|---|---|---|
-| tests/faults/gate_feed_open.patch | the Metal2 feed from the gate header to the pad is not drawn | lvs (main_gate lacks the gates) |
-| tests/faults/padding_removed_lvs.patch | the bank rows are not drawn | lvs (no cap_cmim in the layout) |
-| tests/faults/mim_spacing_cut.patch | the second unit of the first bank row moves 0.1 um toward the first | drc (MIM.b) |
-| tests/faults/guard_ring_deleted.patch | the guard ring is not drawn | `make ringcheck`, and lvs and drc as well |
+The layout faults (gate_feed_open, padding_removed_lvs, mim_spacing_cut and guard_ring_deleted) are listed in `doc/faults.md`.
