@@ -3,6 +3,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases designs]
 set build [file join [configure -tmpdir] cli]
+lappend auto_path [file join $root lib talload]
+package require talload::core
 
 proc talload {args} {
     global root
@@ -11,7 +13,7 @@ proc talload {args} {
 
 test cli-size {size writes the network of the default design} -body {
     talload size -build $build
-    dict get [source [file join $build network.tcl]] name
+    dict get [talload::core::read [file join $build network.tcl]] name
 } -result pa2g45
 
 test cli-nokit {a design file with the kit nokit is refused} -body {
@@ -20,7 +22,24 @@ test cli-nokit {a design file with the kit nokit is refused} -body {
 
 test cli-garbled {a garbled design file is refused} -body {
     talload size [file join $cases garbled.tcl] -build $build
-} -returnCodes error -match glob -result {talload size: wrong # args*}
+} -returnCodes error -match glob -result {talload size: *garbled.tcl: wrong # args*}
+
+test cli-exec {a design file that calls exec is refused and touches nothing} -setup {
+    set here [pwd]
+    set work [file join [configure -tmpdir] cli_exec]
+    file delete -force $work
+    file mkdir $work
+    cd $work
+} -body {
+    catch {talload size [file join $cases exec.tcl] -build $build} message
+    if {[file exists touched_by_exec]} {
+        error "the design touched [file join $work touched_by_exec]"
+    }
+    set message
+} -cleanup {
+    cd $here
+    file delete -force $work
+} -match glob -result {talload size: *exec.tcl: calls 'exec', which a dict file may not*}
 
 test cli-missing {a missing design file is refused} -body {
     talload size [file join $cases nothing.tcl] -build $build

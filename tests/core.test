@@ -1,10 +1,18 @@
 package require tcltest 2.5
 namespace import tcltest::*
-lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib talload]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases designs]
+lappend auto_path [file join $root lib talload]
 package require talload::core
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc write_text {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
 }
 
 set design [dict create name t kit ihp-sg13g2 pout 0.0316 loss_db 2.8 \
@@ -132,6 +140,111 @@ test core-read-garbled {a garbled result file fails} -body {
     } finally {
         file delete $path
     }
-} -returnCodes error -match glob -result {wrong # args*}
+} -returnCodes error -match glob -result {*garbled.tcl: wrong # args*}
+
+test core-read-brace {a result file with an open brace fails naming it} -body {
+    set path [file join [configure -tmpdir] brace.tcl]
+    write_text $path "dict create a \{1\n"
+    try {
+        talload::core::read $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*brace.tcl: missing close-brace}
+
+test core-read-pa2g45 {the design pa2g45 reads back with its name} -body {
+    dict get [talload::core::read [file join $root designs pa2g45.tcl]] name
+} -result pa2g45
+
+test core-read-hundred {a result file of a hundred keys reads back equal} -body {
+    set path [file join [configure -tmpdir] hundred.tcl]
+    set value [dict create]
+    for {set index 0} {$index < 100} {incr index} {
+        dict set value key$index [list [expr {$index * 0.5}] {a b}]
+    }
+    talload::core::write $path $value
+    set back [talload::core::read $path]
+    file delete $path
+    expr {$back eq $value}
+} -result 1
+
+# files that run more than dict create
+test core-read-exec {exec in a design file is refused and never runs} -setup {
+    set touched [file join [configure -tmpdir] touched]
+    file delete $touched
+    set path [file join [configure -tmpdir] exec.tcl]
+    write_text $path "exec touch [list $touched]\ndict create name exec_case\n"
+} -body {
+    list [catch {talload::core::read $path} message] $message [file exists $touched]
+} -cleanup {
+    file delete $path $touched
+} -result [list 1 "[file join [configure -tmpdir] exec.tcl]: calls 'exec', which a dict file may not" 0]
+
+test core-read-loop {a design file with while 1 is refused} -body {
+    talload::core::read [file join $cases loop.tcl]
+} -returnCodes error -match glob -result {*loop.tcl: calls 'while', which a dict file may not}
+
+test core-read-set {set ahead of dict create is refused} -body {
+    talload::core::read [file join $cases set.tcl]
+} -returnCodes error -match glob -result {*set.tcl: calls 'set', which a dict file may not}
+
+test core-read-dict-for {dict for is refused} -body {
+    talload::core::read [file join $cases dict_for.tcl]
+} -returnCodes error -match glob -result {*dict_for.tcl: calls 'dict for', which a dict file may not}
+
+test core-read-dict-with {dict with is refused} -body {
+    talload::core::read [file join $cases dict_with.tcl]
+} -returnCodes error -match glob -result {*dict_with.tcl: calls 'dict with', which a dict file may not}
+
+test core-read-namespaced {::tcl::dict::for is refused} -body {
+    talload::core::read [file join $cases namespaced.tcl]
+} -returnCodes error -match glob -result {*namespaced.tcl: calls '::tcl::dict::for', which a dict file may not}
+
+# commands a safe interpreter keeps in namespaces
+set count 0
+foreach command {
+    {::tcl::string::repeat a 3}
+    {tcl::string::length a}
+    {::tcl::info::commands}
+    {::tcl::mathop::+ 1 2}
+    {::oo::class create thing}
+    {::oo::object new}
+} {
+    set name [lindex $command 0]
+    test core-read-namespaced-[incr count] "$name is refused" -body {
+        set path [file join [configure -tmpdir] namespaced.tcl]
+        write_text $path "$command\ndict create a 1\n"
+        try {
+            talload::core::read $path
+        } finally {
+            file delete $path
+        }
+    } -returnCodes error -match glob -result "*namespaced.tcl: calls '$name', which a dict file may not"
+}
+
+test core-read-limit {a file of 5000 dict create lines passes the command limit} -body {
+    set path [file join [configure -tmpdir] limit.tcl]
+    write_text $path [string repeat "dict create a 1\n" 5000]
+    try {
+        talload::core::read $path
+    } finally {
+        file delete $path
+    }
+} -returnCodes error -match glob -result {*limit.tcl: passes the limit of * commands for a dict file}
+
+test core-read-no-dict {a file of comments only is refused} -body {
+    talload::core::read [file join $cases no_dict.tcl]
+} -returnCodes error -match glob -result {*no_dict.tcl does not hold a dict*}
+
+test core-read-children {no child interpreter outlives a read} -body {
+    foreach name {loop set dict_for dict_with namespaced no_dict garbled nokit} {
+        catch {talload::core::read [file join $cases $name.tcl]}
+    }
+    set path [file join [configure -tmpdir] limit.tcl]
+    write_text $path [string repeat "dict create a 1\n" 5000]
+    catch {talload::core::read $path}
+    file delete $path
+    interp children
+} -result {}
 
 cleanupTests

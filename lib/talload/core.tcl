@@ -5,6 +5,9 @@ namespace eval talload::core {
     variable kits {ihp-sg13g2}
     variable positive {pout loss_db f0 vdd1 rl q}
 
+    # commands a dict file may run
+    variable read_limit 1000
+
     # paper's values for the comparison column
     variable paper {re 21.5 f0 2.5e9 l 0.93e-9 cds 2.17e-12 l2 1.18e-9}
 }
@@ -113,12 +116,55 @@ proc talload::core::write {path value} {
 }
 
 proc talload::core::read {path} {
+    variable read_limit
+
     if {![file exists $path]} {
         error "$path is missing"
     }
-    set value [uplevel #0 [list source $path]]
-    if {[catch {dict size $value}]} {
-        error "$path does not hold a dict"
+    set in [open $path]
+    try {
+        set text [::read $in]
+    } finally {
+        close $in
+    }
+
+    # bare child with dict create
+    set child [interp create -safe]
+    try {
+        $child limit command -value [expr {[$child eval {info cmdcount}] + $read_limit}]
+        set spaces [$child eval {namespace children ::}]
+        foreach command [$child eval {info commands}] {
+            $child hide $command
+        }
+        # hiding covers global names only, so the namespaced commands
+        # (::tcl::dict::for, ::oo::class) go with their namespaces
+        $child invokehidden namespace delete {*}$spaces
+        $child alias dict apply {{args} {
+            if {[lindex $args 0] ne "create"} {
+                return -code error -errorcode {TALLOAD READ REFUSED} \
+                    [string trim "dict [lindex $args 0]"]
+            }
+            dict create {*}[lrange $args 1 end]
+        }}
+
+        try {
+            set value [$child eval $text]
+        } trap {TCL LOOKUP COMMAND} {message options} {
+            set command [lindex [dict get $options -errorcode] 3]
+            error "$path: calls '$command', which a dict file may not"
+        } trap {TALLOAD READ REFUSED} {message} {
+            error "$path: calls '$message', which a dict file may not"
+        } trap {TCL LIMIT} {} {
+            error "$path: passes the limit of $read_limit commands for a dict file"
+        } on error {message} {
+            error "$path: $message"
+        }
+    } finally {
+        interp delete $child
+    }
+
+    if {![dict size $value]} {
+        error "$path does not hold a dict with keys"
     }
     return $value
 }

@@ -1,0 +1,1 @@
+# 2.45 GHz two-stage class-E macro on ihp-sg13g2
