@@ -54,7 +54,7 @@ test core-hand {C_DS, L and C1 against a hand calculation} -body {
 } -result {2.028 1.002 1.466}
 
 test core-re-60mw {60 mW design power at 1.0 V gives R_E 22.75 ohm} -body {
-    set net [talload::core::size [dict replace $design pout 0.06 loss_db 1e-12]]
+    set net [talload::core::size [dict replace $design pout 0.06 loss_db 0]]
     format %.2f [dict get $net re]
 } -result 22.75
 
@@ -76,6 +76,16 @@ test core-rl-below-design {a design whose R_E exceeds RL is refused} -body {
     talload::core::size [dict replace $design rl 20.0]
 } -returnCodes error -match glob -result {rl (20.0 ohm) must exceed re*}
 
+# lossless estimate, R_E = 1.365 * 1.0^2 / 0.0316 = 43.196 ohm
+test core-loss-zero {loss_db = 0 keeps the design power at pout} -body {
+    set net [talload::core::size [dict replace $design loss_db 0]]
+    list [expr {[dict get $net pout_design] == 0.0316}] [format %.3f [dict get $net re]]
+} -result {1 43.196}
+
+test core-loss-negative {loss_db = -1 is refused naming loss_db} -body {
+    talload::core::size [dict replace $design loss_db -1]
+} -returnCodes error -result {loss_db must not be negative (got -1.0)}
+
 # each key alone
 set count 0
 foreach key {pout loss_db f0 vdd1 rl q} {
@@ -91,7 +101,14 @@ foreach key {pout loss_db f0 vdd1 rl q} {
         0x10   {is not a number*}
         {}     {is not a number*}
     } {
-        test core-refuse-[incr count] "$key = '$value' is refused naming $key" -body {
+        incr count
+        if {$key eq "loss_db"} {
+            if {$value eq "0"} continue
+            if {$expected eq {must be above zero*}} {
+                set expected {must not be negative*}
+            }
+        }
+        test core-refuse-$count "$key = '$value' is refused naming $key" -body {
             talload::core::size [dict replace $design $key $value]
         } -returnCodes error -match glob -result "$key $expected"
     }

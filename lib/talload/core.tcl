@@ -3,7 +3,10 @@ package provide talload::core 0.1
 
 namespace eval talload::core {
     variable kits {ihp-sg13g2}
-    variable positive {pout loss_db f0 vdd1 rl q}
+    variable required {pout loss_db f0 vdd1 rl q}
+
+    # a lossless estimate is valid
+    variable zero_allowed {loss_db}
 
     # commands a dict file may run
     variable read_limit 1000
@@ -13,6 +16,8 @@ namespace eval talload::core {
 }
 
 proc talload::core::number {key value} {
+    variable zero_allowed
+
     if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$key is not a finite number (got '$value')"
     }
@@ -23,7 +28,11 @@ proc talload::core::number {key value} {
     if {abs($value) > 1e300} {
         error "$key is not a finite number (got $value)"
     }
-    if {$value <= 0.0} {
+    if {$key in $zero_allowed} {
+        if {$value < 0.0} {
+            error "$key must not be negative (got $value)"
+        }
+    } elseif {$value <= 0.0} {
         error "$key must be above zero (got $value)"
     }
     return $value
@@ -31,7 +40,7 @@ proc talload::core::number {key value} {
 
 proc talload::core::check {design} {
     variable kits
-    variable positive
+    variable required
 
     if {[catch {dict size $design}]} {
         error "design is not a dict"
@@ -45,7 +54,7 @@ proc talload::core::check {design} {
     }
 
     set clean [dict create]
-    foreach key $positive {
+    foreach key $required {
         if {![dict exists $design $key]} {
             error "$key is missing"
         }
