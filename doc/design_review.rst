@@ -65,8 +65,8 @@ Plan review
    * - 10
      - VDD1 = -1.0 V gave a valid-looking design, Pout = 0 was refused naming RL, and Pout = -0.06 failed inside sqrt naming no key. (plan review)
      - low
-     - Each key is checked alone (present, finite, above zero) and named, then RL > R_E.
-     - ``tests/core.test``: 0, -1, nan, inf, a garbled number and a missing key for every input, VDD1 = -1.0 V, RL at and just above R_E, and the kit name nokit.
+     - Each key is checked alone (present, finite, above zero, with ``loss_db`` allowed to be zero) and named, then RL > R_E. The device keys are held to the kit's, the generator's and the tool's ranges before any run.
+     - ``tests/core.test``: 0 (accepted for loss_db), -1, nan, inf, a garbled number and a missing key for every input, VDD1 = -1.0 V, RL at and just above R_E, and the kit name nokit. ``tests/device.test``: a value just past each end of each device range.
 
 Second review
 -------------

@@ -41,6 +41,14 @@ test cli-exec {a design file that calls exec is refused and touches nothing} -se
     file delete -force $work
 } -match glob -result {talload size: *exec.tcl: calls 'exec', which a dict file may not*}
 
+test cli-range {a gate length outside the kit's range is refused by size and by device} -body {
+    set design [file join $cases short_gate.tcl]
+    catch {talload size $design -build $build} size
+    catch {talload device $design -build $build} device
+    list [string match {talload size: design length = 0.1 is outside 0.45 to 10.0 um*} $size] \
+        [string match {talload device: design length = 0.1 is outside 0.45 to 10.0 um*} $device]
+} -result {1 1}
+
 test cli-missing {a missing design file is refused} -body {
     talload size [file join $cases nothing.tcl] -build $build
 } -returnCodes error -match glob -result {talload size: *nothing.tcl is missing*}

@@ -1,0 +1,18 @@
+# gate length below the kit's sg13_hv_nmos range
+dict create \
+    name short_gate \
+    kit ihp-sg13g2 \
+    pout 0.0316 \
+    loss_db 2.8 \
+    f0 2.45e9 \
+    vdd1 1.0 \
+    vdd2 1.2 \
+    rl 50.0 \
+    q 12.0 \
+    vds_peak_ratio 3.56 \
+    vgs_on 2.5 \
+    ron_fraction 0.05 \
+    finger_w 5.0 \
+    length 0.1 \
+    group_fingers 16 \
+    mim_side 10.0
