@@ -1,8 +1,8 @@
 # talload-sizer
 
-talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide switch in ngspice, and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
+talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, checks its device keys against the kit's and the generator's ranges, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide switch in ngspice, and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
 
-The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step and the main switch cell `pa2g45_switch`. The driver, the other capacitor banks, the benches and the whole macro are not built yet, and `signoff/pending` lists them.
+The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step and the main switch cell `pa2g45_switch`, whose schematic carries the drawn diffusion of every finger. The driver, the other capacitor banks, the benches and the whole macro are not built yet, and `signoff/pending` lists them.
 
 ## Use
 
@@ -11,7 +11,9 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 
-Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `tclsh tests/all.tcl` runs the Tcl tests alone.
+Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+
+Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run) and `make study-sizings`.
 
 ## Tools
 
@@ -24,11 +26,12 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | Folder | Holds |
 |---|---|
 | `designs/` | design files |
-| `lib/talload/` | sizing core, device step, netlist writer |
+| `lib/talload/` | sizing core, device step, netlist writer, finger and column rules shared with the layout |
 | `decks/device/` | ngspice decks of the device step |
+| `decks/study/` | studies run outside CI |
 | `templates/` | SPICE templates of the cells |
 | `layout/` | Magic Tcl generators |
 | `rules/` | the KLayout guard ring check |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | tcltest and pytest suites, cases and fault patches |
-| `doc/` | design review table, runtime, cell notes |
+| `doc/` | design review table, runtime, cell notes, planted faults |
