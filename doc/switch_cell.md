@@ -53,19 +53,19 @@ Fingers narrower than 1.2 um are refused, because each half of a finger must hol
 
 ## Results
 
-The figures below come from `signoff run signoff/pa2g45.toml` (signoff 1.6c) in a clean clone of this landing on 2026-12-22, with `parasitics = "rc"`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 9 units of 9.52 um.
+The figures below come from `.ci/run` (signoff 1.6c) in a clean clone of commit dd8ab6d with an empty HOME, with `parasitics = "rc"`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 7 units of 9.59 um (0.976 pF of padding against 0.986 pF of Coss at tt).
 
 | item | result |
 |---|---|
 | drc | pass, no violation in the kit's KLayout decks as signoff runs them |
 | lvs | pass, 2 devices and 3 ports match, port order as configured |
-| pex | pass, 4039 wiring resistors |
-| pa2g45_switch.area_um2 | 7527.6 (61.56 um x 122.28 um) |
-| pa2g45_switch.wiring_fF | 622.7 |
+| pex | pass, 4018 wiring resistors |
+| pa2g45_switch.area_um2 | 7536.2 |
+| pa2g45_switch.wiring_fF | 621.3 |
 
 The extracted drain-to-vss wiring adds to C_oss and the padding bank, and the sizing does not take it off the padding yet. The split of the wiring capacitance between the ports was not recorded for this layout.
 
-The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once outside signoff after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
+The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once in the same clone after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
 
 | V_GS | schematic R_on | extracted R_on |
 |---|---|---|
