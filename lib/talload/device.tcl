@@ -12,7 +12,7 @@ namespace eval talload::device {
     variable tolerance 0.02
 
     # width, length and bias of the second ron deck, also run in the unit deck
-    variable check {check_w 10.0 check_length 0.45 check_vgs 2.5}
+    variable check_point {check_w 10.0 check_length 0.45 check_vgs 2.5}
 
     # ngspice runs are bounded by count for the whole process, never by a timeout
     variable run_limit 32
@@ -37,7 +37,7 @@ namespace eval talload::device {
     variable ranges [list \
         finger_w       {1.2 10.0 um "the split straps of the layout need 1.2 um, the kit draws sg13_hv_nmos up to 10 um"} \
         length         {0.45 10.0 um "the kit's sg13_hv_nmos"} \
-        vgs_on         {1.0 3.3 V "above threshold, and within the specification's hv_vgs_stress limit"} \
+        vgs_on         {1.0 3.3 V "above the thick-oxide threshold, and within the specification's hv_vgs_stress limit"} \
         vds_peak_ratio {3.0 4.0 "" "class-E peak over supply"} \
         ron_fraction   {0.01 0.2 "" "switch Ron over R_E"} \
         mim_side       [list $mim_side_min 28.8 um "the sizing's smallest unit, and a bank row's metal5 plate under 30 um without slits"]]
@@ -103,7 +103,7 @@ proc talload::device::values {design network corner} {
     variable seed
     variable points
     variable vds_ron
-    variable check
+    variable check_point
 
     if {![dict exists $corners $corner]} {
         error "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
@@ -127,7 +127,7 @@ proc talload::device::values {design network corner} {
         dict set values finger_$key [format %.10g $value]
     }
     dict set values vds_ron $vds_ron
-    set values [dict merge $values $check]
+    set values [dict merge $values $check_point]
     dict set values seed $seed
     dict set values points $points
     return $values
@@ -294,7 +294,7 @@ proc talload::device::characterise {design network corner root} {
 # hand-written decks at fixed bias, each in its own run folder
 proc talload::device::fixed {design root name names} {
     variable decks
-    variable check
+    variable check_point
 
     set kit [kit $design]
     set template [file join $decks $name.sp]
@@ -304,7 +304,7 @@ proc talload::device::fixed {design root name names} {
     set folder [file join $root device $name]
     prepare $folder $kit
     set out [open [file join $folder $name.sp] w]
-    puts -nonewline $out [render $template $check]
+    puts -nonewline $out [render $template $check_point]
     close $out
 
     parse [simulate $folder [file join $folder $name.sp] $kit] $names
