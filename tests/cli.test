@@ -42,7 +42,13 @@ test cli-exec {a design file that calls exec is refused and touches nothing} -se
 } -match glob -result {talload size: *exec.tcl: calls 'exec', which a dict file may not*}
 
 test cli-range {a gate length outside the kit's range is refused by size and by device} -body {
-    set design [file join $cases short_gate.tcl]
+    set design [file join [configure -tmpdir] short_gate.tcl]
+    set in [open [file join $root designs pa2g45.tcl]]
+    set text [string map {"length 0.45" "length 0.1"} [read $in]]
+    close $in
+    set out [open $design w]
+    puts -nonewline $out $text
+    close $out
     catch {talload size $design -build $build} size
     catch {talload device $design -build $build} device
     list [string match {talload size: design length = 0.1 is outside 0.45 to 10.0 um*} $size] \

@@ -446,7 +446,7 @@ proc talload::device::table {device} {
         ron_w_tt        "Ron x W tt"          "ohm um" 1
         ron_w_ss        "Ron x W ss"          "ohm um" 1
         ron_w_ff        "Ron x W ff"          "ohm um" 1
-        ron_w_fixed_tt  "Ron x W 10 um tt"    "ohm um" 1
+        ron_w_fixed_tt  "Ron x W fixed tt"    "ohm um" 1
         ron_w_check     "Ron x W check"       "ohm um" 1
         coss_per_um_tt  "Coss/W tt"           fF/um   1e-15
         coss_per_um_ss  "Coss/W ss"           fF/um   1e-15
