@@ -9,10 +9,15 @@ dict create \
     vdd2 1.2 \
     rl 50.0 \
     q 12.0 \
+    srf_ratio 4.0 \
     vds_peak_ratio 3.56 \
     vgs_on 2.5 \
     ron_fraction 0.05 \
     finger_w 5.0 \
     length 0.45 \
     group_fingers 16 \
-    mim_side 10.0
+    mim_side 10.0 \
+    wire_diameter 25.0 \
+    wire_pitch 0.1 \
+    downbond_count 3 \
+    downbond_length 0.3

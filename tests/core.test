@@ -16,7 +16,7 @@ proc write_text {path text} {
 }
 
 set design [dict create name t kit ihp-sg13g2 pout 0.0316 loss_db 2.8 \
-    f0 2.45e9 vdd1 1.0 rl 50.0 q 12.0]
+    f0 2.45e9 vdd1 1.0 rl 50.0 q 12.0 srf_ratio 4.0]
 
 # paper values, section III-A; a failure prints the value, which the eq4_four_pi fault looks for
 test core-l2-paper {L2 of eq. (4) at R_E 21.5 ohm, RL 50 ohm, 2.5 GHz} -body {
@@ -89,7 +89,7 @@ test core-loss-negative {loss_db = -1 is refused naming loss_db} -body {
 
 # each key alone
 set count 0
-foreach key {pout loss_db f0 vdd1 rl q} {
+foreach key {pout loss_db f0 vdd1 rl q srf_ratio} {
     foreach {value expected} {
         0      {must be above zero*}
         -1     {must be above zero*}
@@ -117,6 +117,43 @@ foreach key {pout loss_db f0 vdd1 rl q} {
         talload::core::size [dict remove $design $key]
     } -returnCodes error -result "$key is missing"
 }
+
+# C2 bank, c2_self = c2 (2 / srf_ratio)^2
+test core-c2-bank {at srf_ratio 4 the bank is three quarters of C2} -body {
+    set net [talload::core::size $design]
+    list [format %.6f [expr {[dict get $net c2_bank] / [dict get $net c2]}]] \
+        [format %.6f [expr {[dict get $net c2_self] / [dict get $net c2]}]]
+} -result {0.750000 0.250000}
+
+test core-c2-self-resonance {L2 and its own capacitance resonate at srf_ratio f0} -body {
+    set net [talload::core::size $design]
+    set f [expr {1.0 / (2 * acos(-1) * sqrt([dict get $net l2] * [dict get $net c2_self]))}]
+    list [format %.4f [expr {$f / [dict get $net f0]}]] [format %.4f [expr {[dict get $net srf] / [dict get $net f0]}]]
+} -result {4.0000 4.0000}
+
+# pa2g45: L2 1.213 nH, C2 0.8699 pF, bank 0.6525 pF
+test core-c2-bank-pa2g45 {the bank of pa2g45 against a hand value} -body {
+    set net [talload::core::size [talload::core::read [file join $root designs pa2g45.tcl]]]
+    format %.4f [expr {[dict get $net c2_bank] * 1e12}]
+} -result 0.6525
+
+test core-c2-bank-zero {srf_ratio 2 leaves no bank and is refused naming the keys} -body {
+    talload::core::size [dict replace $design srf_ratio 2.0]
+} -returnCodes error -match glob -result {C2 bank is not above zero: srf_ratio 2.0 puts c2_self (* pF) at or above c2 (* pF)*}
+
+test core-c2-bank-negative {srf_ratio 1.5 gives a negative bank and is refused} -body {
+    talload::core::size [dict replace $design srf_ratio 1.5]
+} -returnCodes error -match glob -result {C2 bank is not above zero: srf_ratio 1.5*}
+
+test core-c2-bank-edge {srf_ratio just above 2 leaves a small bank} -body {
+    set net [talload::core::size [dict replace $design srf_ratio 2.001]]
+    expr {[dict get $net c2_bank] > 0.0 && [dict get $net c2_bank] < 1e-3 * [dict get $net c2]}
+} -result 1
+
+test core-table-bank {the table has the bank and the self-capacitance of L2} -body {
+    set lines [split [talload::core::table [talload::core::size $design]] \n]
+    list [llength [lsearch -all -regexp $lines {^C2 bank +0\.65}]] [llength [lsearch -all -regexp $lines {^C\(L2\) +0\.21}]]
+} -result {1 1}
 
 test core-negative-vdd {VDD1 = -1.0 V is refused naming vdd1} -body {
     talload::core::size [dict replace $design vdd1 -1.0]

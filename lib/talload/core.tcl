@@ -3,7 +3,7 @@ package provide talload::core 0.1
 
 namespace eval talload::core {
     variable kits {ihp-sg13g2}
-    variable required {pout loss_db f0 vdd1 rl q}
+    variable required {pout loss_db f0 vdd1 rl q srf_ratio}
 
     # a lossless estimate is valid
     variable zero_allowed {loss_db}
@@ -103,11 +103,22 @@ proc talload::core::size {design} {
 
     # L2 series loss at the stated Q
     set w0 [expr {2.0 * acos(-1) * $f0}]
-    set r2 [expr {$w0 * [dict get $network l2] / $q}]
+    set l2 [dict get $network l2]
+    set c2 [dict get $network c2]
+    set r2 [expr {$w0 * $l2 / $q}]
+
+    # c2 is the total across L2, so the bank leaves room for the model's own capacitance
+    set srf [expr {$srf_ratio * $f0}]
+    set c2_self [expr {1.0 / (pow(2.0 * acos(-1) * $srf, 2) * $l2)}]
+    set c2_bank [expr {$c2 - $c2_self}]
+    if {$c2_bank <= 1e-9 * $c2} {
+        error [format "C2 bank is not above zero: srf_ratio %s puts c2_self (%.4g pF) at or above c2 (%.4g pF), so srf_ratio must exceed 2" \
+            $srf_ratio [expr {$c2_self * 1e12}] [expr {$c2 * 1e12}]]
+    }
 
     dict merge [dict create name [dict get $design name] kit [dict get $design kit] \
         pout $pout loss_db $loss_db pout_design $pout_design vdd1 $vdd1 q $q r2 $r2] \
-        $network
+        $network [dict create srf_ratio $srf_ratio srf $srf c2_self $c2_self c2_bank $c2_bank]
 }
 
 proc talload::core::write {path value} {
@@ -191,6 +202,9 @@ proc talload::core::table {network} {
         l2          "L2"          nH 1e-9
         c2          "C2"          pF 1e-12
         r2          "R(L2)"       ohm 1
+        srf         "SRF(L2)"     GHz 1e9
+        c2_self     "C(L2)"       pF 1e-12
+        c2_bank     "C2 bank"     pF 1e-12
     }
     set lines [list [format "%-12s %10s  %s" quantity value unit]]
     foreach {key label unit scale} $rows {
