@@ -1,0 +1,136 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases models]
+lappend auto_path [file join $root lib talload]
+package require talload::core
+package require talload::device
+package require talload::bondwire
+
+set scratch [file join [configure -tmpdir] models]
+file delete -force $scratch
+file mkdir $scratch
+
+set kit ihp-sg13g2
+set f0 2.45e9
+set pitch 0.1
+set diameter 25.0
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# one run folder per deck, kit .spiceinit with one thread
+proc run {name template values names} {
+    global root cases kit scratch
+    dict set values models [file join $root models]
+    set folder [file join $scratch $name]
+    talload::device::prepare $folder $kit
+    set deck [file join $folder $name.sp]
+    set out [open $deck w]
+    puts -nonewline $out [talload::device::render [file join $cases $template] $values]
+    close $out
+    talload::device::parse [talload::device::simulate $folder $deck $kit] $names
+}
+
+proc wire_values {wires} {
+    set values [dict create]
+    foreach key {count l r k12 k13 f0} {
+        dict set values $key [format %.10g [dict get $wires $key]]
+    }
+    return $values
+}
+
+# effective L and R of the array at f0
+proc impedance {name wires} {
+    set figures [run $name bondwire_ac.sp [wire_values $wires] {z_real z_imag}]
+    set w0 [expr {2.0 * acos(-1) * [dict get $wires f0]}]
+    list [expr {[dict get $figures z_imag] / $w0}] [dict get $figures z_real]
+}
+
+# Tcl against ngspice: L within 1 %, R within 0.1 % (the Tcl R is exact to first order in 1/Q)
+set count 0
+foreach {wire_count length} {1 0.54 2 0.54 3 0.54 2 1.0 3 0.3 3 3.0} {
+    incr count
+    test models-bondwire-ac-$count "$wire_count wires of $length mm: ngspice agrees with the Tcl L and R" -body {
+        set wires [talload::bondwire::wires $wire_count $length $pitch $diameter $f0]
+        lassign [impedance bondwire${wire_count}_[string map {. p} $length] $wires] inductance resistance
+        set report [format "L %.5g nH against %.5g, R %.5g ohm against %.5g" \
+            [expr {$inductance * 1e9}] [expr {[dict get $wires inductance] * 1e9}] \
+            $resistance [dict get $wires resistance]]
+        if {![near $inductance [dict get $wires inductance] 0.01] \
+                || ![near $resistance [dict get $wires resistance] 0.001]} {
+            error $report
+        }
+        list ok
+    } -result ok
+}
+
+test models-bondwire-defaults {the model defaults are a 1 mm wire at 0.1 mm pitch} -body {
+    set figures [run bondwire_defaults bondwire_defaults.sp [dict create f0 $f0] \
+        {z1_real z1_imag z2_real z2_imag z3_real z3_imag}]
+    set w0 [expr {2.0 * acos(-1) * $f0}]
+    set wrong {}
+    foreach wire_count {1 2 3} {
+        set wires [talload::bondwire::wires $wire_count 1.0 $pitch $diameter $f0]
+        set inductance [expr {[dict get $figures z${wire_count}_imag] / $w0}]
+        set resistance [dict get $figures z${wire_count}_real]
+        if {![near $inductance [dict get $wires inductance] 0.001] \
+                || ![near $resistance [dict get $wires resistance] 0.002]} {
+            lappend wrong [format "%d wires: L %.5g nH, R %.5g ohm" $wire_count \
+                [expr {$inductance * 1e9}] $resistance]
+        }
+    }
+    set wrong
+} -result {}
+
+# L2 with the bank at 2 f0
+set network [talload::core::size [talload::core::read [file join $root designs pa2g45.tcl]]]
+set tank [dict create l2 [format %.10g [dict get $network l2]] q [format %.10g [dict get $network q]] \
+    f0 [format %.10g $f0] srf [format %.10g [dict get $network srf]] start 3.5e9 stop 6.5e9]
+
+test models-tank-bank {L2 model with the C2 bank resonates at 2 f0 within 0.5 %} -body {
+    set values [dict replace $tank c2 [format %.10g [dict get $network c2_bank]]]
+    set frequency [dict get [run tank_bank tank_ac.sp $values f_parallel] f_parallel]
+    if {![near $frequency [expr {2.0 * $f0}] 0.005]} {
+        error [format "parallel resonance at %.4f GHz" [expr {$frequency / 1e9}]]
+    }
+    list ok
+} -result ok
+
+# 2 f0 / sqrt(1.25) = 4.383 GHz
+test models-tank-total {L2 model with the whole C2 misses 2 f0 and lands near 4.38 GHz} -body {
+    set values [dict replace $tank c2 [format %.10g [dict get $network c2]]]
+    set frequency [dict get [run tank_total tank_ac.sp $values f_parallel] f_parallel]
+    list [expr {![near $frequency [expr {2.0 * $f0}] 0.005]}] [near $frequency 4.383e9 0.005]
+} -result {1 1}
+
+# 10 pF needs 0.105 nH, below three 0.3 mm wires
+test models-gate-branch {one 0.3 mm wire and the series cap resonate 10 pF at 2 f0 within 0.5 %} -body {
+    set branch [talload::bondwire::gate_branch 10e-12 $f0 $pitch $diameter]
+    set values [wire_values $branch]
+    dict set values series_c [format %.10g [dict get $branch series_c]]
+    dict set values cgg 10e-12
+    dict set values start 3e9
+    dict set values stop 7e9
+    set frequency [dict get [run gate_branch gate_ac.sp $values f_parallel] f_parallel]
+    if {![near $frequency [expr {2.0 * $f0}] 0.005]} {
+        error [format "branch resonance at %.4f GHz" [expr {$frequency / 1e9}]]
+    }
+    list [dict get $branch count] [dict get $branch length_mm]
+} -result {1 0.3}
+
+test models-no-ngspice {a missing ngspice fails the run} -setup {
+    set saved $talload::device::ngspice
+    set talload::device::ngspice ngspice_not_installed
+} -body {
+    impedance bondwire_missing [talload::bondwire::wires 2 0.54 $pitch $diameter $f0]
+} -cleanup {
+    set talload::device::ngspice $saved
+} -returnCodes error -match glob -result {ngspice (ngspice_not_installed) is not found*}
+
+test models-deck-token {a deck value left out fails before any run} -body {
+    run bondwire_token bondwire_ac.sp [dict create count 2 l 1e-9 r 0.1 k12 0.3 f0 $f0] {z_real z_imag}
+} -returnCodes error -match glob -result {bondwire_ac.sp: %k13% has no value}
+
+cleanupTests
