@@ -36,16 +36,18 @@ test finger-odd {an odd group has one unshared drain and one unshared source col
     rounded [talload::finger::diffusion 2.0 5]
 } -result {as 0.44 ad 0.44 ps 2.84 pd 2.84}
 
-test finger-forms {the averaged form has the drain capacitance of the fingers as extracted} -body {
-    set folder [file join $scratch forms]
+# largest ratio error of a forms deck, per finger as extracted against the averaged form
+proc forms {template name finger_w group_fingers} {
+    global scratch
+    set folder [file join $scratch $name]
     talload::device::prepare $folder ihp-sg13g2
     set values [dict create]
-    dict for {key value} [talload::finger::diffusion 5.0 16] {
+    dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
         dict set values finger_$key [format %.10g $value]
     }
-    set deck [file join $folder finger_forms.sp]
+    set deck [file join $folder [file tail $template]]
     set out [open $deck w]
-    puts -nonewline $out [talload::device::render [file join $root tests cases switch finger_forms.sp] $values]
+    puts -nonewline $out [talload::device::render $template $values]
     close $out
     set log [talload::device::simulate $folder $deck ihp-sg13g2]
     set in [open $log]
@@ -58,7 +60,29 @@ test finger-forms {the averaged form has the drain capacitance of the fingers as
     foreach {line ratio} $ratios {
         set worst [expr {max($worst, abs($ratio - 1.0))}]
     }
-    expr {$worst < 1e-4}
+    return $worst
+}
+
+test finger-forms {the averaged form has the drain capacitance of the fingers as extracted} -body {
+    expr {[forms [file join $root tests cases switch finger_forms.sp] forms 5.0 16] < 1e-4}
 } -result 1
+
+# thin-oxide fingers take the same columns, so 2 um fingers give drains
+# 2 x 2 x 0.34 + 7 x 2 x 0.76 = 6.68 um2 and sources 8 x 2 x 0.38 x 2 = 6.08 um2 per group
+test finger-lv-group-16 {per-finger diffusion of a 16-finger group of 2 um} -body {
+    rounded [talload::finger::diffusion 2.0 16]
+} -result {as 0.38 ad 0.4175 ps 2.38 pd 2.6675}
+
+test finger-lv-forms {the averaged thin-oxide form has the drain capacitance of the fingers as extracted} -body {
+    expr {[forms [file join $root tests cases device lv_finger_forms.sp] lv_forms 2.0 16] < 1e-4}
+} -result 1
+
+# spine to first gate (8 - 0.6) / 2 + 0.6 + 1.0 + 0.6 + 2 x 0.15 = 6.2 um, then one pitch of
+# L + 0.38 um a finger: 0.83 um at 0.45 um and 0.51 um at 0.13 um
+test finger-tie-limit {the tie distance limits a group to 16 fingers at 0.45 um and 27 at 0.13 um} -body {
+    list [talload::finger::group_fingers_max 0.45] [format %.2f [talload::finger::tie_distance 0.45 16]] \
+        [talload::finger::group_fingers_max 0.13] [format %.2f [talload::finger::tie_distance 0.13 27]] \
+        [format %.2f [talload::finger::tie_distance 0.13 28]]
+} -result {16 19.48 27 19.97 20.48}
 
 cleanupTests

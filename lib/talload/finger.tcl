@@ -3,6 +3,11 @@ package provide talload::finger 0.1
 
 # finger group and column rules of the switch layout, in um
 namespace eval talload::finger {
+    # Cnt.a (width) and Cnt.c (Activ enclosure) of the SG13G2 layout rules,
+    # section 5.14, and Cnt.f (Cont on Activ to GatPoly) of the kit's maximal
+    # DRC deck, so the diffusion ends 0.08 + 0.07 um past the column centre.
+    # No Cont rule changes inside ThickGateOx, so sg13_lv_nmos and sg13_hv_nmos
+    # fingers share these columns.
     variable contact 0.16
     variable contact_gate 0.11
     variable diff_end 0.15
