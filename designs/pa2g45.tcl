@@ -15,4 +15,9 @@ dict create \
     finger_w 5.0 \
     length 0.45 \
     group_fingers 16 \
-    mim_side 10.0
+    mim_side 10.0 \
+    lv_finger_w 2.0 \
+    lv_length 0.13 \
+    lv_group_fingers 16 \
+    lv_vgs_on 1.2 \
+    vbc 1.8

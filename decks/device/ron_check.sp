@@ -1,10 +1,10 @@
-* sg13_hv_nmos ron check, forced drain current, W %check_w% um, mos_tt at 27 C
-.lib cornerMOShv.lib mos_tt
+* %check_model% ron check, forced drain current, W %check_w% um, mos_tt at 27 C
+.lib %check_library% mos_tt
 .temp 27
 
 idrain 0 drain dc 0
 vg gate 0 dc %check_vgs%
-xcheck drain gate 0 0 sg13_hv_nmos w=%check_w%u l=%check_length%u ng=1
+xcheck drain gate 0 0 %check_model% w=%check_w%u l=%check_length%u ng=1
 
 .control
 set num_threads=1
