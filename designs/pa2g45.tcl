@@ -20,4 +20,9 @@ dict create \
     wire_diameter 25.0 \
     wire_pitch 0.1 \
     downbond_count 3 \
-    downbond_length 0.3
+    downbond_length 0.3 \
+    lv_finger_w 2.0 \
+    lv_length 0.13 \
+    lv_group_fingers 16 \
+    lv_vgs_on 1.2 \
+    vbc 1.8
