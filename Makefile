@@ -13,15 +13,15 @@ all: table netlist layout
 
 size: $(BUILD)/network.tcl
 device: $(BUILD)/device.tcl
-netlist: $(BUILD)/pa2g45_switch.spice
+netlist: $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice
 
-$(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl bin/talload
+$(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl lib/talload/bondwire.tcl lib/talload/bench.tcl bin/talload
 	$(TALLOAD) size designs/$(DESIGN).tcl
 
 $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
 	$(TALLOAD) device designs/$(DESIGN).tcl
 
-$(BUILD)/pa2g45_switch.spice: $(BUILD)/device.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl
+$(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice &: $(BUILD)/device.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl
 	$(TALLOAD) netlist designs/$(DESIGN).tcl
 
 table: $(BUILD)/device.tcl

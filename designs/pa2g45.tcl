@@ -25,4 +25,7 @@ dict create \
     lv_length 0.13 \
     lv_group_fingers 16 \
     lv_vgs_on 1.2 \
-    vbc 1.8
+    vbc 1.8 \
+    vb1 0.5 \
+    gate_peak 2.8 \
+    c_block 20e-12

@@ -1,0 +1,97 @@
+package require Tcl 8.6
+package require talload::core
+package require talload::bondwire
+package provide talload::bench 0.1
+
+namespace eval talload::bench {
+    # peak of sin(wt)/2 - 2 cos(2wt)/(3 pi), at wt = pi/2
+    variable drive_peak_factor [expr {0.5 + 2.0 / (3.0 * acos(-1))}]
+
+    # dc path across the gate series cap to vb1
+    variable gate_shunt_r 300.0
+
+    # design ranges: key, low, high, unit, reason
+    variable ranges {
+        vb1       {0.0 1.0 V "gate bias below the switch threshold"}
+        gate_peak {1.0 3.3 V "within the specification's hv_vgs_stress limit"}
+        c_block   {1e-12 1e-9 F "dc block stand-in of the benches"}
+    }
+}
+
+proc talload::bench::value {where values key} {
+    if {![dict exists $values $key]} {
+        error "$where key $key is missing"
+    }
+    talload::core::number "$where $key" [dict get $values $key]
+}
+
+proc talload::bench::check {design} {
+    variable ranges
+    foreach {key range} $ranges {
+        lassign $range low high unit reason
+        set number [value design $design $key]
+        if {$number < $low || $number > $high} {
+            error [format "design %s = %s is outside %s to %s %s (%s)" $key [dict get $design $key] \
+                $low $high $unit $reason]
+        }
+    }
+    if {[value design $design gate_peak] <= [value design $design vb1]} {
+        error "design gate_peak must lie above vb1"
+    }
+    return $design
+}
+
+# off-macro parts and stand-ins of the benches
+proc talload::bench::parts {design network device} {
+    variable drive_peak_factor
+    variable gate_shunt_r
+
+    check $design
+    talload::bondwire::check $design
+    foreach key {f0 rl l l2 q c1 c2_bank srf} {
+        set $key [value network $network $key]
+    }
+    foreach key {cgg vth_tt} {
+        set $key [value device $device $key]
+    }
+    foreach key {vb1 gate_peak c_block wire_pitch wire_diameter downbond_length} {
+        set $key [value design $design $key]
+    }
+    set downbond_count [talload::bondwire::whole "design downbond_count" [dict get $design downbond_count]]
+    if {$vb1 >= $vth_tt} {
+        error [format "design vb1 = %g V is not below the switch threshold %.3f V at tt" $vb1 $vth_tt]
+    }
+
+    # the supply loop closes through the downbonds, so the feed wire takes the rest of L
+    set ground [talload::bondwire::wires $downbond_count $downbond_length $wire_pitch $wire_diameter $f0]
+    set feed_target [expr {$l - [dict get $ground inductance]}]
+    if {[catch {talload::bondwire::fit $feed_target $f0 $wire_pitch $wire_diameter} feed]} {
+        error "feed wire for L [format %.4g [expr {$l * 1e9}]] nH less the downbonds: $feed"
+    }
+    set gate [talload::bondwire::gate_branch $cgg $f0 $wire_pitch $wire_diameter]
+
+    set parts [dict create f0 $f0 rl $rl l2 $l2 q $q srf $srf c2_bank $c2_bank c1 $c1 \
+        c_block $c_block vb1 $vb1 gate_peak $gate_peak \
+        drive_a [expr {($gate_peak - $vb1) / $drive_peak_factor}] vth $vth_tt]
+    foreach {name wires} [list feed $feed ground $ground gate $gate] {
+        foreach key {count length_mm l r k12 k13 inductance resistance} {
+            dict set parts ${name}_$key [dict get $wires $key]
+        }
+    }
+    dict set parts gate_target [dict get $gate target]
+    dict set parts gate_series_c [dict get $gate series_c]
+
+    set wire [format "bondwire%d l=%.6g r=%.6g k12=%.6g k13=%.6g" [dict get $gate count] \
+        [dict get $gate l] [dict get $gate r] [dict get $gate k12] [dict get $gate k13]]
+    if {[dict get $gate series_c] > 0.0} {
+        dict set parts gate_shunt_r $gate_shunt_r
+        dict set parts gate_branch_lines [join [list \
+            "Xwire a series $wire" \
+            [format "Cseries_standin series b %.6g" [dict get $gate series_c]] \
+            [format "Rbias series b %g" $gate_shunt_r]] \n]
+    } else {
+        dict set parts gate_shunt_r 0.0
+        dict set parts gate_branch_lines "Xwire a b $wire"
+    }
+    return $parts
+}
