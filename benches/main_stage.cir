@@ -1,0 +1,14 @@
+* main stage on the switch cell: cell, bond wires and the output network
+* the C2, C1 and DC block banks are not on a cell yet, so ideal stand-ins hold their places
+Xdut main_gate main_drain vss pa2g45_switch
+
+* feed and ground return
+Xfeed vdd1 main_drain feed_wire
+Xground vss 0 ground_wire
+
+* load network
+XL2 main_drain tank inductor_q l={l2} q={q} f0={f0} srf={srf}
+C2_standin main_drain tank {c2_bank}
+C1_standin tank vss {c1}
+Cblock_standin tank rf_out {cblock}
+Rload rf_out vss {rl}
