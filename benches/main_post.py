@@ -6,8 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-from spicelib import RawRead
+try:
+    import numpy as np
+    from spicelib import RawRead
+except ImportError as error:
+    sys.exit(f"main_post: {sys.executable} cannot import the raw reader ({error})")
 
 RAW = "main.raw"
 LOG = "run.log"
@@ -15,7 +18,8 @@ LOG = "run.log"
 # uniform grid of the FFT, in points per period of f0
 GRID_PER_PERIOD = 64
 
-# in periods of f0
+# in periods of f0. A window edge that the raw misses by up to EDGE_TOLERANCE takes the value
+# of the nearest sample, both in the integrals and on the FFT grid.
 EDGE_TOLERANCE = 0.01
 WHOLE_TOLERANCE = 1e-3
 
@@ -40,18 +44,18 @@ VECTORS = {
 
 class Refusal(Exception):
     def __init__(self, path, reason):
-        super().__init__(f"{path}: {reason}")
+        super().__init__(f"{path}: {reason}" if path else reason)
 
 
 def run_folder(argv):
     if len(argv) > 2:
-        raise Refusal("main_post", "takes one run folder at most")
+        raise Refusal(None, "takes one run folder at most")
     if len(argv) == 2:
         folder = argv[1]
     else:
         folder = os.environ.get("SIGNOFF_DIR", "")
     if not folder:
-        raise Refusal("main_post", "no run folder (give it as the argument or in SIGNOFF_DIR)")
+        raise Refusal(None, "no run folder (give it as the argument or in SIGNOFF_DIR)")
     folder = Path(folder)
     if not folder.is_dir():
         raise Refusal(folder, "no such run folder")
@@ -153,7 +157,6 @@ def check_cover(path, time, start, stop, period):
 
 
 def window_mean(time, values, start, stop):
-    # the edges are interpolated, or held from the nearest sample when the raw stops short of them
     inside = (time > start) & (time < stop)
     edge_values = np.interp([start, stop], time, values)
     t = np.concatenate(([start], time[inside], [stop]))

@@ -21,13 +21,15 @@ PERIOD = 1 / F0
 START = 3 * PERIOD
 STOP = 7 * PERIOD
 
-# sources of the hand deck: 1 V into 50 ohm, 1.0 V at 25 mA, 0.4 V + 0.6 V sine into 200 ohm
+# hand deck: 1 V sine into 50 ohm, 1.2 V at 25 mA plus a 100 mA pulse of 10 ps mean width each
+# period, 0.4 V + 0.6 V sine into 200 ohm, with vss swinging 0.5 V at f0 against ground. The pulse
+# edges crowd the time steps, so a plain sample mean misses P_DC by about 3 mW.
 HAND = {
     "main_pout_fft_dbm": 10.0,
-    "main_pdc_int_mw": 25.0,
-    "main_pgate_int_mw": 1.7,
-    "main_pae_int_pct": 33.2,
+    "main_pdc_int_mw": 1.2 * (25.0 + 100.0 * 10e-12 * F0),
+    "main_pgate_int_mw": (0.4 ** 2 + 0.6 ** 2 / 2) / 200 * 1e3,
 }
+HAND["main_pae_int_pct"] = (10.0 - HAND["main_pgate_int_mw"]) / HAND["main_pdc_int_mw"] * 100
 HAND_TOLERANCE = {
     "main_pout_fft_dbm": 0.01,
     "main_pdc_int_mw": 0.05,
@@ -128,10 +130,13 @@ def first_sample(folder):
 
 # hand case
 
-def test_hand_case_matches_hand_values(folder):
-    figures = figures_of(hand_case(folder))
+def assert_hand_values(figures):
     for name, value in HAND.items():
         assert figures[name] == pytest.approx(value, abs=HAND_TOLERANCE[name]), name
+
+
+def test_hand_case_matches_hand_values(folder):
+    assert_hand_values(figures_of(hand_case(folder)))
 
 
 def test_matching_log_passes_both_rows(folder):
@@ -175,7 +180,7 @@ def test_reversed_supply_current_refused_as_negative_pdc(folder):
     result = post(folder)
     assert_refused(result, "main.raw", "mW is not positive")
     pdc = re.search(r"P_DC = (\S+) mW", result.stderr)
-    assert float(pdc.group(1)) == pytest.approx(-25.0, abs=0.05)
+    assert float(pdc.group(1)) == pytest.approx(-HAND["main_pdc_int_mw"], abs=0.05)
 
 
 # limits of the rows
@@ -243,7 +248,7 @@ def test_window_start_near_first_sample(folder, gap, covered):
     write_log(folder, start=start, stop=start + 4 * PERIOD)
     result = post(folder)
     if covered:
-        figures_of(result)
+        assert_hand_values(figures_of(result))
     else:
         assert_refused(result, "main.raw", "0.011 periods after the window start")
 
@@ -259,6 +264,16 @@ def test_window_past_raw_refused(folder):
 
 
 # missing or garbled inputs
+
+def test_reader_missing_refused(folder):
+    simulate("hand.sp", folder)
+    write_log(folder)
+    (folder / "spicelib.py").write_text("raise ImportError('spicelib hidden by the test')\n")
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert_refused(result, "cannot import the raw reader", "spicelib hidden by the test")
+
 
 def test_no_folder_refused():
     assert_refused(post(), "no run folder")

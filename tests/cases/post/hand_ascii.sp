@@ -2,9 +2,9 @@ main-stage post check, hand case in an ascii raw
 Vvss vss 0 SIN(0 0.5 2.45G)
 Vout rf_out vss SIN(0 1 2.45G)
 Rload rf_out vss 50
-Vdd1 vdd1 0 DC 1.0
-Rsupply vdd1 0 40
-Iripple vdd1 0 SIN(0 10m 4.9G)
+Vdd1 vdd1 0 DC 1.2
+Iload vdd1 0 DC 25m
+Ipulse vdd1 0 PULSE(0 100m 0 1p 1p 9p 408.1632653061224p)
 Vdrive main_gate vss SIN(0.4 0.6 2.45G)
 Rgate main_gate vss 200
 Vedge edge 0 PULSE(0 1 0 3p 3p 37p 101p)
