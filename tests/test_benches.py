@@ -1,0 +1,210 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from spicelib import RawRead
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "benches"
+RUNS = ROOT / "build" / "tests" / "benches"
+BUILD = ROOT / "build" / "pa2g45"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
+
+pytestmark = pytest.mark.built_netlist
+
+
+def limit(name):
+    config = tomllib.loads((ROOT / "signoff" / "pa2g45.toml").read_text())
+    for row in config["spec"]:
+        if row["name"] == name:
+            return row["max"] if "max" in row else row["min"]
+    raise KeyError(f"no row {name} in signoff/pa2g45.toml")
+
+
+def figures(text):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def parts():
+    text = (BUILD / "parts.tcl").read_text()
+    return {key: float(value) for key, value in
+            re.findall(r"^\s+(\w+) ([-+0-9.eE]+)(?: \\)?$", text, re.MULTILINE)}
+
+
+def ngspice(folder, text):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=900)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    return result.returncode, log
+
+
+def hand_deck(deck, replace=()):
+    for path in (BUILD / "pa2g45_switch.spice", BUILD / "pa2g45_parts.spice", SPICEINIT):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing, run make first")
+    text = (ROOT / deck).read_text()
+    text = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {ROOT / match.group(1)}",
+                  text, flags=re.MULTILINE)
+    for old, new in replace:
+        assert old in text, f"{deck} has no '{old}'"
+        text = text.replace(old, new)
+    return text
+
+
+def control_block(deck, start="", stop=".endc"):
+    text = (ROOT / deck).read_text()
+    begin = text.index(start) if start else text.index(".control") + len(".control\n")
+    return text[begin:text.index(stop, begin)]
+
+
+@pytest.fixture(scope="module")
+def main_run():
+    folder = RUNS / "main_tt"
+    status, log = ngspice(folder, hand_deck("benches/main.sp"))
+    assert status == 0, log[-2000:]
+    return folder, figures(log)
+
+
+def test_main_post_agrees(main_run):
+    folder, deck = main_run
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "main_post.py"), str(folder)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    post = figures(result.stdout)
+    assert post["main_pout_fft_err_db"] <= limit("main_pout_fft_err")
+    assert post["main_pae_int_err_pct"] <= limit("main_pae_int_err")
+    assert abs(post["main_pdc_int_mw"] - deck["main_pdc_mw"]) < 0.01 * deck["main_pdc_mw"]
+    assert abs(post["main_pgate_int_mw"] - deck["main_pgate_mw"]) < 0.01 * deck["main_pgate_mw"]
+
+
+def test_main_second_calculation(main_run):
+    folder, deck = main_run
+    raw = RawRead(str(folder / "main.raw"), verbose=False)
+    time = np.abs(raw.get_trace("time").get_wave())
+    wave = {name: raw.get_trace(name).get_wave() for name in
+            ("v(rf_out)", "v(vss)", "v(main_gate)", "v(main_drain)")}
+    vds = wave["v(main_drain)"] - wave["v(vss)"]
+    vgs = wave["v(main_gate)"] - wave["v(vss)"]
+    vgd = wave["v(main_gate)"] - wave["v(main_drain)"]
+
+    # peaks on the simulator's samples
+    assert deck["main_vds_peak_v"] == pytest.approx(vds.max(), abs=1e-3)
+    assert deck["main_hv_vgs_v"] == pytest.approx(np.abs(vgs).max(), abs=1e-3)
+    assert deck["main_hv_vgd_v"] == pytest.approx(np.abs(vgd).max(), abs=1e-3)
+
+    # second harmonic by fft over the measured periods
+    start, stop, f0 = deck["main_window_start_s"], deck["main_window_stop_s"], deck["main_f0_hz"]
+    periods = round((stop - start) * f0)
+    grid = np.linspace(start, stop, periods * 128, endpoint=False)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, wave["v(rf_out)"] - wave["v(vss)"])))
+    hd2 = 20 * math.log10(spectrum[2 * periods] / spectrum[periods])
+    assert deck["main_hd2_dbc"] == pytest.approx(hd2, abs=0.3)
+
+    # duty of the ideal drive above the threshold, by hand
+    values = parts()
+    angle = np.linspace(0, 2 * math.pi, 200000, endpoint=False)
+    drive = values["vb1"] + values["drive_a"] * (np.sin(angle) / 2 - 2 * np.cos(2 * angle) / (3 * math.pi))
+    assert deck["main_duty_pct"] == pytest.approx(100 * np.mean(drive > values["vth"]), abs=0.2)
+
+    # drain voltage where the gate first rises through the threshold
+    rising = np.nonzero((vgs[:-1] < values["vth"]) & (vgs[1:] >= values["vth"]))[0][0]
+    share = (values["vth"] - vgs[rising]) / (vgs[rising + 1] - vgs[rising])
+    turnon = vds[rising] + share * (vds[rising + 1] - vds[rising])
+    assert deck["main_vds_turnon_v"] == pytest.approx(turnon, abs=0.01)
+
+
+def test_main_missing_parts_fails():
+    text = hand_deck("benches/main.sp", [(str(BUILD / "pa2g45_parts.spice"), str(RUNS / "no_such_parts.spice"))])
+    status, log = ngspice(RUNS / "main_no_parts", text)
+    assert status != 0 or "main_pout_dbm" not in figures(log)
+
+
+def amam_error(pouts):
+    block = control_block("benches/main_amam.sp", "* largest deviation")
+    text = (CASES / "amam_error.sp").read_text().replace("ERROR_BLOCK", block)
+    for index, value in enumerate(pouts):
+        text = text.replace(f"POUT{index}", repr(value))
+    status, log = ngspice(RUNS / "amam_error", text)
+    assert status == 0, log[-2000:]
+    return figures(log)
+
+
+def amam_hand(pouts):
+    levels = (1.0, 0.562, 0.316, 0.178)
+    return max(abs(pouts[k] - pouts[0] - 20 * math.log10(levels[k])) for k in (1, 2, 3))
+
+
+@pytest.mark.parametrize("pouts", [
+    (13.0, 8.5, 3.0, 1.0, -20.0),
+    (13.0, 9.2, 2.4, 2.5, -20.0),
+    (13.0, 10.0, 3.0, -5.0, -20.0),
+], ids=["worst_at_562", "worst_at_178", "worst_below"])
+def test_amam_error_picks_largest(pouts):
+    found = amam_error(pouts)
+    assert found["main_amam_err_db"] == pytest.approx(amam_hand(pouts), abs=1e-4)
+    assert found["main_feedthrough_dbm"] == pytest.approx(pouts[4], abs=1e-6)
+
+
+def test_amam_error_just_past_limit():
+    # 0.178 of the supply gives 0.71 dB over the straight line, the others lie on it
+    pouts = [13.0, 13.0 + 20 * math.log10(0.562), 13.0 + 20 * math.log10(0.316),
+             13.0 + 20 * math.log10(0.178) + limit("main_amam") + 0.01, -20.0]
+    assert amam_error(pouts)["main_amam_err_db"] > limit("main_amam")
+
+
+def test_amam_bench_levels():
+    status, log = ngspice(RUNS / "amam_tt", hand_deck("benches/main_amam.sp"))
+    assert status == 0, log[-2000:]
+    found = figures(log)
+    pouts = [found[f"main_amam_pout_{name}_dbm"] for name in ("full", "562", "316", "178")]
+    assert found["main_amam_err_db"] == pytest.approx(amam_hand(pouts + [0.0]), abs=1e-3)
+
+
+def idle_synthetic(tau):
+    block = control_block("benches/idle.sp")
+    text = (CASES / "idle_synthetic.sp").read_text().replace("MEASURE_BLOCK", block)
+    text = text.replace("tau=10n", f"tau={tau!r}")
+    status, log = ngspice(RUNS / f"idle_{tau:g}", text)
+    assert status == 0, log[-2000:]
+    return figures(log)
+
+
+def idle_hand(tau, kick=30e-9, amplitude=10e-3, ring=5.4e9, drift=2e6):
+    def ringing(start, stop):
+        time = np.linspace(kick + start, kick + stop, 200001)
+        gate = 0.5 + drift * time + amplitude * np.exp(-(time - kick) / tau) * np.sin(2 * math.pi * ring * (time - kick))
+        return np.ptp(gate - np.polyval(np.polyfit(time - time.mean(), gate, 1), time - time.mean()))
+    return ringing(20e-9, 25e-9) / ringing(1e-9, 3e-9)
+
+
+@pytest.mark.parametrize("tau", [8.0e-9, 9.0e-9], ids=["decays", "past_limit"])
+def test_idle_decay_against_hand(tau):
+    found = idle_synthetic(tau)
+    expected = idle_hand(tau)
+    assert found["idle_decay"] == pytest.approx(expected, rel=0.03)
+    assert (found["idle_decay"] > limit("idle_decay")) == (expected > limit("idle_decay"))
+    assert found["idle_current_ma"] == pytest.approx(1.0, rel=1e-3)
