@@ -1,0 +1,62 @@
+# Main-stage benches
+
+The main-stage cell is judged by transient testbenches before the driver exists. Each bench instantiates the cell by name, takes the off-macro parts from `models/` and the design's values from `build/pa2g45/pa2g45_parts.spice`, which `talload netlist` writes from `templates/pa2g45_parts.spice`. The parts that belong on the macro but are not drawn yet (the C2, C1 and DC block banks) and the driver are ideal stand-ins, named `*_standin` in `benches/main_stage.cir`. signoff runs every bench on the rc-extracted cell at tt, slow_hot and fast_cold, and `signoff sim signoff/pa2g45.toml BENCH --schematic` runs it on the schematic.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| main | `benches/main.sp`, post script `benches/main_post.py` | main_pout_dbm, main_de_pct, main_pgate_mw, main_pae_pct, main_pdc_mw, main_hd2_dbc, main_vds_peak_v, main_vds_turnon_v, main_duty_pct, main_hv_vds_v, main_hv_vgs_v, main_hv_vgd_v; from the post script main_pout_fft_dbm, main_pae_int_pct, main_pdc_int_mw, main_pgate_int_mw, main_pout_fft_err_db, main_pae_int_err_pct |
+| main_amam | `benches/main_amam.sp` | main_amam_err_db, main_feedthrough_dbm, main_amam_pout_full_dbm, main_amam_pout_562_dbm, main_amam_pout_316_dbm, main_amam_pout_178_dbm |
+| idle | `benches/idle.sp` | idle_decay, idle_current_ma, idle_ringing_early_mv, idle_ringing_late_mv |
+
+The thin-oxide stress figure main_lv_stress_v is not printed, because the drawn switch cell has no thin-oxide device.
+
+## Circuit
+
+Node 0 is the board. The cell's vss reaches it through the downbond array, so the supply loop of the DC feed closes through the downbonds, while the load, the drive and the on-macro banks return to vss as the probes and the driver will.
+
+| Part | Between | Model | pa2g45 value |
+|---|---|---|---|
+| VDD1 | vdd1, 0 | ideal source at `{vdd}` | 1.0 V, 1.1 V for the stress rows |
+| DC feed L | vdd1, main_drain | `bondwire1..3`, L less the downbonds | one wire of 0.940 mm, 0.940 nH, 0.184 ohm |
+| downbonds | vss, 0 | `bondwire3` | three wires of 0.3 mm at 0.1 mm pitch, 0.138 nH, 0.020 ohm |
+| L2 | main_drain, tank | `inductor_q`, Q 12 at f0, self-resonance 4 f0 | 1.213 nH, 0.217 pF of its own |
+| C2 bank | main_drain, tank | stand-in, C2 of eq. (5) less the L2 self-capacitance | 0.652 pF |
+| C1 bank | tank, vss | stand-in, eq. (3) | 1.427 pF |
+| DC block | tank, rf_out | stand-in | 20 pF (design key c_block) |
+| load | rf_out, vss | 50 ohm | |
+| drive (main, main_amam) | main_gate, vss | `Vdrive` and `Vdrive_h2` in series | VB1 0.5 V, peak 2.8 V |
+| L4 branch (idle) | bias, main_gate | `gate_branch`, resonant with C_GG at 2 f0 | two wires of 0.451 mm, 0.289 nH against C_GG 3.65 pF |
+
+The drive is the driver's stand-in, VB1 + A (sin(w t)/2 - 2 cos(2 w t)/(3 pi)), the first two harmonics of a half-wave rectified sine with its mean at VB1, where L4 holds it. Its peak is VB1 + 0.7122 A, so a 2.8 V peak at VB1 = 0.5 V needs A = 3.229 V. The gate then reaches -0.66 V.
+
+The L4 branch takes the fewest wires (one to three, 0.3 to 3 mm at the design's pitch) that resonate the device step's C_GG at 2 f0. Where the inductance needed is below three 0.3 mm wires, the branch is one 0.3 mm wire in series with a capacitor that keeps the resonance, and 300 ohm across that capacitor carries VB1. The 2000 um switch needs 0.289 nH, which two 0.451 mm wires give, so it has no series capacitor.
+
+## Method
+
+The main bench starts from the operating point, runs 15 settling periods and measures the next 10, with `.options klu` and a 1 ps step. Pout is the fundamental of the load voltage, from the integrals of v cos(w t) and v sin(w t) over the measured periods. P_DC and the gate drive power are the means of -v i of VDD1 and of the drive. PAE is (Pout - P_gate) / P_DC and the drain efficiency Pout / P_DC. HD2 comes from the same integrals at 2 f0. Peaks are taken over the measured periods on the simulator's samples. The duty is the time per period that V_GS stays above the thick-oxide threshold of the device step at tt (0.589 V, I_D = 100 nA W/L at V_DS = VDD1), and main_vds_turnon_v is V_DS where V_GS first rises through that threshold.
+
+The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
+
+The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick.
+
+## Independent checks
+
+`benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the VDD1 current and the drive power separately by the trapezoid rule for PAE. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner.
+
+`tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values in three orders. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit.
+
+## Settling and step
+
+`decks/study/main_settling.sh` runs the main bench on the schematic for ten consecutive 10-period windows at each corner and at VDD1 = 1.1, 1.0, 0.562, 0.316 and 0.178 V. Pout of the first window lies 0.27 dB or more under the second, and from the second window on no window moves more than 0.003 dB from the one before (run at commit ec80b31). Ten periods therefore settle the bench to well within the 0.02 dB criterion, and 15 are used.
+
+`decks/study/main_convergence.sh` ran the main bench at tt on the rc-extracted switch cell of commit 46fb4c9, one thread each:
+
+| Solver | Step | Settling periods | Pout (dBm) | PAE (%) | Time (s) |
+|---|---|---|---|---|---|
+| KLU | 1 ps | 15 | 13.2540 | 5.296 | 74 |
+| KLU | 1 ps | 25 | 13.2546 | 5.320 | 116 |
+| KLU | 0.5 ps | 15 | 13.2552 | 5.293 | 146 |
+| KLU | 0.25 ps | 15 | 13.2580 | 5.412 | 271 |
+| Sparse 1.3 | 1 ps | 15 | 13.2540 | 5.296 | 174 |
+
+The 1 ps step stays within 0.004 dB and 0.12 % point of the 0.25 ps step, and KLU gives the same figures as the default solver in less than half the time. The benches use KLU at 1 ps. The times were taken with five runs sharing the machine.
