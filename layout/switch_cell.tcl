@@ -55,6 +55,11 @@ set drain_spine_width 12000
 set header_height 12000
 set header_gap 2000
 set pad_size 2000
+set gate_header_height 3000
+set feed_width 8000
+set gate_strap_width 7000
+set top_metal_width 1640
+set top_metal_space 1640
 set mim_space 600
 set mim_m5_margin 600
 set mim_row_gap 1000
@@ -96,7 +101,7 @@ set x_max $spine_x1($last_spine)
 set array_y0 [expr {-$bar_gap - $bar_height}]
 set array_y1 [expr {$rows * $group_pitch - $bar_gap}]
 set gate_y0 [expr {$array_y1 + $ring_gap}]
-set gate_y1 [expr {$gate_y0 + $bus_width}]
+set gate_y1 [expr {$gate_y0 + $gate_header_height}]
 
 set ring_x0 [expr {$spine_x1(0) - $ring_width}]
 set ring_x1 [expr {$spine_x0($last_spine) + $ring_width}]
@@ -160,9 +165,40 @@ proc draw_gate_bar {x0 y bus_x0 bus_x1} {
     set x1 [expr {$x0 + $diff_width}]
     rect poly $x0 $y $x1 [expr {$y + $bar_height}]
     rect pc [expr {$x0 + 100}] [expr {$y + 100}] [expr {$x1 - 100}] [expr {$y + 260}]
-    rect m1 [expr {$x0 + 50}] [expr {$y + 50}] [expr {$x1 - 50}] [expr {$y + 310}]
+    rect m1 [expr {min($x0 + 50, $bus_x0)}] [expr {$y + 50}] [expr {max($x1 - 50, $bus_x1)}] [expr {$y + 310}]
     rect via1 [expr {$x0 + 200}] [expr {$y + 80}] [expr {$x1 - 200}] [expr {$y + 280}]
     rect m2 [expr {min($x0, $bus_x0)}] [expr {$y + 30}] [expr {max($x1, $bus_x1)}] [expr {$y + 330}]
+}
+
+# column gate bus on metal1, metal2 and metal5
+proc draw_gate_bus {x0 x1 count} {
+    global array_y0 gate_y0 gate_y1 group_pitch finger_w
+    rect m1 $x0 $array_y0 $x1 $gate_y1
+    rect m2 $x0 $array_y0 $x1 $gate_y1
+    # bus via fields stop short of the header's, because cuts where two fields meet break the via spacing
+    via via1 $x0 $array_y0 $x1 $gate_y0 150
+    rect m5 [expr {$x0 - 300}] $array_y0 [expr {$x1 + 300}] $gate_y1
+
+    # via stacks to metal5 between the source straps that cross the bus
+    set half [expr {5 * ($finger_w / 10)}]
+    set strap_gap [expr {10 * (min(1000, $finger_w - 840) / 10)}]
+    set island_y0 $array_y0
+    for {set row 0} {$row <= $count} {incr row} {
+        if {$row < $count} {
+            set island_y1 [expr {$row * $group_pitch + 50 - 300}]
+        } else {
+            set island_y1 $gate_y1
+        }
+        if {$island_y1 - $island_y0 >= 600} {
+            foreach layer {m3 m4} {
+                rect $layer $x0 $island_y0 $x1 $island_y1
+            }
+            foreach layer {via2 via3 via4} {
+                via $layer $x0 $island_y0 $x1 [expr {min($island_y1, $gate_y0)}] 150
+            }
+        }
+        set island_y0 [expr {$row * $group_pitch + $half - $strap_gap / 2 + 300}]
+    }
 }
 
 prepare_cell $build $cell
@@ -186,16 +222,56 @@ for {set column 0} {$column < $columns} {incr column} {
     for {set bar 0} {$bar <= $count($column)} {incr bar} {
         draw_gate_bar $x0 [expr {$bar * $group_pitch - $bar_gap - $bar_height}] $bus_x0($column) $bus_x1($column)
     }
-    rect m2 $bus_x0($column) $array_y0 $bus_x1($column) $gate_y1
+    draw_gate_bus $bus_x0($column) $bus_x1($column) $count($column)
 }
 
 # gate header and its single feed to the pin
-rect m2 $bus_x0(0) $gate_y0 $bus_x1([expr {$columns - 1}]) $gate_y1
+set header_x1 [expr {$spine_x0($last_spine) - $spine_gap}]
+foreach layer {m1 m2 m3 m4 m5} {
+    rect $layer $bus_x0(0) $gate_y0 $header_x1 $gate_y1
+}
+foreach layer {via1 via2 via3 via4} {
+    via $layer $bus_x0(0) $gate_y0 $header_x1 $gate_y1 200
+}
+
+# topmetal1 over the header, in one piece between neighbouring vss spines
+for {set spine 0} {$spine < $last_spine} {incr spine 2} {
+    set x0 [expr {$spine_x1($spine) + $top_metal_space}]
+    set x1 [expr {$spine_x0([expr {min($spine + 2, $last_spine)}]) - $top_metal_space}]
+    if {$x1 - $x0 < $top_metal_width} {
+        continue
+    }
+    rect m6 $x0 $gate_y0 $x1 $gate_y1
+    via via5 $x0 $gate_y0 $x1 $gate_y1 320
+}
+
+# topmetal1 strap down each column, on a row of via5 beside the bus
+for {set column 0} {$column < $columns} {incr column} {
+    if {$column % 2 == 0} {
+        set x0 [expr {$spine_x1($vss_spine($column)) + $top_metal_space}]
+        set x1 [expr {min($x0 + $gate_strap_width, $spine_x0($drain_spine($column)) - $top_metal_space)}]
+        set via_x0 [expr {$x0 + 320}]
+        set via_x1 [expr {$x0 + 1100}]
+    } else {
+        set x1 [expr {$spine_x0($vss_spine($column)) - $top_metal_space}]
+        set x0 [expr {max($x1 - $gate_strap_width, $spine_x1($drain_spine($column)) + $top_metal_space)}]
+        set via_x0 [expr {$x1 - 1100}]
+        set via_x1 [expr {$x1 - 320}]
+    }
+    # a column too narrow for the strap keeps to its bus
+    if {$x1 - $x0 < $top_metal_width} {
+        continue
+    }
+    rect m6 $x0 $array_y0 $x1 $gate_y1
+    rect m5 [expr {min($via_x0, $bus_x0($column))}] $array_y0 [expr {max($via_x1, $bus_x1($column))}] $gate_y1
+    rect via5 $via_x0 [expr {$array_y0 + 320}] $via_x1 $gate_y0
+}
+
 set pad_x0 [expr {($bus_x0(0) + $bus_x1(0)) / 2 - $pad_size / 2}]
 set pad_y0 [expr {$ring_y1 + 1000}]
 set pad_y1 [expr {$pad_y0 + $pad_size}]
 rect m2 $pad_x0 $pad_y0 [expr {$pad_x0 + $pad_size}] $pad_y1
-rect m2 $bus_x0(0) $gate_y1 $bus_x1(0) $pad_y0
+rect m2 $bus_x0(0) $gate_y1 [expr {$bus_x0(0) + $feed_width}] $pad_y1
 
 # guard ring, tied to the outer vss spines
 draw_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width
@@ -252,20 +328,24 @@ rect m6 $spine_x0(1) $header_y0 $spine_x1([expr {$last_spine - 1 + $last_spine %
 for {set spine 0} {$spine <= $last_spine} {incr spine} {
     set x0 $spine_x0($spine)
     set x1 $spine_x1($spine)
-    rect m3 $x0 $ring_y0 $x1 $ring_y1
-    rect m4 $x0 $ring_y0 $x1 $ring_y1
-    via via3 $x0 $ring_y0 $x1 $ring_y1 300
-    via via4 $x0 $ring_y0 $x1 $ring_y1 300
-    via via5 $x0 $ring_y0 $x1 $ring_y1 450
+    # inner spines end under the gate header, which crosses them
+    set top [expr {$spine == 0 || $spine == $last_spine ? $ring_y1 : $array_y1}]
+    rect m3 $x0 $ring_y0 $x1 $top
+    rect m4 $x0 $ring_y0 $x1 $top
+    via via3 $x0 $ring_y0 $x1 $top 300
+    via via4 $x0 $ring_y0 $x1 $top 300
     if {$spine % 2 == 0} {
-        rect m5 $x0 [expr {$spine == 0 ? $bank_y0 : $ring_y0}] $x1 $ring_y1
+        via via5 $x0 $ring_y0 $x1 $top 450
+        rect m5 $x0 [expr {$spine == 0 ? $bank_y0 : $ring_y0}] $x1 $top
         rect m6 $x0 $ring_y0 $x1 $ring_y1
         rect m7 $x0 $ring_y0 $x1 $ring_y1
         via via6 $x0 $ring_y0 $x1 $ring_y1 100
     } else {
+        set top_metal [expr {$top == $ring_y1 ? $top : $gate_y0 - $top_metal_space}]
+        via via5 $x0 $ring_y0 $x1 $top_metal 450
         # metal5 reaches down into the drain header, so the pin sits on vias
-        rect m5 $x0 $header_y0 $x1 $ring_y1
-        rect m6 $x0 $tm1_y0 $x1 $ring_y1
+        rect m5 $x0 $header_y0 $x1 $top
+        rect m6 $x0 $tm1_y0 $x1 $top_metal
         via via5 $x0 $header_y0 $x1 $ring_y0 450
     }
 }
