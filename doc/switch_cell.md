@@ -16,7 +16,9 @@ The fingers are drawn in groups of `group_fingers`. Each group is one Activ stri
 
 Inside a group the drain is collected over the upper half of the fingers and the source over the lower half. Metal2 is drawn on a drain column only under the drain strap and on a source column only under the source strap, with stacked Via1 and Via2 into Metal3 and Metal4 straps that run across the group. The straps of the two nets are 1 um apart (less for fingers under 1.84 um). This keeps drain and source metal from overlapping.
 
-Groups are stacked into columns, and the number of columns is chosen to make the transistor region roughly square. Columns alternate in direction, so neighbouring columns share a vertical spine. Spines alternate between vss (8 um, Metal3 to TopMetal2) and drain (12 um, Metal3 to TopMetal1). The drain spines drop to a TopMetal1 header under the array, and the vss spines join a TopMetal2 header over its top. Each column has its own 1 um Metal2 gate bus on its vss side, and a Metal2 header above the top bars joins the buses. Exactly one Metal2 feed leads from that header to the main_gate pad, so cutting the feed leaves every gate open.
+Groups are stacked into columns, and the number of columns is chosen to make the transistor region roughly square. Columns alternate in direction, so neighbouring columns share a vertical spine. Spines alternate between vss (8 um, Metal3 to TopMetal2) and drain (12 um, Metal3 to TopMetal1). The drain spines drop to a TopMetal1 header under the array, and the vss spines join a TopMetal2 header over its top.
+
+The gate reaches the groups through a header above the top bars and a bus in each column. Each column has a 1 um gate bus on its vss side, drawn on Metal1 and Metal2 under a 1.6 um Metal5 strip. Via2 to Via4 stacks join the strip to the bus wherever no source strap crosses it, and the Metal1 of every gate bar runs on to the bus. A TopMetal1 strap of up to 7 um lies over each column, 1.64 um from the vss spine, on a row of TopVia1 over a Metal5 bridge from the bus. A column too narrow for the strap keeps to its bus. The header is 3 um high, on Metal1 to Metal5 with TopMetal1 over it between neighbouring vss spines, and joins the buses and straps. The inner spines end their Metal3 to Metal5 under the header so that it can cross them, and an inner drain spine ends its TopMetal1 1.64 um below it. The TopMetal1 and TopMetal2 of an inner vss spine run on to the vss header. Exactly one Metal2 feed, 8 um wide, leads from the header across the guard ring to the main_gate pad, which overlaps its top end, so cutting the feed leaves every gate open.
 
 A closed p+ guard ring (Activ, pSD and ThickGateOx with one contact row and Metal1, 0.6 um wide) surrounds all columns, the buses and the gate header, and is tied to vss through Via1 and Via2 under the outer vss spines. With three or more columns, a p+ tap of the same build is placed under each inner vss spine, so every column has a tie along its vss side. The far end of a 16-finger group at L = 0.45 um is then 15.8 um from the guard ring and 19.5 um from an inner tap, within the 20 um of LU.b.
 
@@ -53,26 +55,69 @@ Fingers narrower than 1.2 um are refused, because each half of a finger must hol
 
 ## Results
 
-The figures below come from `.ci/run` (signoff 1.6c) in a clean clone of commit dd8ab6d with an empty HOME, with `parasitics = "rc"`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 7 units of 9.59 um (0.976 pF of padding against 0.986 pF of Coss at tt).
+The figures below come from `signoff run signoff/pa2g45.toml --only drc,lvs,pex` (signoff 1.6c) in a work tree at commit 6716f8d after `make all`, with `parasitics = "rc"`. The sizing was 25 groups of 16 fingers (W = 5 um, L = 0.45 um, 400 fingers) and 7 units of 9.59 um (0.976 pF of padding against 0.986 pF of Coss at tt). The cell is 61.56 um by 124.42 um.
 
 | item | result |
 |---|---|
 | drc | pass, no violation in the kit's KLayout decks as signoff runs them |
 | lvs | pass, 2 devices and 3 ports match, port order as configured |
-| pex | pass, 4018 wiring resistors |
-| pa2g45_switch.area_um2 | 7536.2 |
-| pa2g45_switch.wiring_fF | 621.3 |
+| pex | pass, 3912 wiring resistors |
+| pa2g45_switch.area_um2 | 7659.3 |
+| pa2g45_switch.wiring_fF | 780.9 |
 
-The extracted drain-to-vss wiring adds to C_oss and the padding bank, and the sizing does not take it off the padding yet. The split of the wiring capacitance between the ports was not recorded for this layout.
+The split of the wiring capacitance is the sum of the coupling capacitors in that netlist. The extracted drain-to-vss wiring adds to C_oss and the padding bank, and the sizing does not take it off the padding yet.
 
-The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once in the same clone after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
+| between | wiring capacitance |
+|---|---|
+| main_gate and vss | 397.6 fF |
+| main_drain and vss | 251.3 fF |
+| main_gate and main_drain | 132.0 fF |
+
+The on-resistance of the schematic and of signoff's rc netlist was compared by `make study-ron` (deck `decks/study/ron_extracted.sp`, tt, 27 C, V_DS = 50 mV), run once after the signoff run above. The schematic figure at 2.5 V agrees with the device step's Ron at tt (0.8516 ohm).
 
 | V_GS | schematic R_on | extracted R_on |
 |---|---|---|
-| 2.5 V | 0.852 ohm | 1.046 ohm |
-| 1.2 V | 2.371 ohm | 2.563 ohm |
+| 2.5 V | 0.852 ohm | 1.048 ohm |
+| 1.2 V | 2.371 ohm | 2.565 ohm |
 
 The difference is the wiring resistance of the extracted cell, which is the reason the cell is extracted with R and C in every signoff run.
+
+## Gate impedance
+
+The gate impedance at f0 is measured on the schematic and on the netlist that `signoff extract signoff/pa2g45.toml pa2g45_switch` writes to `build/extracted/pa2g45_switch.spice`. The deck below is run by `ngspice -b` in its own folder with the kit's `.spiceinit` beside it (tt, cap_typ, main_drain held at 1 V), and R and C are read at 2.45 GHz.
+
+```
+gate impedance
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include build/extracted/pa2g45_switch.spice
+Vd d 0 dc 1.0
+Vg g 0 dc 0.5 ac 1
+Xdut g d 0 pa2g45_switch
+.control
+set num_threads=1
+ac lin 3 2.45e9 7.35e9
+let z = -1/i(vg)
+let rg = real(z)
+let cg = -1/(2*pi*frequency*imag(z))
+print rg cg
+alter vg dc = 2.5
+ac lin 3 2.45e9 7.35e9
+let z = -1/i(vg)
+let rg = real(z)
+let cg = -1/(2*pi*frequency*imag(z))
+print rg cg
+.endc
+.end
+```
+
+| netlist | R, gate 0.5 V | C, gate 0.5 V | R, gate 2.5 V | C, gate 2.5 V |
+|---|---|---|---|---|
+| schematic | 0.321 ohm | 2.348 pF | 0.141 ohm | 4.819 pF |
+| extracted, Metal2 buses only (commit 46fb4c9) | 2.239 ohm | 2.051 pF | 1.967 ohm | 4.443 pF |
+| extracted, strapped gate (commit 6716f8d) | 0.616 ohm | 2.226 pF | 0.419 ohm | 4.637 pF |
+
+The kit's Magic extraction gives poly no sheet resistance, so the gate of each finger carries only the card's gate resistance, in the extracted netlist as in the schematic. The extracted C stays under the schematic's because Magic writes the devices with `pre_layout=0`, which drops part of the card's overlap capacitance (the schematic line with `pre_layout=0` gives 1.696 pF and 4.153 pF), and the wiring gives only part of it back. With every resistor of the main_gate net set to 1 mohm, the strapped cell gives 0.358 ohm and 0.151 ohm, so its gate wiring adds about 0.26 ohm at both biases, against about 1.8 ohm in the cell with Metal2 buses only.
 
 ## Other sizings
 
@@ -88,6 +133,8 @@ The difference is the wiring resistance of the extracted cell, which is the reas
 | 30 x 16 | 8.0 | 0.45 | 14 x 20.0 | pass | pass | 18046.3 |
 | 6 x 1 | 10.0 | 10.0 | 2 x 28.8 | pass | pass | 6481.5 |
 | 4 x 48 | 5.0 | 0.45 | 3 x 10.0 | refused by the range check | | |
+
+The table predates the gate straps, whose 3 um header adds 2 um to the height of every sizing. Magic draws every sizing of the table with the strapped generator, and its extraction of each gives three nets with every gate on main_gate, but signoff has not been run on them since.
 
 ## Planted faults
 
