@@ -8,7 +8,8 @@ pa2g45 main stage idle with the rf off, gate kick after the supply ramp
 .include benches/main_stage.cir
 .param vdd=1.0
 .param tramp=20n tkick=30n tstop=55n
-.options klu
+* klu needs about 17 times the newton iterations of the default solver on the
+* extracted cell while the supplies ramp from zero, so this bench keeps the default
 .csparam tkick={tkick} tstop={tstop}
 
 * supplies and bias ramped from zero
