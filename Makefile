@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings clean
+.PHONY: all size device netlist layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings study-settling study-convergence clean
 
 all: table netlist layout
 
@@ -52,6 +52,13 @@ study-idle:
 
 study-sizings:
 	bash decks/study/other_sizings.sh
+
+study-settling: netlist
+	bash decks/study/main_settling.sh
+
+# main bench by solver and step on signoff's rc netlist, after signoff run
+study-convergence: netlist
+	bash decks/study/main_convergence.sh build/signoff/$(DESIGN)/netlists/pa2g45_switch.spice
 
 # on-resistance of the schematic and of signoff's rc netlist, after signoff run
 study-ron:

@@ -91,12 +91,12 @@ A second reading of the plan and the specification raised four more cases. Cases
      - With the supplies and VB1 on and the RF off, the main switch idles on (gm about 0.25 S). The planned benches all apply full drive, so an idle oscillation would go unseen.
      - high
      - The driver step must hold the idle main stage stable with RF off at every corner and VDD1, by gate damping or by the bias state, and an idle bench with a gate kick must show the ringing decay.
-     - ``decks/study/idle_stability.sp``, run outside CI (``doc/idle_stability.md``). The case holds once the gate resistance is taken per group or per finger: the stage oscillates near 3.7 GHz at VDD1 = 1.0 and 1.1 V at every corner. It is stable only with the kit card's 35 ohm per instance. Still open, under the driver step's pending row.
+     - ``decks/study/idle_stability.sp``, run outside CI (``doc/idle_stability.md``). The case holds once the gate resistance is taken per group or per finger: the stage oscillates near 3.7 GHz at VDD1 = 1.0 and 1.1 V at every corner. It is stable only with the kit card's 35 ohm per instance. VB1 now sits below threshold (0.5 V against 0.589 V), and the idle bench (``benches/idle.sp``) holds the extracted switch cell to the idle_decay row at every corner and at 1.0 and 1.1 V (at most 1.2e-8 in the run of ``doc/main_stage.md``). ``tests/test_benches.py`` (test_idle_bench_catches_gain) shows the bench fails with VB1 at 1.1 V. The idle run on the macro with the driver is not built yet, under the driver step's pending row.
    * - 13
      - Parallel bond wires were modelled without mutual inductance. Two 0.54 mm wires at 0.1 mm pitch have M = 0.168 nH by the Grover filament formula, so the pair is 0.354 nH instead of 0.27 nH and the main gate resonates at 1.75 f0 with 3.9 pF.
      - high
      - The bond-wire model states its pitch and couples parallel wires, the downbond array included, and the driver step chooses wire count and length from the coupled inductance.
-     - Hand calculation: M = 0.2 l (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l) nH with l = 0.54 mm and d = 0.1 mm gives 0.168 nH, and (0.54 + 0.168) / 2 = 0.354 nH. Not built yet: the off-macro models and the driver step, under their pending rows.
+     - Hand calculation: M = 0.2 l (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l) nH with l = 0.54 mm and d = 0.1 mm gives 0.168 nH, and (0.54 + 0.168) / 2 = 0.354 nH. ``models/bondwire.spice`` and ``lib/talload/bondwire.tcl`` couple the wires by that formula with the exact parallel inductance, the downbonds included. ``tests/bondwire.test`` holds two 0.54 mm wires to 0.354 nH within 2 % and the coupled netlist in ngspice to the Tcl figure within 1 %. The L4 branch of the benches is sized from the coupled wires. The driver step, which sizes L3, is not built yet.
    * - 14
      - ``talload size`` needed the loss figures of later steps. On a clean build it would design for zero loss (R_E 43 ohm), and a ``device.tcl`` left by an earlier run would make two builds differ.
      - high
@@ -126,19 +126,39 @@ The device step, the main-stage topology, the benches and the data flow changed 
      - With VB1 below threshold the two-harmonic drive conducts for 36.7 to 37.3 % of the period, while eqs. (1) to (5) assume 50 %. An ideal switch at 37 % gave 1.24 V at turn-on and 37.0 mW against 48.1 mW at 50 %. (plan review)
      - high
      - The sweep trims the padding and C1 around the closed form and reports the duty and the V_DS at turn-on of every point. The ideal-switch ZVS check of the closed form stays at 50 %.
-     - Not built yet: the sweep and the zvs_ideal check, under their pending rows.
+     - The main bench reports the duty and the V_DS at turn-on of the drawn cell: 38.1 % and 0.79 to 0.91 V at VDD1 = 1.0 V (``doc/main_stage.md``). Not built yet: the sweep's trims and the zvs_ideal check, under their pending rows.
    * - 17
      - The single thick-oxide switch cannot hold V_GD: a run at fast_cold, 1.1 V and +10 % drive gave a peak V_DS of 3.09 V with V_GD 3.59 V. The cascode alone missed AM-AM (0.85 dB against 0.7 dB) and its stack held 3.9 pF against 1.96 pF of C_DS. (plan review)
      - high
      - The single switch stays only as the first recorded attempt, with V_GD held to 3.3 V as a row of the project's own. The cascode is the main stage, and the sweep treats R_E, the widths and a finite gate capacitor on the common-gate device as variables.
-     - Not built yet: the main bench and the sweep's three recorded attempts, under their pending rows.
+     - The main_hv_vgd row on the main bench. The single switch is the first recorded attempt in ``doc/main_stage.md``: on the extracted cell V_GD reaches 3.45 to 3.81 V at 1.1 V, and the row stays pending with that figure. Not built yet: the sweep and its second and third attempts, under talload:step:sweep.
    * - 18
      - The idle oscillation of the study lay at 3.1 to 3.5 GHz, next to 1.41 f0, where the driver's L3C3 tank is tuned, so a cell-only idle bench misses the loop through the coupling cap. (plan review)
      - medium
      - The idle bench also runs on the whole macro with the driver biased and rf_in on 50 ohm, at every corner.
-     - Not built yet: the idle bench and the macro, under their pending rows.
+     - The idle bench runs on the extracted switch cell at every corner. Its run on the macro with the driver biased is not built yet, under the driver step's and the macro's pending rows.
    * - 19
      - The device step read the extracted cell, but the layout is drawn after the device step, so the checked cell was not the built cell and the padding could go negative.
      - medium
      - ``make`` draws, extracts, trims the padding by the extracted drain capacitance and redraws until the padding changes by less than one MIM unit, at most three passes, and stops with the figures if the padding would go negative.
      - Not built yet, under the device step's pending row. The device step reads only the design file and the network today.
+
+Findings of the benches
+-----------------------
+
+The first benches on the extracted cell raised one more case, found in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The switch gate was distributed on 1 um metal2 buses fed from one point. The extracted gate had 2.24 ohm at f0 against 0.32 ohm in the schematic, so the drive took 19.4 mW against 6.3 mW and the extracted main-stage PAE at tt fell to 5.3 % (``decks/study/main_convergence.sh`` on commit 46fb4c9).
+     - high
+     - The gate header and the column buses are strapped on metal1 to topmetal1 and the feed is widened (commit 6716f8d). The extracted gate has 0.62 ohm, and the PAE at tt is 38.0 %.
+     - The main_pae row on the extracted cell at every corner, and the gate impedance figures in ``doc/switch_cell.md``.

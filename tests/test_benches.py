@@ -208,3 +208,21 @@ def test_idle_decay_against_hand(tau):
     assert found["idle_decay"] == pytest.approx(expected, rel=0.03)
     assert (found["idle_decay"] > limit("idle_decay")) == (expected > limit("idle_decay"))
     assert found["idle_current_ma"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_idle_bench_catches_gain():
+    # vb1 above threshold gives the idle stage gm, and the stage rings on instead of settling
+    text = hand_deck("benches/idle.sp", [(".param vdd=1.0\n", ".param vdd=1.0\n.param vb1=1.1\n")])
+    status, log = ngspice(RUNS / "idle_vb1_high", text)
+    assert status == 0, log[-2000:]
+    found = figures(log)
+    assert found["idle_current_ma"] > 10
+    assert found["idle_decay"] > limit("idle_decay")
+
+
+def test_idle_bench_settles():
+    status, log = ngspice(RUNS / "idle_tt", hand_deck("benches/idle.sp"))
+    assert status == 0, log[-2000:]
+    found = figures(log)
+    assert found["idle_decay"] < limit("idle_decay")
+    assert found["idle_ringing_early_mv"] > 1

@@ -1,8 +1,8 @@
 # talload-sizer
 
-talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, checks its device keys against the kit's and the generator's ranges, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide switch in ngspice, and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
+talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, checks its keys against the kit's, the generator's and the models' ranges, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide and thin-oxide nmos devices in ngspice, sizes the off-macro bond wires and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
 
-The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step and the main switch cell `pa2g45_switch`, whose schematic carries the drawn diffusion of every finger. The driver, the other capacitor banks, the benches and the whole macro are not built yet, and `signoff/pending` lists them.
+The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step, the main switch cell `pa2g45_switch`, the part models of the bond wires and of L2, and the main-stage, AM-AM and idle testbenches that signoff runs on the extracted switch cell (`doc/benches.md`). The switch cell is the first recorded attempt at the main stage and misses several of its rows (`doc/main_stage.md`). The sweep that chooses the main stage, the driver, the other capacitor banks and the whole macro are not built yet, and `signoff/pending` lists them.
 
 ## Use
 
@@ -11,13 +11,13 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 
-Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`). `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
-Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run) and `make study-sizings`.
+Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling` and `make study-convergence` (after a signoff run).
 
 ## Tools
 
-tclsh 8.6 with tcltest, ngspice 45, Magic 8.3 with the kit's sg13g2 tech, KLayout 0.30 with its Python module, make, and pytest for the Python checks. The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Every named package was served, so none was replaced.
+tclsh 8.6 with tcltest, ngspice 45, Magic 8.3 with the kit's sg13g2 tech, KLayout 0.30 with its Python module, make, Python 3 with numpy, and pytest and spicelib 1.6.4 from PyPI for the Python checks. `.ci/run` installs pytest and spicelib into `build/venv` and puts it first on PATH, because signoff runs the main bench's post script as `python3`. The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Every named package was served, so none was replaced.
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs the kit's DRC and LVS, the extraction and the specification rows. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
@@ -26,8 +26,10 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | Folder | Holds |
 |---|---|
 | `designs/` | design files |
-| `lib/talload/` | sizing core, device step, netlist writer, finger and column rules shared with the layout |
+| `lib/talload/` | sizing core, device step, bond-wire sizing, bench parts, netlist writer, finger and column rules shared with the layout |
 | `decks/device/` | ngspice decks of the device step |
+| `benches/` | testbenches that signoff runs, their shared circuit and the post script |
+| `models/` | off-macro part models: bond wires and the inductor of stated Q |
 | `decks/study/` | studies run outside CI |
 | `templates/` | SPICE templates of the cells |
 | `layout/` | Magic Tcl generators |
