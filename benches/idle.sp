@@ -25,6 +25,7 @@ Ikick vss main_gate dc 0 pulse(0 1m {tkick} 10p 10p 50p 1)
 .control
 set num_threads=1
 tran 5p $&tstop 0 5p uic
+write idle.raw v(main_gate) v(vss) v(main_drain) i(vdd1)
 
 let gate = v(main_gate) - v(vss)
 let supply_current = -i(vdd1)

@@ -36,12 +36,14 @@ let levels[2] = 0.316
 let levels[3] = 0.178
 let levels[4] = 0
 let pouts = vector(5)
+set appendwrite
 
 let k = 0
 while k < 5
   let supply = vdd*levels[k]
   alter vdd1 dc = $&supply
   tran 1p $&tstop $&tstart 1p
+  write main_amam.raw v(rf_out) v(vss) v(main_drain) v(main_gate) i(vdd1)
   meas tran load_c integ v(load_cos) from=$&tstart to=$&tstop
   meas tran load_s integ v(load_sin) from=$&tstart to=$&tstop
   let a1 = 2*sqrt(load_c^2 + load_s^2)/span
