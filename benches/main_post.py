@@ -6,6 +6,10 @@ import re
 import sys
 from pathlib import Path
 
+# one thread, as every simulation of the project; openblas would start one per core
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
+    os.environ[variable] = "1"
+
 try:
     import numpy as np
     from spicelib import RawRead

@@ -63,7 +63,7 @@ def folder(request):
 
 def simulate(deck, folder):
     result = subprocess.run(["ngspice", "-b", str(DECKS / deck)], cwd=folder,
-                            capture_output=True, text=True)
+                            env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout + result.stderr
     assert (folder / "main.raw").is_file(), result.stdout + result.stderr

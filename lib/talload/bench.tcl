@@ -12,7 +12,7 @@ namespace eval talload::bench {
 
     # design ranges: key, low, high, unit, reason
     variable ranges {
-        vb1       {0.0 1.0 V "gate bias below the switch threshold"}
+        vb1       {0.1 1.0 V "gate bias below the switch threshold"}
         gate_peak {1.0 3.3 V "within the specification's hv_vgs_stress limit"}
         c_block   {1e-12 1e-9 F "dc block stand-in of the benches"}
     }

@@ -1,0 +1,120 @@
+package require tcltest 2.5
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib talload]
+package require talload::core
+package require talload::bench
+package require talload::netlist
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+set design [dict create vb1 0.5 gate_peak 2.8 c_block 20e-12 wire_diameter 25.0 \
+    wire_pitch 0.1 downbond_count 3 downbond_length 0.3]
+set network [talload::core::tank 22.66968934306771 50.0 2.45e9]
+dict set network q 12.0
+dict set network srf 9.8e9
+dict set network c2_bank [expr {0.75 * [dict get $network c2]}]
+set device [dict create cgg 3.65e-12 vth_tt 0.5886]
+
+proc parts {args} {
+    global design network device
+    set values [dict merge $design $args]
+    talload::bench::parts $values $network $device
+}
+
+proc refusal {args} {
+    global design
+    catch {talload::bench::check [dict merge $design $args]} message
+    return $message
+}
+
+# drive of the stand-in
+test bench-drive-peak {a 2.8 V peak at vb1 0.5 V needs A = 2.3 / (1/2 + 2/(3 pi))} -body {
+    set a [dict get [parts] drive_a]
+    set angle [expr {acos(-1) / 2.0}]
+    set peak [expr {0.5 + $a * (sin($angle) / 2.0 - 2.0 * cos(2.0 * $angle) / (3.0 * acos(-1)))}]
+    list [format %.4f $a] [format %.6f $peak]
+} -result {3.2294 2.800000}
+
+# the supply loop closes through the downbonds
+test bench-feed-less-downbonds {feed wire plus downbonds make L} -body {
+    set parts [parts]
+    near [expr {[dict get $parts feed_inductance] + [dict get $parts ground_inductance]}] \
+        [dict get $network l] 1e-5
+} -result 1
+
+test bench-gate-two-wires {2000 um switch, 3.65 pF: two wires at 2 f0, no series cap} -body {
+    set parts [parts]
+    set w2 [expr {4.0 * acos(-1) * 2.45e9}]
+    list [dict get $parts gate_count] [dict get $parts gate_series_c] \
+        [near [dict get $parts gate_inductance] [expr {1.0 / ($w2 * $w2 * 3.65e-12)}] 1e-4] \
+        [string match {Xwire a b bondwire2 *} [dict get $parts gate_branch_lines]]
+} -result {2 0.0 1 1}
+
+test bench-gate-series-cap {10 pF of gate: one short wire, series cap and its bias resistor} -body {
+    set device [dict replace $device cgg 10e-12]
+    set lines [split [dict get [parts] gate_branch_lines] \n]
+    list [llength $lines] [lindex $lines 0 0] [lindex $lines 1 0] [lindex $lines 2 0] [lindex $lines 2 end]
+} -cleanup {
+    set device [dict replace $device cgg 3.65e-12]
+} -result {3 Xwire Cseries_standin Rbias 300}
+
+# ranges, just past each end
+foreach {key low high past_low past_high} {
+    vb1 0.1 1.0 0.099 1.001
+    gate_peak 1.0 3.3 0.999 3.301
+    c_block 1e-12 1e-9 0.99e-12 1.01e-9
+} {
+    test bench-range-$key-low "$key just under its range is refused by name" -body {
+        string match "design $key = * is outside *" [refusal $key $past_low]
+    } -result 1
+    test bench-range-$key-high "$key just over its range is refused by name" -body {
+        string match "design $key = * is outside *" [refusal $key $past_high]
+    } -result 1
+}
+
+test bench-range-edges {both ends of every range pass} -body {
+    list [dict size [talload::bench::check [dict merge $design {vb1 0.1 gate_peak 3.3 c_block 1e-12}]]] \
+        [dict size [talload::bench::check [dict merge $design {vb1 1.0 gate_peak 3.3 c_block 1e-9}]]]
+} -result {7 7}
+
+test bench-missing {a missing key is refused by name} -body {
+    catch {talload::bench::check [dict remove $design gate_peak]} message
+    set message
+} -result {design key gate_peak is missing}
+
+test bench-garbled {a garbled number is refused by name} -body {
+    refusal vb1 0.5v
+} -result {design vb1 is not a number (got '0.5v')}
+
+test bench-peak-below-bias {a peak at or below vb1 is refused} -body {
+    refusal vb1 1.0 gate_peak 1.0
+} -result {design gate_peak must lie above vb1}
+
+test bench-bias-at-threshold {vb1 at the threshold is refused, just under passes} -body {
+    catch {parts vb1 0.5886} message
+    list $message [dict get [parts vb1 0.5885] vb1]
+} -result {{design vb1 = 0.5886 V is not below the switch threshold 0.589 V at tt} 0.5885}
+
+test bench-device-missing {a device result without the threshold is refused} -body {
+    set device [dict remove $device vth_tt]
+    catch {parts} message
+    set message
+} -cleanup {
+    dict set device vth_tt 0.5886
+} -result {device key vth_tt is missing}
+
+test bench-long-downbonds {downbonds longer than L leave no feed wire and are refused} -body {
+    catch {parts downbond_count 1 downbond_length 1.5} message
+    string match "feed wire for L 1.078 nH less the downbonds: *" $message
+} -result 1
+
+# the template renders with every key
+test bench-template {the parts template renders three subcircuits and no unset token} -body {
+    set text [talload::netlist::render [file join $root templates pa2g45_parts.spice] [parts]]
+    list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] [regexp {(?m)^Xwire a b bondwire1 } $text]
+} -result {3 0 1}
+
+cleanupTests

@@ -1,6 +1,6 @@
 # Main-stage benches
 
-The main-stage cell is judged by transient testbenches before the driver exists. Each bench instantiates the cell by name, takes the off-macro parts from `models/` and the design's values from `build/pa2g45/pa2g45_parts.spice`, which `talload netlist` writes from `templates/pa2g45_parts.spice`. The parts that belong on the macro but are not drawn yet (the C2, C1 and DC block banks) and the driver are ideal stand-ins, named `*_standin` in `benches/main_stage.cir`. signoff runs every bench on the rc-extracted cell at tt, slow_hot and fast_cold, and `signoff sim signoff/pa2g45.toml BENCH --schematic` runs it on the schematic.
+The main-stage cell is judged by transient testbenches before the driver exists. Each bench instantiates the cell by name, takes the off-macro parts from `models/` and the design's values from `build/pa2g45/pa2g45_parts.spice`, which `talload netlist` writes from `templates/pa2g45_parts.spice`. The parts that belong on the macro but are not drawn yet (the C2, C1 and DC block banks) and the driver are ideal stand-ins. The banks are named `*_standin` in `benches/main_stage.cir`, and the driver's stand-in is the source pair `Vdrive` and `Vdrive_h2` in the main and AM-AM decks. signoff runs every bench on the rc-extracted cell at tt, slow_hot and fast_cold, and `signoff sim signoff/pa2g45.toml BENCH --schematic` runs it on the schematic.
 
 | Bench | Deck | Prints |
 |---|---|---|
@@ -8,7 +8,7 @@ The main-stage cell is judged by transient testbenches before the driver exists.
 | main_amam | `benches/main_amam.sp` | main_amam_err_db, main_feedthrough_dbm, main_amam_pout_full_dbm, main_amam_pout_562_dbm, main_amam_pout_316_dbm, main_amam_pout_178_dbm |
 | idle | `benches/idle.sp` | idle_decay, idle_current_ma, idle_ringing_early_mv, idle_ringing_late_mv |
 
-The thin-oxide stress figure main_lv_stress_v is not printed, because the drawn switch cell has no thin-oxide device.
+The thin-oxide stress figure main_lv_stress_v is not printed, because the drawn switch cell has no thin-oxide device. Each run writes its waveforms into its own run folder: `main.raw`, `main_amam.raw` (one plot per supply step) and `idle.raw`.
 
 ## Circuit
 
@@ -37,13 +37,13 @@ The main bench starts from the operating point, runs 15 settling periods and mea
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
-The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick.
+The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
 
 ## Independent checks
 
 `benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the VDD1 current and the drive power separately by the trapezoid rule for PAE. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner.
 
-`tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values in three orders. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit.
+`tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values in three orders. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
 
 ## Settling and step
 

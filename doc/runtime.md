@@ -1,28 +1,44 @@
 # Runtime
 
-CI is held to 90 core-minutes in all. The figures below were taken on 2026-12-23 in a clean clone of commit a81a4cc, on the 8-core build machine, by timing each make step and one `signoff run signoff/pa2g45.toml` with `/usr/bin/time`. Core time is user plus system CPU time. The per-check times of signoff are the wall times that its own report prints.
+CI is held to 90 core-minutes in all, because a later build machine may have only 2 cores. The figures below come from one `.ci/run` with an empty HOME in a clean clone of commit b46c910 on the 8-core build machine, timed with `/usr/bin/time`, and from the make steps and test suites timed again in that clone afterwards. Core time is user plus system CPU time.
+
+## Whole run
+
+| Run | Wall | Core |
+|---|---|---|
+| `.ci/run` (installs, build, tests, signoff) | 8 min 12 s | 48.9 min |
+
+On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
 ## Build and tests
 
 | Step | Wall (s) | Core (s) |
 |---|---|---|
-| `make size` | 0.01 | 0.01 |
-| `make device` (ngspice, three corners and the Ron check deck) | 0.20 | 0.19 |
-| `make netlist` | 0.01 | 0.01 |
-| `make layout` (Magic) | 0.32 | 0.32 |
-| `tclsh tests/all.tcl` (with the written-netlist and finger-form ngspice runs) | 1.06 | 1.06 |
-| `pytest tests` | 4.7 | 4.7 |
-| `make ringcheck` (guard_ring_deleted fault only, since pytest runs the same check on the built cell) | 1.1 | 1.1 |
+| `make size` | 0.02 | 0.01 |
+| `make device` (ngspice, both devices at three corners, two Ron check decks) | 1.23 | 1.23 |
+| `make netlist` | 0.02 | 0.01 |
+| `make layout` (Magic) | 0.37 | 0.36 |
+| `tclsh tests/all.tcl` | 6.9 | 6.8 |
+| `pytest tests` | 20.6 | 59.8 |
+
+The pytest figure was taken before commit of the one-thread setting in `benches/main_post.py` and in the post tests' ngspice runs: numpy's OpenBLAS started a thread per core in every post run. With one thread the post and bench tests take 10.3 s wall and 11.0 s of core time together.
 
 ## Sign-off
 
 | Check | Wall (s) |
 |---|---|
-| drc | 6 |
-| lvs | 2 |
-| pex (rc) | 9 |
-| faults (5 entries) | 15 |
-| spec | 0, no bench yet |
-| whole run | 23.9 wall, 46.1 core |
+| drc | 7 |
+| lvs | 3 |
+| pex (rc) | 10 |
+| spec (main, main_amam, idle) | 428 |
+| faults (5 entries) | 19 |
 
-The whole CI run (`.ci/run`, including the pytest install) took 37 s wall and about 1.0 core-minute in a clean clone of commit dd8ab6d. No bench runs yet, so this is far below the budget. The DRC step starts three KLayout processes at once, so its core time is up to three times its wall time.
+Each bench run is one ngspice process on one thread, so its core time is its wall time, taken here from the file times of its run folder.
+
+| Bench | Runs | Core time on the rc-extracted cell | Longest run | Core time on the schematic |
+|---|---|---|---|---|
+| main (with its post script) | 6: three corners at 1.0 and 1.1 V | 9.6 min | 98 s | 4.6 s for all six |
+| main_amam | 3, five transients each | 20.8 min | 418 s | 4.4 s for all three |
+| idle | 6: three corners at 1.0 and 1.1 V | 16.2 min | 175 s | 3.1 s for all six |
+
+The schematic times are those of `signoff sim signoff/pa2g45.toml BENCH --schematic` on commit 6267a66. The benches on the extracted cell take 46.6 of the 48.9 core-minutes. The AM-AM bench is the longest single run, and the main bench of the next main stage will grow with its extracted size, so its runtime is recorded at each landing.
