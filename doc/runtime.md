@@ -21,7 +21,7 @@ On 2 cores the benches, which make up nearly all of it, would take about 25 minu
 | `tclsh tests/all.tcl` | 6.9 | 6.8 |
 | `pytest tests` | 20.6 | 59.8 |
 
-The pytest figure was taken before commit of the one-thread setting in `benches/main_post.py` and in the post tests' ngspice runs: numpy's OpenBLAS started a thread per core in every post run. With one thread the post and bench tests take 10.3 s wall and 11.0 s of core time together.
+The pytest figure was taken before commit a2a8633, which runs `benches/main_post.py` and the post tests' ngspice on one thread. Before it numpy's OpenBLAS started a thread per core in every post run. With one thread the post and bench tests take 10.3 s wall and 11.0 s of core time together.
 
 ## Sign-off
 
