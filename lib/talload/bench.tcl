@@ -27,14 +27,7 @@ proc talload::bench::value {where values key} {
 
 proc talload::bench::check {design} {
     variable ranges
-    foreach {key range} $ranges {
-        lassign $range low high unit reason
-        set number [value design $design $key]
-        if {$number < $low || $number > $high} {
-            error [format "design %s = %s is outside %s to %s %s (%s)" $key [dict get $design $key] \
-                $low $high $unit $reason]
-        }
-    }
+    talload::core::ranges $design $ranges
     if {[value design $design gate_peak] <= [value design $design vb1]} {
         error "design gate_peak must lie above vb1"
     }

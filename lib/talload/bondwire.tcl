@@ -245,14 +245,8 @@ proc talload::bondwire::check {design} {
     if {[catch {dict size $design}]} {
         error "design is not a dict"
     }
-    foreach {key range} $ranges {
-        lassign $range low high unit reason
-        set number [value $design $key]
-        if {$number < $low || $number > $high} {
-            error [format "design %s = %s is outside %s to %s%s (%s)" $key [dict get $design $key] \
-                $low $high [expr {$unit eq "" ? "" : " $unit"}] $reason]
-        }
-    }
+    talload::core::ranges $design $ranges
+    value $design downbond_count
     set pitch [value $design wire_pitch]
     set diameter [value $design wire_diameter]
     if {$pitch * 1e3 <= $diameter * (1.0 + 1e-12)} {

@@ -15,9 +15,7 @@ namespace eval talload::core {
     variable paper {re 21.5 f0 2.5e9 l 0.93e-9 cds 2.17e-12 l2 1.18e-9}
 }
 
-proc talload::core::number {key value} {
-    variable zero_allowed
-
+proc talload::core::finite {key value} {
     if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$key is not a finite number (got '$value')"
     }
@@ -28,6 +26,13 @@ proc talload::core::number {key value} {
     if {abs($value) > 1e300} {
         error "$key is not a finite number (got $value)"
     }
+    return $value
+}
+
+proc talload::core::number {key value} {
+    variable zero_allowed
+
+    set value [finite $key $value]
     if {$key in $zero_allowed} {
         if {$value < 0.0} {
             error "$key must not be negative (got $value)"
@@ -61,6 +66,22 @@ proc talload::core::check {design} {
         dict set clean $key [number $key [dict get $design $key]]
     }
     return $clean
+}
+
+# design keys against ranges of key {low high unit reason}
+proc talload::core::ranges {design ranges} {
+    foreach {key range} $ranges {
+        lassign $range low high unit reason
+        if {![dict exists $design $key]} {
+            error "design key $key is missing"
+        }
+        set value [finite "design $key" [dict get $design $key]]
+        if {$value < $low || $value > $high} {
+            error [format "design %s = %s is outside %s to %s%s (%s)" $key [dict get $design $key] \
+                $low $high [expr {$unit eq "" ? "" : " $unit"}] $reason]
+        }
+    }
+    return $design
 }
 
 # eq. (1) with the parallel-circuit tank

@@ -68,14 +68,7 @@ namespace eval talload::device {
 proc talload::device::check {design} {
     variable ranges
     variable groups
-    foreach {key range} $ranges {
-        lassign $range low high unit reason
-        set value [get design $design $key]
-        if {$value < $low || $value > $high} {
-            error [format "design %s = %s is outside %s to %s%s (%s)" $key [dict get $design $key] \
-                $low $high [expr {$unit eq "" ? "" : " $unit"}] $reason]
-        }
-    }
+    talload::core::ranges $design $ranges
     foreach {fingers_key length_key} $groups {
         set group_fingers [count design $design $fingers_key]
         set length [get design $design $length_key]
