@@ -6,7 +6,8 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 
 | Run | Wall | Core |
 |---|---|---|
-| `.ci/run` (installs, build, tests, signoff) | 8 min 12 s | 48.9 min |
+| `.ci/run` (installs, build, tests, signoff) at b46c910 | 8 min 12 s | 48.9 min |
+| `.ci/run` at b8c8ab6, in a clean clone under /work, post script on one thread | 6 min 59 s | 40.4 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
