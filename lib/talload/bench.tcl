@@ -18,17 +18,10 @@ namespace eval talload::bench {
     }
 }
 
-proc talload::bench::value {where values key} {
-    if {![dict exists $values $key]} {
-        error "$where key $key is missing"
-    }
-    talload::core::number "$where $key" [dict get $values $key]
-}
-
 proc talload::bench::check {design} {
     variable ranges
     talload::core::ranges $design $ranges
-    if {[value design $design gate_peak] <= [value design $design vb1]} {
+    if {[talload::core::value design $design gate_peak] <= [talload::core::value design $design vb1]} {
         error "design gate_peak must lie above vb1"
     }
     return $design
@@ -42,13 +35,13 @@ proc talload::bench::parts {design network device} {
     check $design
     talload::bondwire::check $design
     foreach key {f0 rl l l2 q c1 c2_bank srf} {
-        set $key [value network $network $key]
+        set $key [talload::core::value network $network $key]
     }
     foreach key {cgg vth_tt} {
-        set $key [value device $device $key]
+        set $key [talload::core::value device $device $key]
     }
     foreach key {vb1 gate_peak c_block wire_pitch wire_diameter downbond_length} {
-        set $key [value design $design $key]
+        set $key [talload::core::value design $design $key]
     }
     set downbond_count [talload::bondwire::whole "design downbond_count" [dict get $design downbond_count]]
     if {$vb1 >= $vth_tt} {

@@ -68,6 +68,14 @@ proc talload::core::check {design} {
     return $clean
 }
 
+# a key of a step's dict as a number, named by its step
+proc talload::core::value {where values key} {
+    if {![dict exists $values $key]} {
+        error "$where key $key is missing"
+    }
+    number "$where $key" [dict get $values $key]
+}
+
 # design keys against ranges of key {low high unit reason}
 proc talload::core::ranges {design ranges} {
     foreach {key range} $ranges {

@@ -83,10 +83,7 @@ proc talload::device::check {design} {
 }
 
 proc talload::device::get {where values key} {
-    if {![dict exists $values $key]} {
-        error "$where key $key is missing"
-    }
-    talload::core::number "$where $key" [dict get $values $key]
+    talload::core::value $where $values $key
 }
 
 proc talload::device::count {where values key} {
