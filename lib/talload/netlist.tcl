@@ -25,9 +25,21 @@ proc talload::netlist::render {template values} {
 
 proc talload::netlist::write {template values path} {
     set text [render $template $values]
+    set notice "* written by talload netlist from templates/[file tail $template]"
+
+    # ngspice takes the first line of a deck as its title, so a template that starts
+    # with a title keeps it on top and the notice goes second
+    set title ""
+    if {![regexp {^[*.]} $text] && [string trim [lindex [split $text \n] 0]] ne ""} {
+        set break [string first \n $text]
+        set title [string range $text 0 $break]
+        set text [string range $text [expr {$break + 1}] end]
+    }
+
     file mkdir [file dirname $path]
     set out [open $path w]
-    puts $out "* written by talload netlist from templates/[file tail $template]"
+    puts -nonewline $out $title
+    puts $out $notice
     puts -nonewline $out $text
     close $out
 }
