@@ -9,11 +9,12 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | Command | Does |
 |---|---|
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
+| `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 
-Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`). `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`) and the ideal-switch deck `ideal.spice`. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
-Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling` and `make study-convergence` (after a signoff run).
+Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling`, `make study-ideal-settling` and `make study-convergence` (after a signoff run).
 
 ## Tools
 
@@ -28,7 +29,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `designs/` | design files |
 | `lib/talload/` | sizing core, device step, bond-wire sizing, bench parts, netlist writer, finger and column rules shared with the layout |
 | `decks/device/` | ngspice decks of the device step |
-| `benches/` | testbenches that signoff runs, their shared circuit and the post script |
+| `benches/` | testbenches that signoff runs, their shared circuit, the post script and the ideal-switch check |
 | `models/` | off-macro part models: bond wires and the inductor of stated Q |
 | `decks/study/` | studies run outside CI |
 | `templates/` | SPICE templates of the cells |

@@ -60,3 +60,43 @@ The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off and injec
 | Sparse 1.3 | 1 ps | 15 | 13.2540 | 5.296 | 174 |
 
 The 1 ps step stays within 0.004 dB and 0.12 % point of the 0.25 ps step, and KLU gives the same figures as the default solver in less than half the time. The benches use KLU at 1 ps. The times were taken with five runs sharing the machine.
+
+## Ideal-switch check
+
+The closed form is checked on its own, before any device loss enters, by a deck with lossless parts and an ideal switch. `talload netlist` writes it to `build/pa2g45/ideal.spice` from `templates/ideal.spice`, and `make ideal` runs it once in `build/pa2g45/ideal/` with one thread and then runs the check on its raw file.
+
+| Part | Between | pa2g45 value |
+|---|---|---|
+| VDD1 | vdd1, 0 | 1.0 V |
+| DC feed L | vdd1, drain | 1.078 nH |
+| C_DS | drain, 0 | 1.963 pF |
+| switch | drain, 0 | ngspice `sw` model, 10 mohm on, 1 Gohm off, threshold 0.5 V |
+| L2 | drain, tank | 1.213 nH |
+| C2 | drain, tank | 0.870 pF, the total of eq. (5) |
+| C1 | tank, 0 | 1.427 pF |
+| DC block | tank, rf_out | 1 nF |
+| RL | rf_out, 0 | 50 ohm |
+
+The control is a 0 to 1 V pulse at f0 with 1 fs edges, a quarter period late, whose width less one edge puts it above the threshold for exactly half of each period. The short edges place the threshold crossing between two samples less than 1 fs apart. The DC block is 1 nF rather than c_block, because the 3.2 ohm of 20 pF at f0 would retune the load. The deck starts from the operating point, settles for 20 periods at a 0.5 ps step and writes the next 10 periods (v(drain), v(control) and v(rf_out)) to `ideal.raw`. Nothing it prints is used.
+
+`benches/ideal_check.py RAW NETWORK` reads the raw file with spicelib's RawRead and pout_design, vdd1, f0 and rl from `network.tcl`. It measures over the whole periods at the end of the raw. V_DS at turn-on is interpolated at each instant where the control rises through its mid level, and the largest magnitude is kept. Pout is the fundamental of the load voltage, from the integrals of v cos(w t) and v sin(w t) by the trapezoid rule. The check prints ideal_periods, ideal_vds_turnon_v, ideal_pout_w, ideal_pout_design_w and ideal_pout_err_pct, and exits non-zero on a miss of either limit:
+
+| Figure | Limit |
+|---|---|
+| ideal_vds_turnon_v | \|V_DS\| below 5 % of VDD1 |
+| ideal_pout_err_pct | \|Pout / Pout_design - 1\| below 3 % |
+
+It also fails when the raw file or `network.tcl` is missing or cannot be read, when the raw holds fewer points than its header declares, lacks a vector, covers less than a whole period or has a control that never rises, and when a network key is missing or is not a positive number.
+
+At commit b4bbd86 the closed form passes at 50 % duty:
+
+| Figure | Value |
+|---|---|
+| ideal_vds_turnon_v | -0.0155 V (1.5 % of VDD1) |
+| ideal_pout_w | 0.05962 W |
+| ideal_pout_design_w | 0.06021 W |
+| ideal_pout_err_pct | -0.99 % |
+
+`tests/test_ideal.py` runs the built deck and requires a pass. The same deck with C_DS doubled fails on V_DS at turn-on (1.60 V), and a copy of the project with the eq4_four_pi patch, rebuilt through size, device and netlist, fails on both figures (-2.18 V and -26 %). Synthetic raws from `tests/cases/ideal/synthetic.sp` place V_DS at turn-on 1 mV either side of the 5 % limit (60 mV at VDD1 = 1.2 V) in both signs, and Pout 0.1 % either side of the 3 % limit in both senses. A 1.5 V fundamental with an offset and a second harmonic into 50 ohm must read 22.5 mW within 0.1 %, and a drain that is 2 V higher at the turn-off edge than at the turn-on edge must read the turn-on value. Missing, garbled and truncated raws (binary and ascii), a missing vector, less than a period and a missing or garbled network key must all fail.
+
+The settling count comes from `decks/study/ideal_settling.sh` (`make study-ideal-settling`), which runs the deck for eight consecutive 10-period windows. The first window reads Pout 12.5 % low and V_DS at turn-on 1.0 V, while from the second window on Pout moves by at most 0.0012 % and V_DS by at most 0.5 mV from one window to the next (run at commit b4bbd86). Ten periods therefore settle the deck, and 20 are used. A 0.1 ps step in place of 0.5 ps moves Pout by 0.002 % and V_DS by 0.02 mV.
