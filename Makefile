@@ -7,13 +7,13 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist ideal layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings study-settling study-ideal-settling study-convergence clean
+.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings study-settling study-ideal-settling study-convergence clean
 
 all: table netlist layout
 
 size: $(BUILD)/network.tcl
 device: $(BUILD)/device.tcl
-netlist: $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice
+netlist: $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice
 
 $(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl lib/talload/bondwire.tcl lib/talload/bench.tcl bin/talload
 	$(TALLOAD) size designs/$(DESIGN).tcl
@@ -21,7 +21,7 @@ $(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl lib/talload/bon
 $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
 	$(TALLOAD) device designs/$(DESIGN).tcl
 
-$(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice &: $(BUILD)/device.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl
+$(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice &: $(BUILD)/device.tcl designs/$(DESIGN).point.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl lib/talload/sweep.tcl
 	$(TALLOAD) netlist designs/$(DESIGN).tcl
 
 # closed form with an ideal switch, a fresh folder so that no old raw is read
@@ -30,6 +30,14 @@ ideal: netlist
 	@mkdir -p $(BUILD)/ideal
 	(cd $(BUILD)/ideal && OMP_NUM_THREADS=1 ngspice -b ../ideal.spice > ideal.log 2>&1) || { cat $(BUILD)/ideal/ideal.log; exit 1; }
 	$(PYTHON) benches/ideal_check.py $(BUILD)/ideal/ideal.raw $(BUILD)/network.tcl
+
+# main-stage sweep outside CI, its run budget by count; writes the committed
+# point and doc/main_stage_sweep.md
+SWEEP_WORKERS ?= 6
+SWEEP_RUNS ?= 2000
+
+sweep: $(BUILD)/device.tcl
+	$(TALLOAD) sweep designs/$(DESIGN).tcl -workers $(SWEEP_WORKERS) -runs $(SWEEP_RUNS)
 
 table: $(BUILD)/device.tcl
 	@$(TALLOAD) table designs/$(DESIGN).tcl

@@ -12,7 +12,8 @@ pa2g45 main stage idle with the rf off, gate kick after the supply ramp
 * extracted cell while the supplies ramp from zero, so this bench keeps the default
 .csparam tkick={tkick} tstop={tstop}
 
-* supplies and bias ramped from zero
+* vdd1 and vb1 ramped from zero; main_bias holds vbc from the operating point at
+* time zero, because its 10 kohm feed would take microseconds to charge the gate capacitor
 Vdd1 vdd1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 Vb1 bias 0 dc {vb1} pwl(0 0 {tramp} {vb1})
 
@@ -24,7 +25,7 @@ Ikick vss main_gate dc 0 pulse(0 1m {tkick} 10p 10p 50p 1)
 
 .control
 set num_threads=1
-tran 5p $&tstop 0 5p uic
+tran 5p $&tstop 0 5p
 write idle.raw v(main_gate) v(vss) v(main_drain) i(vdd1)
 
 let gate = v(main_gate) - v(vss)

@@ -9,7 +9,7 @@ pa2g45 main stage, switch cell with the driver's stand-in
 .param vdd=1.0
 .param settle_periods=15 measure_periods=10
 .options klu
-.csparam f0={f0} rl={rl} vth={vth} settle_periods={settle_periods} measure_periods={measure_periods}
+.csparam f0={f0} rl={rl} vth={vth} cascode={cascode} settle_periods={settle_periods} measure_periods={measure_periods}
 
 Vdd1 vdd1 0 dc {vdd}
 
@@ -37,6 +37,23 @@ let vds = v(main_drain) - v(vss)
 let vgs = v(main_gate) - v(vss)
 let vgd = v(main_gate) - v(main_drain)
 
+* thick-oxide device: the switch, or the common-gate device over the thin switch
+let hv_vds = vds
+let hv_vgs = vgs
+let hv_vgd = vgd
+if cascode > 0.5
+  let mid = v(xdut.xcell.mid) - v(vss)
+  let cg_gate = v(xdut.xcell.cg_gate) - v(vss)
+  let hv_vds = vds - mid
+  let hv_vgs = cg_gate - mid
+  let hv_vgd = cg_gate - vds
+  let lv_vgd = vgs - mid
+  meas tran lv_vds_max max mid from=$&tstart to=$&tstop
+  meas tran lv_vds_min min mid from=$&tstart to=$&tstop
+  meas tran lv_vgd_max max lv_vgd from=$&tstart to=$&tstop
+  meas tran lv_vgd_min min lv_vgd from=$&tstart to=$&tstop
+end
+
 meas tran load_c integ v(load_cos) from=$&tstart to=$&tstop
 meas tran load_s integ v(load_sin) from=$&tstart to=$&tstop
 meas tran load_c2 integ v(load_cos2) from=$&tstart to=$&tstop
@@ -46,8 +63,11 @@ meas tran pgate avg v(gate_power) from=$&tstart to=$&tstop
 meas tran vds_max max vds from=$&tstart to=$&tstop
 meas tran vgs_max max vgs from=$&tstart to=$&tstop
 meas tran vgs_min min vgs from=$&tstart to=$&tstop
-meas tran vgd_max max vgd from=$&tstart to=$&tstop
-meas tran vgd_min min vgd from=$&tstart to=$&tstop
+meas tran hv_vds_max max hv_vds from=$&tstart to=$&tstop
+meas tran hv_vgs_max max hv_vgs from=$&tstart to=$&tstop
+meas tran hv_vgs_min min hv_vgs from=$&tstart to=$&tstop
+meas tran hv_vgd_max max hv_vgd from=$&tstart to=$&tstop
+meas tran hv_vgd_min min hv_vgd from=$&tstart to=$&tstop
 meas tran t_on when vgs=$&vth rise=1 td=$&tstart
 meas tran t_off when vgs=$&vth fall=1 td=$&t_on
 meas tran vds_on find vds at=$&t_on
@@ -63,14 +83,14 @@ let main_hd2_dbc = 20*log10(a2/a1)
 let main_vds_peak_v = vds_max
 let main_vds_turnon_v = vds_on
 let main_duty_pct = 100*(t_off - t_on)/period
-let main_hv_vds_v = vds_max
-let main_hv_vgs_v = vgs_max
-if -vgs_min > vgs_max
-  let main_hv_vgs_v = -vgs_min
+let main_hv_vds_v = hv_vds_max
+let main_hv_vgs_v = hv_vgs_max
+if -hv_vgs_min > hv_vgs_max
+  let main_hv_vgs_v = -hv_vgs_min
 end
-let main_hv_vgd_v = vgd_max
-if -vgd_min > vgd_max
-  let main_hv_vgd_v = -vgd_min
+let main_hv_vgd_v = hv_vgd_max
+if -hv_vgd_min > hv_vgd_max
+  let main_hv_vgd_v = -hv_vgd_min
 end
 let main_pdc_mw = 1e3*pdc
 
@@ -86,6 +106,28 @@ echo "main_duty_pct = $&main_duty_pct"
 echo "main_hv_vds_v = $&main_hv_vds_v"
 echo "main_hv_vgs_v = $&main_hv_vgs_v"
 echo "main_hv_vgd_v = $&main_hv_vgd_v"
+
+* thin-oxide switch under the common-gate device, largest of |V_DS|, |V_GS| and |V_GD|
+if cascode > 0.5
+  let main_lv_stress_v = lv_vds_max
+  if -lv_vds_min > main_lv_stress_v
+    let main_lv_stress_v = -lv_vds_min
+  end
+  if vgs_max > main_lv_stress_v
+    let main_lv_stress_v = vgs_max
+  end
+  if -vgs_min > main_lv_stress_v
+    let main_lv_stress_v = -vgs_min
+  end
+  if lv_vgd_max > main_lv_stress_v
+    let main_lv_stress_v = lv_vgd_max
+  end
+  if -lv_vgd_min > main_lv_stress_v
+    let main_lv_stress_v = -lv_vgd_min
+  end
+  echo "main_lv_stress_v = $&main_lv_stress_v"
+  write main_stack.raw v(xdut.xcell.mid) v(xdut.xcell.cg_gate) v(main_gate) v(main_drain) v(vss)
+end
 
 * window and load for the post script
 echo "main_f0_hz = $&f0"

@@ -27,26 +27,45 @@ proc talload::bench::check {design} {
     return $design
 }
 
-# off-macro parts and stand-ins of the benches
+# off-macro parts and stand-ins of the benches, on the drawn switch cell
 proc talload::bench::parts {design network device} {
+    check $design
+    foreach key {cgg vth_tt} {
+        set $key [talload::core::value device $device $key]
+    }
+    set vb1 [talload::core::value design $design vb1]
+    if {$vb1 >= $vth_tt} {
+        error [format "design vb1 = %g V is not below the switch threshold %.3f V at tt" $vb1 $vth_tt]
+    }
+    build $design $network [dict create cgg $cgg vth $vth_tt cascode 0 \
+        dut_lines "Xcell main_gate main_drain vss pa2g45_switch"]
+}
+
+# parts for a stage: its gate capacitance, switch threshold, topology and cell line
+proc talload::bench::build {design network stage} {
     variable drive_peak_factor
     variable gate_shunt_r
 
-    check $design
     talload::bondwire::check $design
     foreach key {f0 rl l l2 q c1 c2_bank srf} {
         set $key [talload::core::value network $network $key]
     }
-    foreach key {cgg vth_tt} {
-        set $key [talload::core::value device $device $key]
+    foreach key {cgg vth} {
+        set $key [talload::core::value stage $stage $key]
     }
-    foreach key {vb1 gate_peak c_block wire_pitch wire_diameter downbond_length} {
+    foreach key {cascode dut_lines} {
+        if {![dict exists $stage $key]} {
+            error "stage key $key is missing"
+        }
+    }
+    set cascode [dict get $stage cascode]
+    if {$cascode ni {0 1}} {
+        error "stage cascode must be 0 or 1 (got $cascode)"
+    }
+    foreach key {vb1 gate_peak vbc c_block wire_pitch wire_diameter downbond_length} {
         set $key [talload::core::value design $design $key]
     }
     set downbond_count [talload::bondwire::whole "design downbond_count" [dict get $design downbond_count]]
-    if {$vb1 >= $vth_tt} {
-        error [format "design vb1 = %g V is not below the switch threshold %.3f V at tt" $vb1 $vth_tt]
-    }
 
     # the supply loop closes through the downbonds, so the feed wire takes the rest of L
     set ground [talload::bondwire::wires $downbond_count $downbond_length $wire_pitch $wire_diameter $f0]
@@ -57,8 +76,9 @@ proc talload::bench::parts {design network device} {
     set gate [talload::bondwire::gate_branch $cgg $f0 $wire_pitch $wire_diameter]
 
     set parts [dict create f0 $f0 rl $rl l2 $l2 q $q srf $srf c2_bank $c2_bank c1 $c1 \
-        c_block $c_block vb1 $vb1 gate_peak $gate_peak \
-        drive_a [expr {($gate_peak - $vb1) / $drive_peak_factor}] vth $vth_tt]
+        c_block $c_block vb1 $vb1 gate_peak $gate_peak vbc $vbc cascode $cascode \
+        drive_a [expr {($gate_peak - $vb1) / $drive_peak_factor}] vth $vth \
+        dut_lines [dict get $stage dut_lines]]
     foreach {name wires} [list feed $feed ground $ground gate $gate] {
         foreach key {count length_mm l r k12 k13 inductance resistance} {
             dict set parts ${name}_$key [dict get $wires $key]

@@ -358,10 +358,23 @@ proc talload::device::compare {ron_w ron_w_check {model sg13_hv_nmos}} {
     return $deviation
 }
 
-proc talload::device::pick {design network figures} {
+# a cap_cmim bank: fewest units of at most mim_side, then the side that gives
+# the value, as {side unit units}
+proc talload::device::bank {value mim_side} {
     variable mim_area
     variable mim_edge
     variable mim_side_min
+
+    set unit_largest [expr {$mim_area * $mim_side * $mim_side + $mim_edge * 4.0 * $mim_side}]
+    set units [expr {max(1, int(ceil($value / $unit_largest - 1e-9)))}]
+    set share [expr {$value / $units}]
+    set edge [expr {4.0 * $mim_edge}]
+    set side [expr {(-$edge + sqrt($edge * $edge + 4.0 * $mim_area * $share)) / (2.0 * $mim_area)}]
+    set side [expr {min($mim_side, max($mim_side_min, round($side * 100.0) / 100.0))}]
+    list $side [expr {$mim_area * $side * $side + $mim_edge * 4.0 * $side}] $units
+}
+
+proc talload::device::pick {design network figures} {
 
     foreach key {finger_w length ron_fraction mim_side} {
         set $key [get design $design $key]
@@ -408,14 +421,7 @@ proc talload::device::pick {design network figures} {
     set coss [expr {$coss_per_um(tt) * $width}]
     set padding [expr {$cds - $coss}]
 
-    # fewest units of at most mim_side, then the side that gives the padding exactly
-    set unit_largest [expr {$mim_area * $mim_side * $mim_side + $mim_edge * 4.0 * $mim_side}]
-    set mim_units [expr {max(1, int(ceil($padding / $unit_largest - 1e-9)))}]
-    set share [expr {$padding / $mim_units}]
-    set edge [expr {4.0 * $mim_edge}]
-    set side [expr {(-$edge + sqrt($edge * $edge + 4.0 * $mim_area * $share)) / (2.0 * $mim_area)}]
-    set side [expr {min($mim_side, max($mim_side_min, round($side * 100.0) / 100.0))}]
-    set mim_unit [expr {$mim_area * $side * $side + $mim_edge * 4.0 * $side}]
+    lassign [bank $padding $mim_side] side mim_unit mim_units
 
     set result [dict create finger_w $finger_w length $length group_fingers $group_fingers \
         groups $groups fingers $fingers width $width \

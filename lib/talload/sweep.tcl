@@ -1,0 +1,1027 @@
+package require Tcl 8.6
+package require talload::core
+package require talload::device
+package require talload::finger
+package require talload::bench
+package require talload::netlist
+package provide talload::sweep 0.1
+
+namespace eval talload::sweep {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable ngspice ngspice
+    variable seed 1
+
+    variable topologies {single cascode}
+
+    # point variables: key, low, high, unit, reason
+    variable ranges {
+        re            {1.0 22.7 ohm "from the largest design power down to the 60 mW network"}
+        hv_fraction   {0.005 0.5 "" "thick-oxide Ron at ss over R_E"}
+        lv_fraction   {0.005 0.5 "" "thin-oxide Ron at ss over R_E"}
+        gate_peak     {1.0 3.3 V "within the specification's hv_vgs_stress limit"}
+        vb1           {0.1 1.0 V "the bench's gate bias range"}
+        vbc           {1.0 3.3 V "the device step's VBC range"}
+        cgate_ratio   {0.5 100.0 "" "gate capacitor over the common-gate device's C_GG"}
+        padding_ratio {0.0 1.0 "" "padding over C_DS"}
+        c1_ratio      {0.5 1.5 "" "C1 over eq. (3)"}
+    }
+    variable keys {
+        single  {re hv_fraction gate_peak vb1 padding_ratio c1_ratio}
+        cascode {re hv_fraction lv_fraction gate_peak vb1 vbc cgate_ratio padding_ratio c1_ratio}
+    }
+
+    # gate feed of the common-gate device, rhigh at 0.5 um width
+    variable feed_r 10e3
+    variable feed_w 0.5
+    variable rhigh_sheet 1360.0
+    variable cgate_side 28.8
+
+    variable corners {
+        tt       {mos mos_tt res res_typ cap cap_typ temp 27}
+        slow_hot {mos mos_ss res res_wcs cap cap_wcs temp 85}
+        fast_cold {mos mos_ff res res_bcs cap cap_bcs temp -40}
+    }
+
+    # run name: bench corner vdd
+    variable runs {
+        main_tt_1.0        {main tt 1.0}
+        stack_tt           {stack_cap tt 1.0}
+        main_slow_hot_1.0  {main slow_hot 1.0}
+        main_fast_cold_1.0 {main fast_cold 1.0}
+        main_fast_cold_1.1 {main fast_cold 1.1}
+        main_tt_1.1        {main tt 1.1}
+        main_slow_hot_1.1  {main slow_hot 1.1}
+        amam_tt            {main_amam tt 1.0}
+        amam_slow_hot      {main_amam slow_hot 1.0}
+        idle_tt_1.0        {idle tt 1.0}
+        idle_tt_1.1        {idle tt 1.1}
+        idle_slow_hot_1.0  {idle slow_hot 1.0}
+        idle_slow_hot_1.1  {idle slow_hot 1.1}
+        idle_fast_cold_1.0 {idle fast_cold 1.0}
+        idle_fast_cold_1.1 {idle fast_cold 1.1}
+    }
+    variable stages {
+        {main_tt_1.0 stack_tt}
+        {main_slow_hot_1.0 main_fast_cold_1.0 main_fast_cold_1.1}
+        {main_tt_1.1 main_slow_hot_1.1 amam_tt amam_slow_hot
+         idle_tt_1.0 idle_tt_1.1 idle_slow_hot_1.0 idle_slow_hot_1.1 idle_fast_cold_1.0 idle_fast_cold_1.1}
+    }
+    variable figures {
+        main {main_pout_dbm main_de_pct main_pgate_mw main_pae_pct main_pdc_mw main_vds_peak_v
+              main_vds_turnon_v main_duty_pct main_hv_vds_v main_hv_vgs_v main_hv_vgd_v}
+        main_amam {main_amam_err_db main_feedthrough_dbm}
+        idle {idle_decay}
+        stack_cap {stack_cap_pf}
+    }
+
+    # bounds: name sense limit unit, then run and figure pairs over which the worst counts
+    variable stress_runs {main_tt_1.1 main_slow_hot_1.1 main_fast_cold_1.1}
+    variable bounds {
+        pout      min   15.5 dBm {main_slow_hot_1.0 main_pout_dbm}
+        pae       min   35.0 %   {main_slow_hot_1.0 main_pae_pct}
+        vds_peak  max   3.45 V   {main_fast_cold_1.1 main_vds_peak_v}
+        amam      max   0.7  dB  {amam_tt main_amam_err_db amam_slow_hot main_amam_err_db}
+        idle      below 0.1  ""  {idle_tt_1.0 idle_decay idle_tt_1.1 idle_decay
+                                  idle_slow_hot_1.0 idle_decay idle_slow_hot_1.1 idle_decay
+                                  idle_fast_cold_1.0 idle_decay idle_fast_cold_1.1 idle_decay}
+        hv_vds    max   3.45 V   {main_tt_1.1 main_hv_vds_v main_slow_hot_1.1 main_hv_vds_v main_fast_cold_1.1 main_hv_vds_v}
+        hv_vgs    max   3.1  V   {main_tt_1.1 main_hv_vgs_v main_slow_hot_1.1 main_hv_vgs_v main_fast_cold_1.1 main_hv_vgs_v}
+        hv_vgd    max   3.3  V   {main_tt_1.1 main_hv_vgd_v main_slow_hot_1.1 main_hv_vgd_v main_fast_cold_1.1 main_hv_vgd_v}
+        lv_stress max   1.5  V   {main_tt_1.1 main_lv_stress_v main_slow_hot_1.1 main_lv_stress_v main_fast_cold_1.1 main_lv_stress_v}
+    }
+}
+
+# a point's variables against their ranges, by topology
+proc talload::sweep::check {values} {
+    variable topologies
+    variable ranges
+    variable keys
+
+    if {![dict exists $values topology]} {
+        error "point key topology is missing"
+    }
+    set topology [dict get $values topology]
+    if {$topology ni $topologies} {
+        error "point topology '$topology' is not known (known: [join $topologies {, }])"
+    }
+    set wanted [dict create]
+    foreach key [dict get $keys $topology] {
+        dict set wanted $key [dict get $ranges $key]
+    }
+    if {[catch {talload::core::ranges $values $wanted} message]} {
+        error [string map {"design key" "point key" "design " "point "} $message]
+    }
+    return $values
+}
+
+# whole groups for a Ron of fraction x R_E at ss
+proc talload::sweep::fingers {ron_w fraction re finger_w group_fingers} {
+    set needed [expr {$ron_w / ($fraction * $re)}]
+    set group_width [expr {$group_fingers * $finger_w}]
+    expr {max(1, int(ceil($needed / $group_width - 1e-9))) * $group_fingers}
+}
+
+# the network, the cell's template values and the bench parts of a point
+proc talload::sweep::candidate {design device values} {
+    variable feed_r
+    variable feed_w
+    variable rhigh_sheet
+    variable cgate_side
+
+    check $values
+    dict with values {}
+    set vdd1 [talload::core::value design $design vdd1]
+
+    # network at the point's R_E, C1 trimmed
+    set sized [dict merge $design [dict create pout [expr {1.365 * $vdd1 * $vdd1 / $re}] loss_db 0.0]]
+    set network [talload::core::size $sized]
+    dict set network c1 [expr {$c1_ratio * [dict get $network c1]}]
+    set cds [dict get $network cds]
+
+    foreach key {finger_w length mim_side} {
+        set $key [talload::core::value design $design $key]
+    }
+    set group_fingers [talload::device::count design $design group_fingers]
+    set padding [expr {$padding_ratio * $cds}]
+    set cell [dict create finger_w $finger_w length $length]
+    dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
+        dict set cell finger_$key [format %.6g $value]
+    }
+
+    if {$topology eq "single"} {
+        set fingers [fingers [talload::core::value device $device ron_w_ss] $hv_fraction $re \
+            $finger_w $group_fingers]
+        set width [expr {$fingers * $finger_w}]
+        lassign [talload::device::bank [expr {max($padding, 1e-15)}] $mim_side] side unit units
+        dict set cell fingers $fingers
+        dict set cell mim_side $side
+        dict set cell mim_units $units
+        set stage [dict create cascode 0 \
+            cgg [expr {[talload::core::value device $device cgg_per_um_tt] * $width}] \
+            vth [talload::core::value device $device vth_tt] \
+            dut_lines "Xcell main_gate main_drain vss pa2g45_switch"]
+        set sizes [dict create hv_fingers $fingers lv_fingers 0 padding_drawn [expr {$units * $unit}] \
+            cgate 0.0 stack_cap_device [expr {[talload::core::value device $device coss_per_um_group_tt] * $width}]]
+        set template pa2g45_switch.spice
+    } else {
+        foreach key {lv_finger_w lv_length} {
+            set $key [talload::core::value design $design $key]
+        }
+        set lv_group_fingers [talload::device::count design $design lv_group_fingers]
+        set lv_fingers [fingers [talload::core::value device $device lv_ron_w_ss] $lv_fraction $re \
+            $lv_finger_w $lv_group_fingers]
+        set hv_fingers [fingers [talload::core::value device $device ron_w_vbc_ss] $hv_fraction $re \
+            $finger_w $group_fingers]
+        set lv_width [expr {$lv_fingers * $lv_finger_w}]
+        set hv_width [expr {$hv_fingers * $finger_w}]
+        set cgate [expr {$cgate_ratio * [talload::core::value device $device cgg_per_um_tt] * $hv_width}]
+        lassign [talload::device::bank $cgate $cgate_side] cgate_side_drawn cgate_unit cgate_units
+
+        dict set cell lv_finger_w $lv_finger_w
+        dict set cell lv_length $lv_length
+        dict set cell main_lv_fingers $lv_fingers
+        dict set cell main_hv_fingers $hv_fingers
+        dict for {key value} [talload::finger::diffusion $lv_finger_w $lv_group_fingers] {
+            dict set cell main_lv_$key [format %.6g $value]
+        }
+        dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
+            dict set cell main_hv_$key [format %.6g $value]
+        }
+        dict set cell main_cgate_side $cgate_side_drawn
+        dict set cell main_cgate_units $cgate_units
+        dict set cell main_rfeed_w $feed_w
+        dict set cell main_rfeed_l [format %.3f [expr {$feed_r * $feed_w / $rhigh_sheet}]]
+        set padding_drawn 0.0
+        if {$padding > 0.0} {
+            lassign [talload::device::bank $padding $mim_side] side unit units
+            set padding_drawn [expr {$units * $unit}]
+            dict set cell main_padding_lines \
+                "XC2 main_drain vss cap_cmim w=${side}u l=${side}u m=$units"
+        } else {
+            dict set cell main_padding_lines ""
+        }
+        set stage [dict create cascode 1 \
+            cgg [expr {[talload::core::value device $device lv_cgg_per_um_tt] * $lv_width}] \
+            vth [talload::core::value device $device lv_vth_tt] \
+            dut_lines "Xcell main_gate main_bias main_drain vss pa2g45_main"]
+        set sizes [dict create hv_fingers $hv_fingers lv_fingers $lv_fingers \
+            padding_drawn $padding_drawn cgate [expr {$cgate_units * $cgate_unit}]]
+        set template pa2g45_main.spice
+    }
+
+    # the bench parts at the point's drive and bias
+    set biased [dict merge $design [dict create gate_peak $gate_peak vb1 $vb1]]
+    if {$topology eq "cascode"} {
+        dict set biased vbc $vbc
+    }
+    talload::bench::check $biased
+    set parts [talload::bench::build $biased $network $stage]
+
+    dict create values $values network $network cell $cell parts $parts sizes $sizes \
+        template $template cds $cds pout_design [dict get $network pout_design] \
+        vth [dict get $stage vth]
+}
+
+# bounds that a point fails before any run
+proc talload::sweep::static {candidate} {
+    set fails {}
+    set vb1 [dict get $candidate values vb1]
+    set vth [dict get $candidate vth]
+    if {$vb1 >= $vth} {
+        lappend fails [format "vb1 %.3g V not below the tt threshold %.3f V" $vb1 $vth]
+    }
+    return $fails
+}
+
+# the worst figure of a bound over its runs, or an error naming what is missing
+proc talload::sweep::worst {figures sense pairs} {
+    set worst ""
+    foreach {run name} $pairs {
+        if {![dict exists $figures $run $name]} {
+            error "$run $name"
+        }
+        set value [talload::core::finite "$run $name" [dict get $figures $run $name]]
+        if {$worst eq ""
+            || ($sense eq "min" && $value < $worst)
+            || ($sense ne "min" && $value > $worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# failed bounds of a point, as {name text}; a bound without its figures fails
+proc talload::sweep::judge {topology figures cds {only {}}} {
+    variable bounds
+
+    set fails {}
+    foreach {name sense limit unit pairs} $bounds {
+        if {[llength $only] && $name ni $only} {
+            continue
+        }
+        if {$name eq "lv_stress" && $topology ne "cascode"} {
+            continue
+        }
+        if {[catch {worst $figures $sense $pairs} value]} {
+            lappend fails $name "no figure ($value)"
+            continue
+        }
+        set met [switch -- $sense {
+            min   {expr {$value >= $limit}}
+            max   {expr {$value <= $limit}}
+            below {expr {$value < $limit}}
+        }]
+        if {!$met} {
+            lappend fails $name [format "%.4g%s against %s %g" $value \
+                [expr {$unit eq "" ? "" : " $unit"}] \
+                [dict get {min >= max <= below <} $sense] $limit]
+        }
+    }
+
+    if {[llength $only] && "stack_cap" ni $only} {
+        return $fails
+    }
+    if {[catch {worst $figures max {stack_tt stack_cap_pf}} stack]} {
+        lappend fails stack_cap "no figure ($stack)"
+    } elseif {!($stack < $cds * 1e12)} {
+        lappend fails stack_cap [format "%.4g pF against C_DS %.4g pF" $stack [expr {$cds * 1e12}]]
+    }
+    return $fails
+}
+
+# worst-corner main-stage PAE at 1.0 V over the corners run so far
+proc talload::sweep::pae_worst {figures} {
+    set worst ""
+    foreach run {main_tt_1.0 main_slow_hot_1.0 main_fast_cold_1.0} {
+        if {[dict exists $figures $run main_pae_pct]} {
+            set value [dict get $figures $run main_pae_pct]
+            if {$worst eq "" || $value < $worst} {
+                set worst $value
+            }
+        }
+    }
+    if {$worst eq ""} {
+        return -1e9
+    }
+    return $worst
+}
+
+# best first: fewest failed bounds, then highest worst-corner PAE, then the lower id
+proc talload::sweep::rank {points} {
+    lsort -command [list apply {{a b} {
+        set fa [llength [dict get $a fails]]
+        set fb [llength [dict get $b fails]]
+        if {$fa != $fb} {
+            return [expr {$fa < $fb ? -1 : 1}]
+        }
+        set pa [dict get $a pae_worst]
+        set pb [dict get $b pae_worst]
+        if {$pa != $pb} {
+            return [expr {$pa > $pb ? -1 : 1}]
+        }
+        string compare [dict get $a id] [dict get $b id]
+    }}] $points
+}
+
+# the design among points that finished every run
+proc talload::sweep::choose {points} {
+    set finished {}
+    set failures {}
+    foreach point $points {
+        if {[dict get $point finished]} {
+            lappend finished $point
+        } elseif {[dict exists $point failure] && [dict get $point failure] ne ""} {
+            lappend failures "[dict get $point id]: [dict get $point failure]"
+        }
+    }
+    if {![llength $finished]} {
+        if {[llength $failures]} {
+            error "no point finished every run; [llength $failures] failed, first [lindex $failures 0]"
+        }
+        error "no point finished every run"
+    }
+    lindex [rank $finished] 0
+}
+
+# a bench deck for one run: corner models first, cell and parts from the run folder
+proc talload::sweep::deck {bench corner vdd kit} {
+    global env
+    variable root
+    variable corners
+
+    set path [file join $root benches $bench.sp]
+    if {![file exists $path]} {
+        error "bench $path is missing"
+    }
+    if {![dict exists $corners $corner]} {
+        error "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
+    }
+    set models [file join $env(PDK_ROOT) $kit libs.tech ngspice models]
+    set in [open $path]
+    set lines [split [::read $in] \n]
+    close $in
+
+    dict with corners $corner {}
+    set out [list [lindex $lines 0] \
+        ".lib [file join $models cornerMOSlv.lib] $mos" \
+        ".lib [file join $models cornerMOShv.lib] $mos" \
+        ".lib [file join $models cornerRES.lib] $res" \
+        ".lib [file join $models cornerCAP.lib] $cap" \
+        ".temp $temp"]
+    set vdd_set 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.lib\s} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file]} {
+            switch -glob -- $file {
+                build/*/pa2g45_switch.spice {set file cell.spice}
+                build/*/pa2g45_parts.spice {set file parts.spice}
+                /* {}
+                default {set file [file join $root $file]}
+            }
+            lappend out ".include $file"
+            continue
+        }
+        if {[regexp -nocase {^\.param\s+vdd\s*=} $line]} {
+            lappend out ".param vdd=$vdd"
+            set vdd_set 1
+            continue
+        }
+        lappend out $line
+    }
+    if {!$vdd_set} {
+        error "bench $path sets no .param vdd"
+    }
+    join $out \n
+}
+
+# every job is {key folder}, with run.sp in its folder; returns key -> {ok figures-log} or {fail message}
+proc talload::sweep::batch {jobs workers kit names_of done} {
+    global env
+    variable ngspice
+
+    set program [auto_execok $ngspice]
+    if {$program eq ""} {
+        error "ngspice ($ngspice) is not found"
+    }
+    set env(OMP_NUM_THREADS) 1
+    set env(PDK) $kit
+    set results [dict create]
+    set queue $jobs
+    set running [dict create]
+    set ::talload::sweep::finished {}
+
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $workers} {
+            set queue [lassign $queue job]
+            lassign $job key folder
+            set here [pwd]
+            cd $folder
+            set channel [open |[list {*}$program -b run.sp 2> run.stderr.log] r]
+            cd $here
+            fconfigure $channel -blocking 0
+            dict set running $channel [list $key $folder]
+            fileevent $channel readable [list apply {{channel} {
+                append ::talload::sweep::output($channel) [read $channel]
+                if {[eof $channel]} {
+                    fileevent $channel readable {}
+                    lappend ::talload::sweep::finished $channel
+                }
+            }} $channel]
+        }
+        while {![llength $::talload::sweep::finished]} {
+            vwait ::talload::sweep::finished
+        }
+        set ready $::talload::sweep::finished
+        set ::talload::sweep::finished {}
+        foreach channel $ready {
+            lassign [dict get $running $channel] key folder
+            dict unset running $channel
+            set text ""
+            if {[info exists ::talload::sweep::output($channel)]} {
+                set text $::talload::sweep::output($channel)
+                unset ::talload::sweep::output($channel)
+            }
+            fconfigure $channel -blocking 1
+            set failed [catch {close $channel} message options]
+            set log [file join $folder run.log]
+            set out [open $log w]
+            puts -nonewline $out $text
+            close $out
+            set result [outcome $failed $message $options $folder [{*}$names_of $key]]
+            dict set results $key $result
+            {*}$done $key $result
+        }
+    }
+    return $results
+}
+
+proc talload::sweep::outcome {failed message options folder names} {
+    set log [file join $folder run.log]
+    if {$failed} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list fail "ngspice exited with status [lindex $code 2] (log $log)"]
+        }
+        return [list fail "ngspice failed: $message"]
+    }
+    set messages [file join $folder run.stderr.log]
+    if {[file exists $messages]} {
+        set in [open $messages]
+        set text [::read $in]
+        close $in
+        foreach line [split $text \n] {
+            if {[regexp -nocase {error|failed|checkvalid} $line]} {
+                return [list fail "ngspice reported a failure: [string trim $line] (log $messages)"]
+            }
+        }
+    }
+    if {[catch {parse $log $names} figures]} {
+        return [list fail $figures]
+    }
+    list ok $figures
+}
+
+# name = number lines of a log, each wanted name exactly once
+proc talload::sweep::parse {log names} {
+    if {![file exists $log]} {
+        error "log $log is missing"
+    }
+    set in [open $log]
+    set text [::read $in]
+    close $in
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "figure $name is printed twice in $log"
+        }
+        dict set found $name [talload::core::finite "figure $name in $log" $value]
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "figure $name is missing from $log"
+        }
+    }
+    return $found
+}
+
+# every combination of the listed values, in the order given
+proc talload::sweep::combinations {variables} {
+    set combos [list [dict create]]
+    dict for {key list} $variables {
+        if {![llength $list]} {
+            error "sweep variable $key has no values"
+        }
+        set next {}
+        foreach combo $combos {
+            foreach value $list {
+                lappend next [dict merge $combo [dict create $key $value]]
+            }
+        }
+        set combos $next
+    }
+    return $combos
+}
+
+proc talload::sweep::attempts {grid} {
+    if {![dict exists $grid attempts] || ![llength [dict get $grid attempts]]} {
+        error "sweep grid holds no attempts"
+    }
+    set number 0
+    set result {}
+    foreach attempt [dict get $grid attempts] {
+        incr number
+        foreach key {name topology keep final variables} {
+            if {![dict exists $attempt $key]} {
+                error "sweep attempt $number: key $key is missing"
+            }
+        }
+        foreach key {keep final} {
+            set value [dict get $attempt $key]
+            if {![string is integer -strict $value] || $value < 1} {
+                error "sweep attempt $number: $key must be a whole number above zero (got $value)"
+            }
+        }
+        lappend result $attempt
+    }
+    return $result
+}
+
+# files of one run, in its own folder
+proc talload::sweep::prepare {folder point run kit} {
+    variable runs
+    variable root
+
+    lassign [dict get $runs $run] bench corner vdd
+    talload::device::prepare $folder $kit
+    set candidate [dict get $point candidate]
+    set cell [dict get $candidate cell]
+    if {$bench eq "stack_cap"} {
+        dict set cell main_padding_lines ""
+    }
+    set values [dict merge [dict get $candidate cell] $cell]
+    set out [open [file join $folder cell.spice] w]
+    puts $out [talload::netlist::render [file join $root templates [dict get $candidate template]] $values]
+    close $out
+    set out [open [file join $folder parts.spice] w]
+    puts $out [talload::netlist::render [file join $root templates pa2g45_parts.spice] [dict get $candidate parts]]
+    close $out
+    set out [open [file join $folder run.sp] w]
+    puts $out [deck $bench $corner $vdd $kit]
+    close $out
+}
+
+proc talload::sweep::names {run} {
+    variable runs
+    variable figures
+    set bench [lindex [dict get $runs $run] 0]
+    dict get $figures $bench
+}
+
+proc talload::sweep::names_for {topology run} {
+    set names [names $run]
+    if {$topology eq "cascode" && [string match main_* $run] && ![string match *amam* $run]} {
+        lappend names main_lv_stress_v
+    }
+    return $names
+}
+
+proc talload::sweep::run {design device grid folder workers limit} {
+    variable stages
+
+    foreach {key value} [list workers $workers limit $limit] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "sweep $key must be a whole number above zero (got $value)"
+        }
+    }
+    set kit [talload::device::kit $design]
+    set count 0
+    set points {}
+    set number 0
+    foreach attempt [attempts $grid] {
+        incr number
+        set topology [dict get $attempt topology]
+        set members {}
+        set index 0
+        foreach values [combinations [dict get $attempt variables]] {
+            incr index
+            set id [format "%d.%03d" $number $index]
+            set point [dict create id $id attempt $number topology $topology \
+                values [dict merge $values [dict create topology $topology]] \
+                figures [dict create] fails {} failure "" finished 0 stage 0 pae_worst -1e9]
+            if {[catch {candidate $design $device [dict get $point values]} candidate]} {
+                dict set point failure $candidate
+                dict set point fails [list parts $candidate]
+                puts "point $id refused: $candidate"
+            } else {
+                dict set point candidate $candidate
+                if {$topology eq "single"} {
+                    dict set point figures stack_tt stack_cap_pf \
+                        [expr {1e12 * [dict get $candidate sizes stack_cap_device]}]
+                }
+            }
+            lappend members $point
+        }
+
+        set keep [list [llength $members] [dict get $attempt keep] [dict get $attempt final]]
+        for {set stage 0} {$stage < 3} {incr stage} {
+            set active {}
+            foreach point $members {
+                if {[dict exists $point candidate] && [dict get $point failure] eq "" && [dict get $point stage] == $stage} {
+                    lappend active $point
+                }
+            }
+            set active [lrange [rank $active] 0 [expr {[lindex $keep $stage] - 1}]]
+            if {![llength $active]} {
+                break
+            }
+
+            set jobs {}
+            set ::talload::sweep::left [dict create]
+            foreach point $active {
+                set id [dict get $point id]
+                foreach run [lindex $stages $stage] {
+                    if {$run eq "stack_tt" && [dict get $point topology] eq "single"} {
+                        continue
+                    }
+                    set runfolder [file join $folder $id $run]
+                    prepare $runfolder $point $run $kit
+                    lappend jobs [list "$id $run" $runfolder]
+                    dict incr ::talload::sweep::left $id
+                }
+            }
+            if {$count + [llength $jobs] > $limit} {
+                error "run limit of $limit reached: attempt $number stage [expr {$stage + 1}] needs [llength $jobs] runs after $count; raise the limit or narrow the grid"
+            }
+            incr count [llength $jobs]
+            puts "attempt $number ([dict get $attempt name]), stage [expr {$stage + 1}]: [llength $active] points, [llength $jobs] runs, $count of $limit"
+
+            set topology_of [dict create]
+            foreach point $active {
+                dict set topology_of [dict get $point id] [dict get $point topology]
+            }
+            set results [batch $jobs $workers $kit \
+                [list apply {{topology_of key} {
+                    lassign $key id run
+                    talload::sweep::names_for [dict get $topology_of $id] $run
+                }} $topology_of] \
+                [list apply {{key result} {
+                    lassign $key id run
+                    dict incr ::talload::sweep::left $id -1
+                    if {[dict get $::talload::sweep::left $id] == 0} {
+                        puts "  point $id stage done"
+                    }
+                }}]]
+
+            # fold the results back into the attempt's points
+            set active_ids [lmap point $active {dict get $point id}]
+            set updated {}
+            foreach point $members {
+                set id [dict get $point id]
+                if {$id ni $active_ids} {
+                    lappend updated $point
+                    continue
+                }
+                foreach run [lindex $stages $stage] {
+                    if {![dict exists $results "$id $run"]} {
+                        continue
+                    }
+                    lassign [dict get $results "$id $run"] status value
+                    if {$status eq "ok"} {
+                        dict set point figures $run $value
+                    } elseif {[dict get $point failure] eq ""} {
+                        dict set point failure "$run: $value"
+                    }
+                }
+                dict set point stage [expr {$stage + 1}]
+                set judged [score $point $stage]
+                dict set point fails $judged
+                dict set point pae_worst [pae_worst [dict get $point figures]]
+                dict set point finished [expr {$stage == 2 && [dict get $point failure] eq ""}]
+                puts [progress $point]
+                lappend updated $point
+            }
+            set members $updated
+        }
+
+        set ranked [rank [lmap point $members {
+            if {![dict get $point finished]} continue
+            set point
+        }]]
+        if {[llength $ranked]} {
+            set best [lindex $ranked 0]
+            puts "attempt $number best point [dict get $best id]: [describe $best]"
+        } else {
+            puts "attempt $number: no point finished every run"
+        }
+        lappend points {*}$members
+    }
+    dict create points $points runs $count
+}
+
+# bounds judged at a stage; earlier stages stand in with the runs they have
+proc talload::sweep::score {point stage} {
+    set candidate [dict get $point candidate]
+    set result {}
+    foreach text [static $candidate] {
+        lappend result vb1 $text
+    }
+    set figures [dict get $point figures]
+    set topology [dict get $point topology]
+    set cds [dict get $candidate cds]
+    switch -- $stage {
+        0 {
+            lappend result {*}[judge $topology $figures $cds stack_cap]
+            if {[dict exists $figures main_tt_1.0 main_pout_dbm]
+                && [dict get $figures main_tt_1.0 main_pout_dbm] < 15.5} {
+                lappend result pout [format "%.4g dBm at tt" [dict get $figures main_tt_1.0 main_pout_dbm]]
+            }
+        }
+        1 {
+            lappend result {*}[judge $topology $figures $cds {pout pae vds_peak stack_cap}]
+        }
+        default {
+            lappend result {*}[judge $topology $figures $cds]
+        }
+    }
+    return $result
+}
+
+proc talload::sweep::describe {point} {
+    set text [format "worst-corner PAE %.2f %%" [dict get $point pae_worst]]
+    set fails [dict get $point fails]
+    if {![llength $fails]} {
+        return "$text, every bound met"
+    }
+    set names {}
+    foreach {name reason} $fails {
+        lappend names "$name $reason"
+    }
+    return "$text, fails [join $names {; }]"
+}
+
+proc talload::sweep::progress {point} {
+    set figures [dict get $point figures]
+    set parts {}
+    foreach {run label} {main_tt_1.0 tt main_slow_hot_1.0 slow_hot main_fast_cold_1.0 fast_cold} {
+        if {[dict exists $figures $run main_pout_dbm]} {
+            lappend parts [format "%s %.2f dBm %.1f %%" $label \
+                [dict get $figures $run main_pout_dbm] [dict get $figures $run main_pae_pct]]
+        }
+    }
+    set text "point [dict get $point id] stage [dict get $point stage]: [join $parts {, }]"
+    if {[dict get $point failure] ne ""} {
+        append text ", run failed: [dict get $point failure]"
+    } else {
+        append text ", [expr {[llength [dict get $point fails]] / 2}] bounds failed"
+    }
+    return $text
+}
+
+namespace eval talload::sweep {
+    variable corner_figures {
+        pout_dbm main_pout_dbm pae_pct main_pae_pct de_pct main_de_pct pgate_mw main_pgate_mw
+        duty_pct main_duty_pct vds_turnon_v main_vds_turnon_v vds_peak_v main_vds_peak_v
+    }
+    variable point_sizes {pout_design lv_fingers hv_fingers cgate_pf padding_pf c1_pf cds_pf}
+    variable point_figures {amam_db_tt amam_db_slow_hot idle_decay vds_peak_1v1_v hv_vds_v hv_vgs_v hv_vgd_v
+        lv_stress_v stack_cap_pf}
+}
+
+proc talload::sweep::point_keys {topology} {
+    variable keys
+    variable point_sizes
+    variable point_figures
+    variable corner_figures
+    variable corners
+
+    set result [list design topology attempt point {*}[dict get $keys $topology] {*}$point_sizes]
+    foreach corner [dict keys $corners] {
+        foreach name [dict keys $corner_figures] {
+            lappend result ${name}_$corner
+        }
+    }
+    lappend result {*}$point_figures fails
+}
+
+# the point file's dict from a finished point
+proc talload::sweep::record {point design_file} {
+    variable corner_figures
+    variable corners
+    variable keys
+
+    set candidate [dict get $point candidate]
+    set figures [dict get $point figures]
+    set topology [dict get $point topology]
+    set values [dict get $point values]
+    set result [dict create design $design_file topology $topology attempt [dict get $point attempt] \
+        point [dict get $point id]]
+    foreach key [dict get $keys $topology] {
+        dict set result $key [dict get $values $key]
+    }
+    set sizes [dict get $candidate sizes]
+    dict set result pout_design [format %.6g [dict get $candidate pout_design]]
+    dict set result lv_fingers [dict get $sizes lv_fingers]
+    dict set result hv_fingers [dict get $sizes hv_fingers]
+    dict set result cgate_pf [format %.6g [expr {1e12 * [dict get $sizes cgate]}]]
+    dict set result padding_pf [format %.6g [expr {1e12 * [dict get $sizes padding_drawn]}]]
+    dict set result c1_pf [format %.6g [expr {1e12 * [dict get $candidate network c1]}]]
+    dict set result cds_pf [format %.6g [expr {1e12 * [dict get $candidate cds]}]]
+    foreach corner [dict keys $corners] {
+        dict for {name figure} $corner_figures {
+            dict set result ${name}_$corner [dict get $figures main_${corner}_1.0 $figure]
+        }
+    }
+    dict set result amam_db_tt [dict get $figures amam_tt main_amam_err_db]
+    dict set result amam_db_slow_hot [dict get $figures amam_slow_hot main_amam_err_db]
+    dict set result idle_decay [worst $figures max [join [lmap run [lsort [dict keys $figures idle_*]] {list $run idle_decay}]]]
+    set stress {main_tt_1.1 main_slow_hot_1.1 main_fast_cold_1.1}
+    foreach {key figure} {vds_peak_1v1_v main_vds_peak_v hv_vds_v main_hv_vds_v hv_vgs_v main_hv_vgs_v
+        hv_vgd_v main_hv_vgd_v lv_stress_v main_lv_stress_v} {
+        if {$figure eq "main_lv_stress_v" && $topology ne "cascode"} {
+            dict set result $key 0.0
+            continue
+        }
+        dict set result $key [worst $figures max [join [lmap run $stress {list $run $figure}]]]
+    }
+    dict set result stack_cap_pf [format %.6g [dict get $figures stack_tt stack_cap_pf]]
+    dict set result fails [dict keys [dict create {*}[dict get $point fails]]]
+    return $result
+}
+
+proc talload::sweep::write_point {path point design_file grid_file} {
+    set record [record $point $design_file]
+    set text [open $path.tmp w]
+    puts $text "# written by talload sweep from $design_file with the grid $grid_file, not edited by hand"
+    close $text
+    talload::core::write $path.body $record
+    set in [open $path.body]
+    set body [::read $in]
+    close $in
+    file delete $path.body
+    set out [open $path.tmp a]
+    puts -nonewline $out $body
+    close $out
+    file rename -force $path.tmp $path
+    return $record
+}
+
+# a committed point, every key known, present and a finite number where it is one
+proc talload::sweep::read_point {path design_file} {
+    variable topologies
+
+    set point [talload::core::read $path]
+    foreach key {design topology} {
+        if {![dict exists $point $key]} {
+            error "$path: point key $key is missing"
+        }
+    }
+    set topology [dict get $point topology]
+    if {$topology ni $topologies} {
+        error "$path: point topology '$topology' is not known (known: [join $topologies {, }])"
+    }
+    set wanted [point_keys $topology]
+    foreach key [dict keys $point] {
+        if {$key ni $wanted} {
+            error "$path: point key $key is not known for the $topology topology"
+        }
+    }
+    foreach key $wanted {
+        if {![dict exists $point $key]} {
+            error "$path: point key $key is missing"
+        }
+        if {$key in {design topology point fails}} {
+            continue
+        }
+        if {[catch {talload::core::finite "point key $key" [dict get $point $key]} message]} {
+            error "$path: $message"
+        }
+    }
+    if {[dict get $point design] ne $design_file} {
+        error "$path: the point was swept from [dict get $point design], not $design_file"
+    }
+    if {[catch {check $point} message]} {
+        error "$path: $message"
+    }
+    return $point
+}
+
+# the chosen topology's cell from a point, refused when the device step no longer gives its sizes
+proc talload::sweep::point_cell {design device point} {
+    set candidate [candidate $design $device $point]
+    set sizes [dict get $candidate sizes]
+    foreach key {lv_fingers hv_fingers} {
+        if {[dict get $sizes $key] != [dict get $point $key]} {
+            error "point $key is [dict get $point $key] but the device step now gives [dict get $sizes $key]; run make sweep"
+        }
+    }
+    return $candidate
+}
+
+# cpu seconds of the waited-for children of this process
+proc talload::sweep::child_seconds {} {
+    set path /proc/[pid]/stat
+    if {![file readable $path]} {
+        error "$path is not readable, so the sweep's core time is not known"
+    }
+    set in [open $path]
+    set text [::read $in]
+    close $in
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    set ticks [string trim [exec getconf CLK_TCK]]
+    expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}
+}
+
+proc talload::sweep::cellvalue {figures run name format} {
+    if {![dict exists $figures $run $name]} {
+        return ""
+    }
+    format $format [dict get $figures $run $name]
+}
+
+# the generated table of every point run
+proc talload::sweep::table {result grid design_file grid_file chosen workers limit} {
+    set lines [list "# Main-stage sweep" "" \
+        "This file was written by `talload sweep` from $design_file with the grid $grid_file and is not edited by hand." \
+        "Every point is run on the schematic with the main, AM-AM, idle and stack capacitance benches." \
+        "The sweep made [dict get $result runs] ngspice runs of the limit of $limit, with $workers workers, and its runs took [format %.2f [expr {[dict get $result core_seconds] / 3600.0}]] core-hours." \
+        ""]
+    if {$chosen ne ""} {
+        lappend lines "The chosen point is [dict get $chosen id] (attempt [dict get $chosen attempt]): [describe $chosen]." ""
+    } else {
+        lappend lines "No point was chosen." ""
+    }
+
+    lappend lines "## Attempts" "" \
+        "| Attempt | Name | Topology | Points | Best point | Worst-corner PAE (%) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|"
+    set number 0
+    foreach attempt [attempts $grid] {
+        incr number
+        set members [lmap point [dict get $result points] {
+            if {[dict get $point attempt] != $number} continue
+            set point
+        }]
+        set finished [lmap point $members {
+            if {![dict get $point finished]} continue
+            set point
+        }]
+        if {[llength $finished]} {
+            set best [lindex [rank $finished] 0]
+            set names [join [dict keys [dict create {*}[dict get $best fails]]] ", "]
+            if {$names eq ""} {
+                set names none
+            }
+            lappend lines [format "| %d | %s | %s | %d | %s | %.2f | %s |" $number [dict get $attempt name] \
+                [dict get $attempt topology] [llength $members] [dict get $best id] \
+                [dict get $best pae_worst] $names]
+        } else {
+            lappend lines [format "| %d | %s | %s | %d | none finished | | |" $number [dict get $attempt name] \
+                [dict get $attempt topology] [llength $members]]
+        }
+    }
+
+    lappend lines "" "## Every point" "" \
+        "Stage 1 runs tt, stage 2 adds slow_hot and fast_cold, stage 3 adds the 1.1 V stress, AM-AM and idle runs. A bound is judged with the runs of the stage that the point reached." "" \
+        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | Stack (pF) | C_DS (pF) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach point [dict get $result points] {
+        set values [dict get $point values]
+        set figures [dict get $point figures]
+        set get [lambda {values key} {expr {[dict exists $values $key] ? [dict get $values $key] : ""}}]
+        if {[dict exists $point candidate]} {
+            set sizes [dict get $point candidate sizes]
+            set cells [list [dict get $sizes lv_fingers] [dict get $sizes hv_fingers] \
+                [format %.1f [expr {1e12 * [dict get $sizes cgate]}]] \
+                [format %.2f [expr {1e12 * [dict get $sizes padding_drawn]}]] \
+                [format %.2f [expr {1e12 * [dict get $point candidate cds]}]]]
+        } else {
+            set cells {"" "" "" "" ""}
+        }
+        lassign $cells lv hv cgate padding cds
+        if {[dict get $point failure] ne ""} {
+            set fails "refused or failed: [dict get $point failure]"
+        } else {
+            set fails [join [dict keys [dict create {*}[dict get $point fails]]] ", "]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $point id] [dict get $point topology] [dict get $values re] $lv $hv \
+            [dict get $values gate_peak] [dict get $values vb1] [{*}$get $values vbc] $cgate $padding \
+            [dict get $values c1_ratio] [dict get $point stage] \
+            [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
+            [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
+            [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails]
+    }
+    join $lines \n
+}
+
+proc talload::sweep::lambda {arguments body} {
+    list apply [list $arguments $body]
+}
