@@ -11,7 +11,7 @@ proc near {value expected tolerance} {
 }
 
 set design [dict create vb1 0.5 gate_peak 2.8 c_block 20e-12 wire_diameter 25.0 \
-    wire_pitch 0.1 downbond_count 3 downbond_length 0.3]
+    wire_pitch 0.1 downbond_count 3 downbond_length 0.3 vbc 1.8]
 set network [talload::core::tank 22.66968934306771 50.0 2.45e9]
 dict set network q 12.0
 dict set network srf 9.8e9
@@ -78,7 +78,7 @@ foreach {key low high past_low past_high} {
 test bench-range-edges {both ends of every range pass} -body {
     list [dict size [talload::bench::check [dict merge $design {vb1 0.1 gate_peak 3.3 c_block 1e-12}]]] \
         [dict size [talload::bench::check [dict merge $design {vb1 1.0 gate_peak 3.3 c_block 1e-9}]]]
-} -result {7 7}
+} -result {8 8}
 
 test bench-missing {a missing key is refused by name} -body {
     catch {talload::bench::check [dict remove $design gate_peak]} message
@@ -111,10 +111,51 @@ test bench-long-downbonds {downbonds longer than L leave no feed wire and are re
     string match "feed wire for L 1.078 nH less the downbonds: *" $message
 } -result 1
 
+# stages
+proc stage {args} {
+    dict merge [dict create cgg 3.65e-12 vth 0.5886 cascode 0 \
+        dut_lines "Xcell main_gate main_drain vss pa2g45_switch"] $args
+}
+
+proc built {stage} {
+    global design network
+    if {[catch {talload::bench::build $design $network $stage} message]} {
+        return $message
+    }
+    list [dict get $message cascode] [dict get $message dut_lines]
+}
+
+test bench-switch-stage {the drawn switch is a single stage on its own cell line} -body {
+    set parts [parts]
+    list [dict get $parts cascode] [dict get $parts dut_lines] [dict get $parts vbc]
+} -result {0 {Xcell main_gate main_drain vss pa2g45_switch} 1.8}
+
+test bench-vbc-missing {parts without vbc are refused by name} -body {
+    catch {talload::bench::parts [dict remove $design vbc] $network $device} message
+    set message
+} -result {design key vbc is missing}
+
+test bench-stage-cascode {a cascode stage builds with its own cell line} -body {
+    built [stage cascode 1 dut_lines "Xcell main_gate main_bias main_drain vss pa2g45_main"]
+} -result {1 {Xcell main_gate main_bias main_drain vss pa2g45_main}}
+
+test bench-stage-no-lines {a stage without dut_lines is refused} -body {
+    built [dict remove [stage] dut_lines]
+} -result {stage key dut_lines is missing}
+
+test bench-stage-no-cascode {a stage without cascode is refused} -body {
+    built [dict remove [stage] cascode]
+} -result {stage key cascode is missing}
+
+test bench-stage-cascode-value {cascode values other than 0 and 1 are refused} -body {
+    lmap value {2 -1 yes} {built [stage cascode $value]}
+} -result {{stage cascode must be 0 or 1 (got 2)} {stage cascode must be 0 or 1 (got -1)} {stage cascode must be 0 or 1 (got yes)}}
+
 # the template renders with every key
-test bench-template {the parts template renders three subcircuits and no unset token} -body {
+test bench-template {the parts template renders four subcircuits and no unset token} -body {
     set text [talload::netlist::render [file join $root templates pa2g45_parts.spice] [parts]]
-    list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] [regexp {(?m)^Xwire a b bondwire1 } $text]
-} -result {3 0 1}
+    list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] [regexp {(?m)^Xwire a b bondwire1 } $text] \
+        [regexp {(?m)^Xcell main_gate main_drain vss pa2g45_switch$} $text]
+} -result {4 0 1 1}
 
 cleanupTests

@@ -1,0 +1,4 @@
+* ideal 10 pF in place of the cascode stage
+.subckt pa2g45_main main_gate main_bias main_drain vss
+Cstack main_drain vss 10p
+.ends pa2g45_main
