@@ -94,7 +94,7 @@ foreach {key low high past_low past_high} {
     } -result [list $low $high]
 }
 
-test sweep-check-reason {the refusal carries the range's reason as written} -constraints knownMiss -body {
+test sweep-check-reason {the refusal carries the range's reason as written} -body {
     refusal {talload::sweep::check [dict replace $cascode re 0.99]}
 } -result {point re = 0.99 is outside 1.0 to 22.7 ohm (from the largest design power down to the 60 mW network)}
 
@@ -380,7 +380,7 @@ foreach {label summary first second expected} {
 }
 
 # ids are compared as text, so attempt 10 sorts ahead of attempt 2
-test sweep-choose-attempt-tie {equal points of attempts 2 and 10 go to attempt 2} -constraints knownMiss -body {
+test sweep-choose-attempt-tie {equal points of attempts 2 and 10 go to attempt 2} -body {
     list [chosen [list [point 2.001 {} 40.0] [point 10.001 {} 40.0]]] \
         [chosen [list [point 10.001 {} 40.0] [point 2.001 {} 40.0]]]
 } -result {2.001 2.001}
@@ -591,6 +591,9 @@ proc project_copy {} {
     }
     file mkdir [file join $copy build pa2g45]
     file copy [file join $cases device.tcl] [file join $copy build pa2g45 device.tcl]
+
+    # the committed table would hide a table written or not written by the test
+    file delete [file join $copy doc main_stage_sweep.md]
     return $copy
 }
 
@@ -705,7 +708,7 @@ test sweep-point-missing-file {a missing point file is refused} -body {
 
 # the candidate's variables are unpacked with dict with, so the point's
 # design key replaces the design dict inside candidate
-test sweep-point-cell {a committed point rebuilds its cell} -constraints knownMiss -body {
+test sweep-point-cell {a committed point rebuilds its cell} -body {
     set point [talload::sweep::read_point $point_path $design_file]
     dict get [talload::sweep::point_cell $design $device $point] sizes hv_fingers
 } -result 1168

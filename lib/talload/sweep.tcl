@@ -109,7 +109,8 @@ proc talload::sweep::check {values} {
         dict set wanted $key [dict get $ranges $key]
     }
     if {[catch {talload::core::ranges $values $wanted} message]} {
-        error [string map {"design key" "point key" "design " "point "} $message]
+        regsub {^design (key )?} $message {point \1} message
+        error $message
     }
     return $values
 }
@@ -128,8 +129,12 @@ proc talload::sweep::candidate {design device values} {
     variable rhigh_sheet
     variable cgate_side
 
+    variable keys
     check $values
-    dict with values {}
+    set topology [dict get $values topology]
+    foreach key [dict get $keys $topology] {
+        set $key [dict get $values $key]
+    }
     set vdd1 [talload::core::value design $design vdd1]
 
     # network at the point's R_E, C1 trimmed
@@ -319,7 +324,12 @@ proc talload::sweep::rank {points} {
         if {$pa != $pb} {
             return [expr {$pa > $pb ? -1 : 1}]
         }
-        string compare [dict get $a id] [dict get $b id]
+        lassign [split [dict get $a id] .] attempt_a index_a
+        lassign [split [dict get $b id] .] attempt_b index_b
+        if {$attempt_a != $attempt_b} {
+            return [expr {$attempt_a < $attempt_b ? -1 : 1}]
+        }
+        expr {[scan $index_a %d] < [scan $index_b %d] ? -1 : [scan $index_a %d] > [scan $index_b %d]}
     }}] $points
 }
 
@@ -610,10 +620,15 @@ proc talload::sweep::run {design device grid folder workers limit} {
         set topology [dict get $attempt topology]
         set members {}
         set index 0
-        foreach values [combinations [dict get $attempt variables]] {
+        set listed {}
+        if {[dict exists $attempt points]} {
+            set listed [dict get $attempt points]
+        }
+        foreach values [concat $listed [combinations [dict get $attempt variables]]] {
             incr index
             set id [format "%d.%03d" $number $index]
             set point [dict create id $id attempt $number topology $topology \
+                listed [expr {$index <= [llength $listed]}] \
                 values [dict merge $values [dict create topology $topology]] \
                 figures [dict create] fails {} failure "" finished 0 stage 0 pae_worst -1e9]
             if {[catch {candidate $design $device [dict get $point values]} candidate]} {
@@ -638,7 +653,10 @@ proc talload::sweep::run {design device grid folder workers limit} {
                     lappend active $point
                 }
             }
-            set active [lrange [rank $active] 0 [expr {[lindex $keep $stage] - 1}]]
+            # listed points go through every stage, the grid's best fill the stage's count
+            set ranked [rank [lmap point $active {expr {[dict get $point listed] ? [continue] : $point}}]]
+            set active [concat [lmap point $active {expr {[dict get $point listed] ? $point : [continue]}}] \
+                [lrange $ranked 0 [expr {[lindex $keep $stage] - 1}]]]
             if {![llength $active]} {
                 break
             }
