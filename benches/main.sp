@@ -42,8 +42,8 @@ let hv_vds = vds
 let hv_vgs = vgs
 let hv_vgd = vgd
 if cascode > 0.5
-  let mid = v(xdut.xcell.mid) - v(vss)
-  let cg_gate = v(xdut.xcell.cg_gate) - v(vss)
+  let mid = v(xdut.mid) - v(vss)
+  let cg_gate = v(xdut.cg_gate) - v(vss)
   let hv_vds = vds - mid
   let hv_vgs = cg_gate - mid
   let hv_vgd = cg_gate - vds
@@ -126,7 +126,7 @@ if cascode > 0.5
     let main_lv_stress_v = -lv_vgd_min
   end
   echo "main_lv_stress_v = $&main_lv_stress_v"
-  write main_stack.raw v(xdut.xcell.mid) v(xdut.xcell.cg_gate) v(main_gate) v(main_drain) v(vss)
+  write main_stack.raw v(xdut.mid) v(xdut.cg_gate) v(main_gate) v(main_drain) v(vss)
 end
 
 * window and load for the post script

@@ -3,11 +3,6 @@
 .param l2=${l2} q=${q} srf=${srf} c2_bank=${c2_bank} c1=${c1} cblock=${c_block}
 .param vb1=${vb1} drive_a=${drive_a} vth=${vth} vbc=${vbc} cascode=${cascode}
 
-* the main stage under test, main_bias unused by the single switch
-.subckt main_dut main_gate main_bias main_drain vss
-${dut_lines}
-.ends main_dut
-
 * dc feed
 .subckt feed_wire a b
 Xwire a b bondwire${feed_count} l=${feed_l} r=${feed_r} k12=${feed_k12} k13=${feed_k13}

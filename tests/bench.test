@@ -113,8 +113,7 @@ test bench-long-downbonds {downbonds longer than L leave no feed wire and are re
 
 # stages
 proc stage {args} {
-    dict merge [dict create cgg 3.65e-12 vth 0.5886 cascode 0 \
-        dut_lines "Xcell main_gate main_drain vss pa2g45_switch"] $args
+    dict merge [dict create cgg 3.65e-12 vth 0.5886 cascode 0] $args
 }
 
 proc built {stage} {
@@ -122,26 +121,22 @@ proc built {stage} {
     if {[catch {talload::bench::build $design $network $stage} message]} {
         return $message
     }
-    list [dict get $message cascode] [dict get $message dut_lines]
+    list [dict get $message cascode] [dict get $message vth]
 }
 
-test bench-switch-stage {the drawn switch is a single stage on its own cell line} -body {
+test bench-switch-stage {the drawn switch is a single stage at the thick-oxide threshold} -body {
     set parts [parts]
-    list [dict get $parts cascode] [dict get $parts dut_lines] [dict get $parts vbc]
-} -result {0 {Xcell main_gate main_drain vss pa2g45_switch} 1.8}
+    list [dict get $parts cascode] [dict get $parts vth] [dict get $parts vbc]
+} -result {0 0.5886 1.8}
 
 test bench-vbc-missing {parts without vbc are refused by name} -body {
     catch {talload::bench::parts [dict remove $design vbc] $network $device} message
     set message
 } -result {design key vbc is missing}
 
-test bench-stage-cascode {a cascode stage builds with its own cell line} -body {
-    built [stage cascode 1 dut_lines "Xcell main_gate main_bias main_drain vss pa2g45_main"]
-} -result {1 {Xcell main_gate main_bias main_drain vss pa2g45_main}}
-
-test bench-stage-no-lines {a stage without dut_lines is refused} -body {
-    built [dict remove [stage] dut_lines]
-} -result {stage key dut_lines is missing}
+test bench-stage-cascode {a cascode stage builds at its own threshold} -body {
+    built [stage cascode 1 vth 0.3732]
+} -result {1 0.3732}
 
 test bench-stage-no-cascode {a stage without cascode is refused} -body {
     built [dict remove [stage] cascode]
@@ -152,10 +147,10 @@ test bench-stage-cascode-value {cascode values other than 0 and 1 are refused} -
 } -result {{stage cascode must be 0 or 1 (got 2)} {stage cascode must be 0 or 1 (got -1)} {stage cascode must be 0 or 1 (got yes)}}
 
 # the template renders with every key
-test bench-template {the parts template renders four subcircuits and no unset token} -body {
+test bench-template {the parts template renders three subcircuits and no unset token} -body {
     set text [talload::netlist::render [file join $root templates pa2g45_parts.spice] [parts]]
     list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] [regexp {(?m)^Xwire a b bondwire1 } $text] \
-        [regexp {(?m)^Xcell main_gate main_drain vss pa2g45_switch$} $text]
-} -result {4 0 1 1}
+        [regexp {(?m)^\.param vb1=\S+ drive_a=\S+ vth=\S+ vbc=1.8 cascode=0$} $text]
+} -result {3 0 1 1}
 
 cleanupTests

@@ -181,13 +181,13 @@ test sweep-candidate-single-render {a single cell renders the switch template in
     set text [talload::netlist::render [file join $root templates [dict get $candidate template]] \
         [dict get $candidate cell]]
     list [dict get $candidate template] [string first "\$\{" $text] [dict get $candidate parts cascode] \
-        [dict get $candidate parts dut_lines]
-} -result {pa2g45_switch.spice -1 0 {Xcell main_gate main_drain vss pa2g45_switch}}
+        [dict get $candidate dut]
+} -result {pa2g45_switch.spice -1 0 {Xdut main_gate main_drain vss pa2g45_switch}}
 
 test sweep-candidate-parts {a cascode stage's parts carry its bias and cell line} -body {
     set parts [dict get [candidate] parts]
-    list [dict get $parts cascode] [dict get $parts vbc] [dict get $parts dut_lines]
-} -result {1 1.8 {Xcell main_gate main_bias main_drain vss pa2g45_main}}
+    list [dict get $parts cascode] [dict get $parts vbc] [dict get [candidate] dut]
+} -result {1 1.8 {Xdut main_gate main_bias main_drain vss pa2g45_main}}
 
 test sweep-candidate-feed-wire {R_E 4.5 needs a feed wire below the bond-wire reach and is refused} -body {
     string match "feed wire for L * less the downbonds: *" [refusal {candidate re 4.5}]
@@ -458,7 +458,30 @@ test sweep-deck-includes {cell and parts come from the run folder, other include
         [expr {".include [file join $root benches main_stage.cir]" in $includes}] \
         [expr {".include [file join $root models inductor.spice]" in $includes}] \
         [lsearch -all -inline $includes *build/*]
-} -result {{{.include cell.spice}} {{.include parts.spice}} 1 1 {}}
+} -result {{{.include cell.spice}} {{.include parts.spice}} 0 1 {}}
+
+test sweep-deck-stage-inlined {the stage part is inlined with the point's cell in place of the switch} -body {
+    set instance "Xdut main_gate main_bias main_drain vss pa2g45_main"
+    set lines [split [talload::sweep::deck main tt 1.0 ihp-sg13g2 $instance] \n]
+    list [llength [lsearch -all -exact $lines "* benches/main_stage.cir"]] \
+        [llength [lsearch -all -exact $lines $instance]] \
+        [llength [lsearch -all -regexp $lines {^Xdut .* pa2g45_switch}]]
+} -result {1 1 0}
+
+test sweep-deck-stack-swap {the stack bench's own instance is swapped too} -body {
+    set instance "Xdut main_gate main_bias main_drain vss pa2g45_main"
+    set lines [split [talload::sweep::deck stack_cap tt 1.0 ihp-sg13g2 $instance] \n]
+    list [llength [lsearch -all -exact $lines $instance]] [llength [lsearch -all -regexp $lines {pa2g45_switch\s*$}]]
+} -result {1 0}
+
+test sweep-deck-no-instance {a bench without the switch cell's instance is refused for a point's cell} -setup {
+    set saved $talload::sweep::root
+    set talload::sweep::root [file join $cases root]
+} -body {
+    refusal {talload::sweep::deck noinstance tt 1.0 ihp-sg13g2 "Xdut main_gate main_bias main_drain vss pa2g45_main"}
+} -cleanup {
+    set talload::sweep::root $saved
+} -match glob -result {bench */root/benches/noinstance.sp has no instance of the switch cell *}
 
 foreach bench {main main_amam idle stack_cap} {
     test sweep-deck-vdd-$bench "$bench takes the run's supply, once" -body {
@@ -513,7 +536,7 @@ proc stack_run {cell} {
     puts $out [talload::netlist::render [file join $root templates pa2g45_parts.spice] [dict get [candidate] parts]]
     close $out
     set out [open [file join $folder run.sp] w]
-    puts $out [talload::sweep::deck stack_cap tt 1.0 ihp-sg13g2]
+    puts $out [talload::sweep::deck stack_cap tt 1.0 ihp-sg13g2 "Xdut main_gate main_bias main_drain vss pa2g45_main"]
     close $out
 
     set here [pwd]

@@ -37,11 +37,10 @@ proc talload::bench::parts {design network device} {
     if {$vb1 >= $vth_tt} {
         error [format "design vb1 = %g V is not below the switch threshold %.3f V at tt" $vb1 $vth_tt]
     }
-    build $design $network [dict create cgg $cgg vth $vth_tt cascode 0 \
-        dut_lines "Xcell main_gate main_drain vss pa2g45_switch"]
+    build $design $network [dict create cgg $cgg vth $vth_tt cascode 0]
 }
 
-# parts for a stage: its gate capacitance, switch threshold, topology and cell line
+# parts for a stage: its gate capacitance, switch threshold and topology
 proc talload::bench::build {design network stage} {
     variable drive_peak_factor
     variable gate_shunt_r
@@ -53,10 +52,8 @@ proc talload::bench::build {design network stage} {
     foreach key {cgg vth} {
         set $key [talload::core::value stage $stage $key]
     }
-    foreach key {cascode dut_lines} {
-        if {![dict exists $stage $key]} {
-            error "stage key $key is missing"
-        }
+    if {![dict exists $stage cascode]} {
+        error "stage key cascode is missing"
     }
     set cascode [dict get $stage cascode]
     if {$cascode ni {0 1}} {
@@ -77,8 +74,7 @@ proc talload::bench::build {design network stage} {
 
     set parts [dict create f0 $f0 rl $rl l2 $l2 q $q srf $srf c2_bank $c2_bank c1 $c1 \
         c_block $c_block vb1 $vb1 gate_peak $gate_peak vbc $vbc cascode $cascode \
-        drive_a [expr {($gate_peak - $vb1) / $drive_peak_factor}] vth $vth \
-        dut_lines [dict get $stage dut_lines]]
+        drive_a [expr {($gate_peak - $vb1) / $drive_peak_factor}] vth $vth]
     foreach {name wires} [list feed $feed ground $ground gate $gate] {
         foreach key {count length_mm l r k12 k13 inductance resistance} {
             dict set parts ${name}_$key [dict get $wires $key]

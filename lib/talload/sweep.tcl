@@ -163,8 +163,7 @@ proc talload::sweep::candidate {design device values} {
         dict set cell mim_units $units
         set stage [dict create cascode 0 \
             cgg [expr {[talload::core::value device $device cgg_per_um_tt] * $width}] \
-            vth [talload::core::value device $device vth_tt] \
-            dut_lines "Xcell main_gate main_drain vss pa2g45_switch"]
+            vth [talload::core::value device $device vth_tt]]
         set sizes [dict create hv_fingers $fingers lv_fingers 0 padding_drawn [expr {$units * $unit}] \
             cgate 0.0 stack_cap_device [expr {[talload::core::value device $device coss_per_um_group_tt] * $width}]]
         set template pa2g45_switch.spice
@@ -207,8 +206,7 @@ proc talload::sweep::candidate {design device values} {
         }
         set stage [dict create cascode 1 \
             cgg [expr {[talload::core::value device $device lv_cgg_per_um_tt] * $lv_width}] \
-            vth [talload::core::value device $device lv_vth_tt] \
-            dut_lines "Xcell main_gate main_bias main_drain vss pa2g45_main"]
+            vth [talload::core::value device $device lv_vth_tt]]
         set sizes [dict create hv_fingers $hv_fingers lv_fingers $lv_fingers \
             padding_drawn $padding_drawn cgate [expr {$cgate_units * $cgate_unit}]]
         set template pa2g45_main.spice
@@ -222,8 +220,12 @@ proc talload::sweep::candidate {design device values} {
     talload::bench::check $biased
     set parts [talload::bench::build $biased $network $stage]
 
+    set dut [dict get {
+        single  "Xdut main_gate main_drain vss pa2g45_switch"
+        cascode "Xdut main_gate main_bias main_drain vss pa2g45_main"
+    } $topology]
     dict create values $values network $network cell $cell parts $parts sizes $sizes \
-        template $template cds $cds pout_design [dict get $network pout_design] \
+        template $template dut $dut cds $cds pout_design [dict get $network pout_design] \
         vth [dict get $stage vth]
 }
 
@@ -353,8 +355,9 @@ proc talload::sweep::choose {points} {
     lindex [rank $finished] 0
 }
 
-# a bench deck for one run: corner models first, cell and parts from the run folder
-proc talload::sweep::deck {bench corner vdd kit} {
+# a bench deck for one run: corner models first, the point's cell in place of the
+# switch cell, cell and parts from the run folder
+proc talload::sweep::deck {bench corner vdd kit {dut ""}} {
     global env
     variable root
     variable corners
@@ -367,9 +370,10 @@ proc talload::sweep::deck {bench corner vdd kit} {
         error "corner '$corner' is not known (known: [join [dict keys $corners] {, }])"
     }
     set models [file join $env(PDK_ROOT) $kit libs.tech ngspice models]
-    set in [open $path]
-    set lines [split [::read $in] \n]
-    close $in
+    set lines [lines $path $dut]
+    if {$dut ne "" && $dut ni $lines} {
+        error "bench $path has no instance of the switch cell (Xdut main_gate main_drain vss pa2g45_switch) for the point's cell"
+    }
 
     dict with corners $corner {}
     set out [list [lindex $lines 0] \
@@ -404,6 +408,32 @@ proc talload::sweep::deck {bench corner vdd kit} {
         error "bench $path sets no .param vdd"
     }
     join $out \n
+}
+
+# a bench's lines with its own .cir parts inlined and the switch cell's instance
+# swapped for the point's
+proc talload::sweep::lines {path dut} {
+    variable root
+
+    set in [open $path]
+    set lines [split [::read $in] \n]
+    close $in
+    set out {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.include\s+(benches/\S+\.cir)\s*$} $line -> file]} {
+            set part [file join $root $file]
+            if {![file exists $part]} {
+                error "bench part $part is missing"
+            }
+            lappend out "* $file" {*}[lines $part $dut]
+            continue
+        }
+        if {$dut ne "" && [regexp {^Xdut\s+main_gate\s+main_drain\s+vss\s+pa2g45_switch\s*$} $line]} {
+            set line $dut
+        }
+        lappend out $line
+    }
+    return $out
 }
 
 # every job is {key folder}, with run.sp in its folder; returns key -> {ok figures-log} or {fail message}
@@ -584,7 +614,7 @@ proc talload::sweep::prepare {folder point run kit} {
     puts $out [talload::netlist::render [file join $root templates pa2g45_parts.spice] [dict get $candidate parts]]
     close $out
     set out [open [file join $folder run.sp] w]
-    puts $out [deck $bench $corner $vdd $kit]
+    puts $out [deck $bench $corner $vdd $kit [dict get $candidate dut]]
     close $out
 }
 
@@ -969,7 +999,7 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
     set lines [list "# Main-stage sweep" "" \
         "This file was written by `talload sweep` from $design_file with the grid $grid_file and is not edited by hand." \
         "Every point is run on the schematic with the main, AM-AM, idle and stack capacitance benches." \
-        "The sweep made [dict get $result runs] ngspice runs of the limit of $limit, with $workers workers, and its runs took [format %.2f [expr {[dict get $result core_seconds] / 3600.0}]] core-hours." \
+        "The sweep made [dict get $result runs] ngspice runs of the limit of $limit, with $workers workers, and its runs took [format %.3f [expr {[dict get $result core_seconds] / 3600.0}]] core-hours[wall $result]." \
         ""]
     if {$chosen ne ""} {
         lappend lines "The chosen point is [dict get $chosen id] (attempt [dict get $chosen attempt]): [describe $chosen]." ""
@@ -1038,6 +1068,13 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
             [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails]
     }
     join $lines \n
+}
+
+proc talload::sweep::wall {result} {
+    if {![dict exists $result wall_seconds]} {
+        return ""
+    }
+    format " in %.1f minutes" [expr {[dict get $result wall_seconds] / 60.0}]
 }
 
 proc talload::sweep::lambda {arguments body} {

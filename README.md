@@ -2,17 +2,18 @@
 
 talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, checks its keys against the kit's, the generator's and the models' ranges, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide and thin-oxide nmos devices in ngspice, sizes the off-macro bond wires and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
 
-The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step, the main switch cell `pa2g45_switch`, the part models of the bond wires and of L2, and the main-stage, AM-AM and idle testbenches that signoff runs on the extracted switch cell (`doc/benches.md`). The switch cell is the first recorded attempt at the main stage and misses several of its rows (`doc/main_stage.md`). The sweep that chooses the main stage, the driver, the other capacitor banks and the whole macro are not built yet, and `signoff/pending` lists them.
+The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step, the main switch cell `pa2g45_switch`, the part models of the bond wires and of L2, and the main-stage, AM-AM and idle testbenches that signoff runs on the extracted switch cell (`doc/benches.md`). The switch cell is the first recorded attempt at the main stage and misses several of its rows (`doc/main_stage.md`). The main-stage sweep (`make sweep`, outside CI) runs the benches on the schematic of each candidate point and commits its choice as `designs/pa2g45.point.tcl`, from which `talload netlist` writes the cascode cell `pa2g45_main` beside the switch cell (`doc/main_stage_sweep.md`). The cascode's layout, the driver, the other capacitor banks and the whole macro are not built yet, and `signoff/pending` lists them.
 
 ## Use
 
 | Command | Does |
 |---|---|
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
+| `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (6000) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and `doc/main_stage_sweep.md` |
 | `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 
-Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`) and the ideal-switch deck `ideal.spice`. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice`. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
 Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling`, `make study-ideal-settling` and `make study-convergence` (after a signoff run).
 
@@ -26,8 +27,8 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 | Folder | Holds |
 |---|---|
-| `designs/` | design files |
-| `lib/talload/` | sizing core, device step, bond-wire sizing, bench parts, netlist writer, finger and column rules shared with the layout |
+| `designs/` | design files, the sweep's grid and its committed point |
+| `lib/talload/` | sizing core, device step, bond-wire sizing, bench parts, main-stage sweep, netlist writer, finger and column rules shared with the layout |
 | `decks/device/` | ngspice decks of the device step |
 | `benches/` | testbenches that signoff runs, their shared circuit, the post script and the ideal-switch check |
 | `models/` | off-macro part models: bond wires and the inductor of stated Q |

@@ -7,8 +7,9 @@ The main-stage cell is judged by transient testbenches before the driver exists.
 | main | `benches/main.sp`, post script `benches/main_post.py` | main_pout_dbm, main_de_pct, main_pgate_mw, main_pae_pct, main_pdc_mw, main_hd2_dbc, main_vds_peak_v, main_vds_turnon_v, main_duty_pct, main_hv_vds_v, main_hv_vgs_v, main_hv_vgd_v; from the post script main_pout_fft_dbm, main_pae_int_pct, main_pdc_int_mw, main_pgate_int_mw, main_pout_fft_err_db, main_pae_int_err_pct |
 | main_amam | `benches/main_amam.sp` | main_amam_err_db, main_feedthrough_dbm, main_amam_pout_full_dbm, main_amam_pout_562_dbm, main_amam_pout_316_dbm, main_amam_pout_178_dbm |
 | idle | `benches/idle.sp` | idle_decay, idle_current_ma, idle_ringing_early_mv, idle_ringing_late_mv |
+| stack_cap (sweep only) | `benches/stack_cap.sp` | stack_cap_pf |
 
-The thin-oxide stress figure main_lv_stress_v is not printed, because the drawn switch cell has no thin-oxide device. Each run writes its waveforms into its own run folder: `main.raw`, `main_amam.raw` (one plot per supply step) and `idle.raw`.
+The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss pa2g45_switch`. The sweep (`doc/main_stage_sweep.md`) runs the same decks on the schematic of each point and puts the point's cell in that line's place, `Xdut main_gate main_bias main_drain vss pa2g45_main` for the cascode. main_bias is held at VBC by `Vbias` in `benches/main_stage.cir`, which the single switch leaves unconnected. For the cascode the main bench also prints main_lv_stress_v, and its thick-oxide figures are those of the common-gate device (V_DS from main_drain to the inner node, V_GS and V_GD from its gate). The thin-oxide figure is the largest of |V_DS|, |V_GS| and |V_GD| of the switch. The drawn switch cell has no thin-oxide device, so signoff sees no main_lv_stress_v yet. Each run writes its waveforms into its own run folder: `main.raw`, `main_stack.raw` (cascode only, the inner nodes), `main_amam.raw` (one plot per supply step) and `idle.raw`.
 
 ## Circuit
 
@@ -37,7 +38,9 @@ The main bench starts from the operating point, runs 15 settling periods and mea
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
-The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
+The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off, from an operating point at time zero in which main_bias already holds VBC (the 10 kohm feed would need microseconds to charge the common-gate device's gate capacitor), and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
+
+The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, ramps the drain from 0 to 3.56 V (the design's vds_peak_ratio at VDD1 = 1.0 V) in 2 ns and prints the charge drawn over the ramp divided by 3.56 V. The ramp is slow against the devices and fast against the gate feed of the common-gate device, so its gate sits on its capacitor as it does at f0. The sweep runs it on the cell without its padding, and the point's stack capacitance must stay below C_DS. For the single switch the sweep takes the device step's charge-averaged Coss instead. `tests/sweep.test` runs the bench on ideal 5 pF and 10 pF capacitors in place of the cell and reads 5.00 and 10.00 pF.
 
 ## Independent checks
 
