@@ -34,7 +34,7 @@ ideal: netlist
 # main-stage sweep outside CI, its run budget by count; writes the committed
 # point and doc/main_stage_sweep.md
 SWEEP_WORKERS ?= 6
-SWEEP_RUNS ?= 6000
+SWEEP_RUNS ?= 8000
 
 sweep: $(BUILD)/device.tcl
 	$(TALLOAD) sweep designs/$(DESIGN).tcl -workers $(SWEEP_WORKERS) -runs $(SWEEP_RUNS)

@@ -1003,6 +1003,22 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         ""]
     if {$chosen ne ""} {
         lappend lines "The chosen point is [dict get $chosen id] (attempt [dict get $chosen attempt]): [describe $chosen]." ""
+        set record [record $chosen $design_file]
+        lappend lines "| Figure | tt | slow_hot | fast_cold |" "|---|---|---|---|"
+        foreach {name label} {pout_dbm "Pout (dBm)" pae_pct "PAE (%)" de_pct "drain efficiency (%)"
+            pgate_mw "gate drive power (mW)" duty_pct "duty above threshold (%)"
+            vds_turnon_v "V_DS at turn-on (V)" vds_peak_v "peak V_DS at 1.0 V (V)"} {
+            lappend lines [format "| %s | %.4g | %.4g | %.4g |" $label [dict get $record ${name}_tt] \
+                [dict get $record ${name}_slow_hot] [dict get $record ${name}_fast_cold]]
+        }
+        lappend lines "" "| Figure | Value |" "|---|---|"
+        foreach {name label} {amam_db_tt "AM-AM error at tt (dB)" amam_db_slow_hot "AM-AM error at slow_hot (dB)"
+            idle_decay "largest idle decay" vds_peak_1v1_v "peak V_DS at 1.1 V (V)" hv_vds_v "thick-oxide V_DS at 1.1 V (V)"
+            hv_vgs_v "thick-oxide V_GS at 1.1 V (V)" hv_vgd_v "thick-oxide V_GD at 1.1 V (V)"
+            lv_stress_v "thin-oxide stress at 1.1 V (V)" stack_cap_pf "stack capacitance (pF)" cds_pf "C_DS (pF)"} {
+            lappend lines [format "| %s | %.4g |" $label [dict get $record $name]]
+        }
+        lappend lines ""
     } else {
         lappend lines "No point was chosen." ""
     }
@@ -1038,8 +1054,8 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
 
     lappend lines "" "## Every point" "" \
         "Stage 1 runs tt, stage 2 adds slow_hot and fast_cold, stage 3 adds the 1.1 V stress, AM-AM and idle runs. A bound is judged with the runs of the stage that the point reached." "" \
-        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | Stack (pF) | C_DS (pF) | Failed bounds |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach point [dict get $result points] {
         set values [dict get $point values]
         set figures [dict get $point figures]
@@ -1059,12 +1075,13 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         } else {
             set fails [join [dict keys [dict create {*}[dict get $point fails]]] ", "]
         }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s |" \
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $point id] [dict get $point topology] [dict get $values re] $lv $hv \
             [dict get $values gate_peak] [dict get $values vb1] [{*}$get $values vbc] $cgate $padding \
             [dict get $values c1_ratio] [dict get $point stage] \
             [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
             [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
+            [cellvalue $figures main_tt_1.0 main_duty_pct %.1f] [cellvalue $figures main_tt_1.0 main_vds_turnon_v %.2f] \
             [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails]
     }
     join $lines \n
