@@ -406,7 +406,7 @@ test sweep-parse {name = number lines are read, other lines passed over} -body {
 
 test sweep-parse-missing-log {a missing log is refused} -body {
     refusal {talload::sweep::parse [file join $scratch absent.out] main_pout_dbm}
-} -match glob -result {log */absent.out is missing}
+} -match glob -result {ngspice log */absent.out is missing}
 
 test sweep-parse-missing-name {a figure the log does not print is refused by name} -body {
     refusal {talload::sweep::parse [file join $cases logs good.out] {main_pout_dbm main_de_pct}}

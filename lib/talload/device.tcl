@@ -271,7 +271,8 @@ proc talload::device::simulate {folder deck kit} {
     return $log
 }
 
-proc talload::device::parse {log names} {
+# name = number lines of a log, each wanted name exactly once, through convert
+proc talload::device::parse {log names {convert talload::core::number}} {
     if {![file exists $log]} {
         error "ngspice log $log is missing"
     }
@@ -298,7 +299,7 @@ proc talload::device::parse {log names} {
         if {![dict exists $found $name]} {
             error "figure $name is missing from $log"
         }
-        dict set figures $name [talload::core::number "figure $name in $log" [dict get $found $name]]
+        dict set figures $name [$convert "figure $name in $log" [dict get $found $name]]
     }
     return $figures
 }

@@ -523,33 +523,9 @@ proc talload::sweep::outcome {failed message options folder names} {
     list ok $figures
 }
 
-# name = number lines of a log, each wanted name exactly once
+# figures of a run may be negative (feedthrough in dBm)
 proc talload::sweep::parse {log names} {
-    if {![file exists $log]} {
-        error "log $log is missing"
-    }
-    set in [open $log]
-    set text [::read $in]
-    close $in
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {$name ni $names} {
-            continue
-        }
-        if {[dict exists $found $name]} {
-            error "figure $name is printed twice in $log"
-        }
-        dict set found $name [talload::core::finite "figure $name in $log" $value]
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "figure $name is missing from $log"
-        }
-    }
-    return $found
+    talload::device::parse $log $names talload::core::finite
 }
 
 # every combination of the listed values, in the order given
@@ -684,29 +660,42 @@ proc talload::sweep::run {design device grid folder workers limit} {
                 }
             }
             # listed points go through every stage, the grid's best fill the stage's count
-            set ranked [rank [lmap point $active {expr {[dict get $point listed] ? [continue] : $point}}]]
-            set active [concat [lmap point $active {expr {[dict get $point listed] ? $point : [continue]}}] \
-                [lrange $ranked 0 [expr {[lindex $keep $stage] - 1}]]]
+            set listed_points {}
+            set grid_points {}
+            foreach point $active {
+                if {[dict get $point listed]} {
+                    lappend listed_points $point
+                } else {
+                    lappend grid_points $point
+                }
+            }
+            set active [concat $listed_points [lrange [rank $grid_points] 0 [expr {[lindex $keep $stage] - 1}]]]
             if {![llength $active]} {
                 break
             }
 
             set jobs {}
-            set ::talload::sweep::left [dict create]
             foreach point $active {
-                set id [dict get $point id]
                 foreach run [lindex $stages $stage] {
                     if {$run eq "stack_tt" && [dict get $point topology] eq "single"} {
                         continue
                     }
-                    set runfolder [file join $folder $id $run]
-                    prepare $runfolder $point $run $kit
-                    lappend jobs [list "$id $run" $runfolder]
-                    dict incr ::talload::sweep::left $id
+                    lappend jobs [list "[dict get $point id] $run" [file join $folder [dict get $point id] $run]]
                 }
             }
             if {$count + [llength $jobs] > $limit} {
                 error "run limit of $limit reached: attempt $number stage [expr {$stage + 1}] needs [llength $jobs] runs after $count; raise the limit or narrow the grid"
+            }
+            set by_id [dict create]
+            foreach point $active {
+                dict set by_id [dict get $point id] $point
+            }
+            set ::talload::sweep::left [dict create]
+            foreach job $jobs {
+                lassign $job key runfolder
+                lassign $key id run
+                prepare $runfolder [dict get $by_id $id] $run $kit
+                dict incr ::talload::sweep::left $id
             }
             incr count [llength $jobs]
             puts "attempt $number ([dict get $attempt name]), stage [expr {$stage + 1}]: [llength $active] points, [llength $jobs] runs, $count of $limit"

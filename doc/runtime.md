@@ -8,6 +8,7 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 |---|---|---|
 | `.ci/run` (installs, build, tests, signoff) at b46c910 | 8 min 12 s | 48.9 min |
 | `.ci/run` at b8c8ab6, in a clean clone under /work, post script on one thread | 6 min 59 s | 40.4 min |
+| `.ci/run` at 2555184, in a clean clone under /work, with the sweep's tests, the ideal-switch check and the cascode schematic | 8 min 7 s | 46.7 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
@@ -43,3 +44,7 @@ Each bench run is one ngspice process on one thread, so its core time is its wal
 | idle | 6: three corners at 1.0 and 1.1 V | 16.2 min | 175 s | 3.1 s for all six |
 
 The schematic times are those of `signoff sim signoff/pa2g45.toml BENCH --schematic` on commit 6267a66. The benches on the extracted cell take 46.6 of the 48.9 core-minutes. The AM-AM bench is the longest single run, and the main bench of the next main stage will grow with its extracted size, so its runtime is recorded at each landing.
+
+## Main-stage sweep
+
+`make sweep` runs outside CI. The run committed with `doc/main_stage_sweep.md` made 6619 ngspice runs on the schematic (limit 8000) with 8 workers in 6.2 minutes and 0.77 core-hours, so a schematic run averages 0.42 core-seconds. The core time is that of the ngspice processes, read from the sweep's own process status after they end. `make sweep` in a clean clone of 2555184 (size and device steps included) wrote the same point and the same table rows, with 0.91 core-hours of ngspice in 7.4 minutes of sweep, while another job shared the machine.
