@@ -188,9 +188,6 @@ proc talload::sweep::candidate {design device values} {
         dict for {key value} [talload::finger::diffusion $lv_finger_w $lv_group_fingers] {
             dict set cell main_lv_$key [format %.6g $value]
         }
-        dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
-            dict set cell main_hv_$key [format %.6g $value]
-        }
         dict set cell main_cgate_side $cgate_side_drawn
         dict set cell main_cgate_units $cgate_units
         dict set cell main_rfeed_w $feed_w

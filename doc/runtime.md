@@ -9,6 +9,7 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 | `.ci/run` (installs, build, tests, signoff) at b46c910 | 8 min 12 s | 48.9 min |
 | `.ci/run` at b8c8ab6, in a clean clone under /work, post script on one thread | 6 min 59 s | 40.4 min |
 | `.ci/run` at 2555184, in a clean clone under /work, with the sweep's tests, the ideal-switch check and the cascode schematic | 8 min 7 s | 46.7 min |
+| `.ci/run` at 6b421f0, in a clean clone under /work | 9 min 13 s | 52.1 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
