@@ -620,6 +620,22 @@ proc project_copy {} {
     return $copy
 }
 
+test sweep-cli-all-fail-old-point {a sweep where every run fails leaves no earlier point beside its table} -setup {
+    set copy [project_copy]
+    set point_file [file join $copy designs pa2g45.point.tcl]
+    set saved_path $env(PATH)
+    set env(PATH) [file join $cases failing]:$env(PATH)
+} -body {
+    set before [file exists $point_file]
+    set failed [catch {
+        exec tclsh [file join $copy bin talload] sweep [file join $copy designs pa2g45.tcl] -workers 1 -runs 4 \
+            -grid [file join $cases one_point.tcl] -build [file join $copy build pa2g45] 2>@1
+    } message]
+    list $before $failed [file exists $point_file]
+} -cleanup {
+    set env(PATH) $saved_path
+} -result {1 1 0}
+
 test sweep-cli-all-fail {a sweep where every run fails names the failure and writes no point} -setup {
     set copy [project_copy]
     set point_file [file join $copy designs pa2g45.point.tcl]
