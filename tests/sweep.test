@@ -225,10 +225,10 @@ test sweep-worst-garbled {a figure that is not a number is refused} -body {
 
 # bounds, each figure at its limit and just past it
 set limits {
-    pout      min   15.5 15.499 {main_slow_hot_1.0 main_pout_dbm}
-    pae       min   35.0 34.999 {main_slow_hot_1.0 main_pae_pct}
-    vds_peak  max   3.45 3.451  {main_fast_cold_1.1 main_vds_peak_v}
-    amam      max   0.7  0.701  {amam_tt main_amam_err_db amam_slow_hot main_amam_err_db}
+    pout      min   15.5 15.499 {main_tt_1.0 main_pout_dbm main_slow_hot_1.0 main_pout_dbm main_fast_cold_1.0 main_pout_dbm}
+    pae       min   35.0 34.999 {main_tt_1.0 main_pae_pct main_slow_hot_1.0 main_pae_pct main_fast_cold_1.0 main_pae_pct}
+    vds_peak  max   3.45 3.451  {main_tt_1.1 main_vds_peak_v main_slow_hot_1.1 main_vds_peak_v main_fast_cold_1.1 main_vds_peak_v}
+    amam      max   0.7  0.701  {amam_tt main_amam_err_db amam_slow_hot main_amam_err_db amam_fast_cold main_amam_err_db}
     idle      below 0.0999 0.1  {idle_tt_1.0 idle_decay idle_tt_1.1 idle_decay idle_slow_hot_1.0 idle_decay
                                  idle_slow_hot_1.1 idle_decay idle_fast_cold_1.0 idle_decay idle_fast_cold_1.1 idle_decay}
     hv_vds    max   3.45 3.451  {main_tt_1.1 main_hv_vds_v main_slow_hot_1.1 main_hv_vds_v main_fast_cold_1.1 main_hv_vds_v}
@@ -332,13 +332,74 @@ test sweep-judge-garbled {garbled figures fail their bounds} -body {
     talload::sweep::judge cascode $figures 5e-12
 } -result {pout {no figure (main_slow_hot_1.0 main_pout_dbm is not a number (got '16.0dBm'))} stack_cap {no figure (stack_tt stack_cap_pf is not a finite number (got 'inf'))}}
 
-test sweep-judge-only {a judgement limited to some bounds leaves the others alone} -body {
+test sweep-bounds-corners {every bound holds at every corner, at 1.0 V or at 1.1 V as its row} -body {
+    set result {}
+    foreach {name sense limit unit pairs} $talload::sweep::bounds {
+        set supplies {}
+        set corners {}
+        foreach {run figure} $pairs {
+            lassign [dict get $talload::sweep::runs $run] bench corner vdd
+            lappend corners $corner
+            lappend supplies $vdd
+        }
+        lappend result $name [lsort -unique $corners] [lsort -unique $supplies]
+    }
+    set result
+} -result {pout {fast_cold slow_hot tt} 1.0 pae {fast_cold slow_hot tt} 1.0 vds_peak {fast_cold slow_hot tt} 1.1 amam {fast_cold slow_hot tt} 1.0 idle {fast_cold slow_hot tt} {1.0 1.1} hv_vds {fast_cold slow_hot tt} 1.1 hv_vgs {fast_cold slow_hot tt} 1.1 hv_vgd {fast_cold slow_hot tt} 1.1 lv_stress {fast_cold slow_hot tt} 1.1}
+
+test sweep-runs-supply {every run is at the corner and supply that its name gives} -body {
+    set wrong {}
+    dict for {run spec} $talload::sweep::runs {
+        lassign $spec bench corner vdd
+        if {![regexp {^(main|stack|amam|idle)_(tt|slow_hot|fast_cold)(?:_(1\.0|1\.1))?$} $run -> kind named supply]} {
+            lappend wrong "$run: name not read"
+            continue
+        }
+        if {$supply eq ""} {
+            set supply 1.0
+        }
+        set benches {main main stack stack_cap amam main_amam idle idle}
+        if {$bench ne [dict get $benches $kind] || $corner ne $named || $vdd != $supply} {
+            lappend wrong "$run: $spec"
+        }
+    }
+    list [dict size $talload::sweep::runs] $wrong
+} -result {16 {}}
+
+# worst corner of one bound differs from that of another
+test sweep-judge-corner-orders {pout and pae are each judged by their own worst corner, in either order} -body {
+    set runs {main_tt_1.0 main_slow_hot_1.0 main_fast_cold_1.0}
+    lmap order {{{16.2 15.8 15.4} {34.8 40.0 37.0}} {{15.4 15.8 16.2} {37.0 40.0 34.8}}} {
+        lassign $order pouts paes
+        set figures [passing cascode]
+        foreach run $runs pout $pouts pae $paes {
+            dict set figures $run main_pout_dbm $pout
+            dict set figures $run main_pae_pct $pae
+        }
+        talload::sweep::judge cascode $figures 5e-12
+    }
+} -result [lrepeat 2 {pout {15.4 dBm against >= 15.5} pae {34.8 % against >= 35}}]
+
+test sweep-judge-fast-cold-only {a point that meets every bound but AM-AM at fast_cold fails that bound} -body {
+    set figures [passing cascode]
+    dict set figures amam_tt main_amam_err_db 0.69
+    dict set figures amam_slow_hot main_amam_err_db 0.43
+    dict set figures amam_fast_cold main_amam_err_db 0.876
+    talload::sweep::judge cascode $figures 5e-12
+} -result {amam {0.876 dB against <= 0.7}}
+
+test sweep-judge-done {with the runs done given, bounds of other runs wait and bad figures elsewhere are not read} -body {
     set figures [passing cascode]
     dict set figures main_slow_hot_1.0 main_pae_pct 20.0
     dict set figures stack_tt stack_cap_pf 9.0
-    list [dict keys [talload::sweep::judge cascode $figures 5e-12 {pout vds_peak}]] \
-        [dict keys [talload::sweep::judge cascode $figures 5e-12 {pae stack_cap}]]
-} -result {{} {pae stack_cap}}
+    set early {}
+    foreach run {main_tt_1.0 stack_tt} {
+        dict set early $run [dict get $figures $run]
+    }
+    list [talload::sweep::judge cascode $early 5e-12 {main_tt_1.0}] \
+        [dict keys [talload::sweep::judge cascode $figures 5e-12 {main_tt_1.0 main_slow_hot_1.0 stack_tt}]] \
+        [talload::sweep::judge cascode [dict remove $figures main_tt_1.0] 5e-12 {main_tt_1.0}]
+} -result {{} {pae stack_cap} {pout {no figure (main_tt_1.0 main_pout_dbm)} pae {no figure (main_tt_1.0 main_pae_pct)}}}
 
 test sweep-pae-worst {the least PAE of the 1.0 V corners in either order} -body {
     lmap order {{41.0 36.5 39.0} {36.5 39.0 41.0}} {
@@ -379,7 +440,7 @@ foreach {label summary first second expected} {
     } -result $expected
 }
 
-# ids are compared as text, so attempt 10 sorts ahead of attempt 2
+# ids compare by attempt and then index, each as a number, so attempt 2 sorts ahead of attempt 10
 test sweep-choose-attempt-tie {equal points of attempts 2 and 10 go to attempt 2} -body {
     list [chosen [list [point 2.001 {} 40.0] [point 10.001 {} 40.0]]] \
         [chosen [list [point 10.001 {} 40.0] [point 2.001 {} 40.0]]]
@@ -682,6 +743,35 @@ proc round_figures {topology} {
     }
     return $figures
 }
+
+# score by stage
+proc stage_figures {stage} {
+    set figures [passing cascode]
+    set kept [dict create]
+    foreach run [concat {*}[lrange $talload::sweep::stages 0 $stage]] {
+        dict set kept $run [dict get $figures $run]
+    }
+    return $kept
+}
+
+foreach stage {0 1 2} {
+    test sweep-score-stage-$stage "a point meeting every bound of the runs up to stage $stage scores no failed bound" -body {
+        talload::sweep::score [finished $cascode [stage_figures $stage]] $stage
+    } -result {}
+}
+
+test sweep-score-keeps-earlier {a failed tt run of the first stage still fails at the last, a last-stage figure waits until then} -body {
+    set figures [passing cascode]
+    dict set figures main_tt_1.0 main_pout_dbm 15.2
+    dict set figures amam_fast_cold main_amam_err_db 0.9
+    set point [finished $cascode $figures]
+    lmap stage {0 1 2} {dict keys [talload::sweep::score $point $stage]}
+} -result {pout pout {pout amam}}
+
+test sweep-score-stage-range {a stage outside the sweep's stages is refused} -body {
+    list [refusal {talload::sweep::score [finished $cascode [passing cascode]] 3}] \
+        [refusal {talload::sweep::score [finished $cascode [passing cascode]] one}]
+} -result {{sweep stage must be 0 to 2 (got 3)} {sweep stage must be 0 to 2 (got one)}}
 
 set point_path [file join $scratch points pa2g45.point.tcl]
 file mkdir [file dirname $point_path]

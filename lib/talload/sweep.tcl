@@ -53,6 +53,7 @@ namespace eval talload::sweep {
         main_slow_hot_1.1  {main slow_hot 1.1}
         amam_tt            {main_amam tt 1.0}
         amam_slow_hot      {main_amam slow_hot 1.0}
+        amam_fast_cold     {main_amam fast_cold 1.0}
         idle_tt_1.0        {idle tt 1.0}
         idle_tt_1.1        {idle tt 1.1}
         idle_slow_hot_1.0  {idle slow_hot 1.0}
@@ -63,7 +64,7 @@ namespace eval talload::sweep {
     variable stages {
         {main_tt_1.0 stack_tt}
         {main_slow_hot_1.0 main_fast_cold_1.0 main_fast_cold_1.1}
-        {main_tt_1.1 main_slow_hot_1.1 amam_tt amam_slow_hot
+        {main_tt_1.1 main_slow_hot_1.1 amam_tt amam_slow_hot amam_fast_cold
          idle_tt_1.0 idle_tt_1.1 idle_slow_hot_1.0 idle_slow_hot_1.1 idle_fast_cold_1.0 idle_fast_cold_1.1}
     }
     variable figures {
@@ -74,13 +75,14 @@ namespace eval talload::sweep {
         stack_cap {stack_cap_pf}
     }
 
-    # bounds: name sense limit unit, then run and figure pairs over which the worst counts
+    # bounds: name sense limit unit, then run and figure pairs over which the worst counts;
+    # each bound holds at every corner at which signoff judges its row
     variable stress_runs {main_tt_1.1 main_slow_hot_1.1 main_fast_cold_1.1}
     variable bounds {
-        pout      min   15.5 dBm {main_slow_hot_1.0 main_pout_dbm}
-        pae       min   35.0 %   {main_slow_hot_1.0 main_pae_pct}
-        vds_peak  max   3.45 V   {main_fast_cold_1.1 main_vds_peak_v}
-        amam      max   0.7  dB  {amam_tt main_amam_err_db amam_slow_hot main_amam_err_db}
+        pout      min   15.5 dBm {main_tt_1.0 main_pout_dbm main_slow_hot_1.0 main_pout_dbm main_fast_cold_1.0 main_pout_dbm}
+        pae       min   35.0 %   {main_tt_1.0 main_pae_pct main_slow_hot_1.0 main_pae_pct main_fast_cold_1.0 main_pae_pct}
+        vds_peak  max   3.45 V   {main_tt_1.1 main_vds_peak_v main_slow_hot_1.1 main_vds_peak_v main_fast_cold_1.1 main_vds_peak_v}
+        amam      max   0.7  dB  {amam_tt main_amam_err_db amam_slow_hot main_amam_err_db amam_fast_cold main_amam_err_db}
         idle      below 0.1  ""  {idle_tt_1.0 idle_decay idle_tt_1.1 idle_decay
                                   idle_slow_hot_1.0 idle_decay idle_slow_hot_1.1 idle_decay
                                   idle_fast_cold_1.0 idle_decay idle_fast_cold_1.1 idle_decay}
@@ -254,17 +256,24 @@ proc talload::sweep::worst {figures sense pairs} {
     return $worst
 }
 
-# failed bounds of a point, as {name text}; a bound without its figures fails
-proc talload::sweep::judge {topology figures cds {only {}}} {
+# failed bounds of a point, as {name text}; a bound without its figures fails.
+# with the runs done so far given, a bound counts those runs only, and waits while it has none
+proc talload::sweep::judge {topology figures cds {done {}}} {
     variable bounds
 
     set fails {}
     foreach {name sense limit unit pairs} $bounds {
-        if {[llength $only] && $name ni $only} {
-            continue
-        }
         if {$name eq "lv_stress" && $topology ne "cascode"} {
             continue
+        }
+        if {[llength $done]} {
+            set pairs [concat {*}[lmap {run figure} $pairs {
+                if {$run ni $done} continue
+                list $run $figure
+            }]]
+            if {![llength $pairs]} {
+                continue
+            }
         }
         if {[catch {worst $figures $sense $pairs} value]} {
             lappend fails $name "no figure ($value)"
@@ -282,7 +291,7 @@ proc talload::sweep::judge {topology figures cds {only {}}} {
         }
     }
 
-    if {[llength $only] && "stack_cap" ni $only} {
+    if {[llength $done] && "stack_tt" ni $done} {
         return $fails
     }
     if {[catch {worst $figures max {stack_tt stack_cap_pf}} stack]} {
@@ -760,31 +769,20 @@ proc talload::sweep::run {design device grid folder workers limit} {
     dict create points $points runs $count
 }
 
-# bounds judged at a stage; earlier stages stand in with the runs they have
+# bounds judged over the runs of every stage up to this one
 proc talload::sweep::score {point stage} {
+    variable stages
+
+    if {![string is integer -strict $stage] || $stage < 0 || $stage >= [llength $stages]} {
+        error "sweep stage must be 0 to [expr {[llength $stages] - 1}] (got $stage)"
+    }
     set candidate [dict get $point candidate]
     set result {}
     foreach text [static $candidate] {
         lappend result vb1 $text
     }
-    set figures [dict get $point figures]
-    set topology [dict get $point topology]
-    set cds [dict get $candidate cds]
-    switch -- $stage {
-        0 {
-            lappend result {*}[judge $topology $figures $cds stack_cap]
-            if {[dict exists $figures main_tt_1.0 main_pout_dbm]
-                && [dict get $figures main_tt_1.0 main_pout_dbm] < 15.5} {
-                lappend result pout [format "%.4g dBm at tt" [dict get $figures main_tt_1.0 main_pout_dbm]]
-            }
-        }
-        1 {
-            lappend result {*}[judge $topology $figures $cds {pout pae vds_peak stack_cap}]
-        }
-        default {
-            lappend result {*}[judge $topology $figures $cds]
-        }
-    }
+    set done [concat {*}[lrange $stages 0 $stage]]
+    lappend result {*}[judge [dict get $point topology] [dict get $point figures] [dict get $candidate cds] $done]
     return $result
 }
 
@@ -825,7 +823,7 @@ namespace eval talload::sweep {
         duty_pct main_duty_pct vds_turnon_v main_vds_turnon_v vds_peak_v main_vds_peak_v
     }
     variable point_sizes {pout_design lv_fingers hv_fingers cgate_pf padding_pf c1_pf cds_pf}
-    variable point_figures {amam_db_tt amam_db_slow_hot idle_decay vds_peak_1v1_v hv_vds_v hv_vgs_v hv_vgd_v
+    variable point_figures {amam_db_tt amam_db_slow_hot amam_db_fast_cold idle_decay vds_peak_1v1_v hv_vds_v hv_vgs_v hv_vgd_v
         lv_stress_v stack_cap_pf}
 }
 
@@ -850,6 +848,7 @@ proc talload::sweep::record {point design_file} {
     variable corner_figures
     variable corners
     variable keys
+    variable stress_runs
 
     set candidate [dict get $point candidate]
     set figures [dict get $point figures]
@@ -875,15 +874,15 @@ proc talload::sweep::record {point design_file} {
     }
     dict set result amam_db_tt [dict get $figures amam_tt main_amam_err_db]
     dict set result amam_db_slow_hot [dict get $figures amam_slow_hot main_amam_err_db]
+    dict set result amam_db_fast_cold [dict get $figures amam_fast_cold main_amam_err_db]
     dict set result idle_decay [worst $figures max [join [lmap run [lsort [dict keys $figures idle_*]] {list $run idle_decay}]]]
-    set stress {main_tt_1.1 main_slow_hot_1.1 main_fast_cold_1.1}
     foreach {key figure} {vds_peak_1v1_v main_vds_peak_v hv_vds_v main_hv_vds_v hv_vgs_v main_hv_vgs_v
         hv_vgd_v main_hv_vgd_v lv_stress_v main_lv_stress_v} {
         if {$figure eq "main_lv_stress_v" && $topology ne "cascode"} {
             dict set result $key 0.0
             continue
         }
-        dict set result $key [worst $figures max [join [lmap run $stress {list $run $figure}]]]
+        dict set result $key [worst $figures max [join [lmap run $stress_runs {list $run $figure}]]]
     }
     dict set result stack_cap_pf [format %.6g [dict get $figures stack_tt stack_cap_pf]]
     dict set result fails [dict keys [dict create {*}[dict get $point fails]]]
@@ -999,6 +998,7 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         }
         lappend lines "" "| Figure | Value |" "|---|---|"
         foreach {name label} {amam_db_tt "AM-AM error at tt (dB)" amam_db_slow_hot "AM-AM error at slow_hot (dB)"
+            amam_db_fast_cold "AM-AM error at fast_cold (dB)"
             idle_decay "largest idle decay" vds_peak_1v1_v "peak V_DS at 1.1 V (V)" hv_vds_v "thick-oxide V_DS at 1.1 V (V)"
             hv_vgs_v "thick-oxide V_GS at 1.1 V (V)" hv_vgd_v "thick-oxide V_GD at 1.1 V (V)"
             lv_stress_v "thin-oxide stress at 1.1 V (V)" stack_cap_pf "stack capacitance (pF)" cds_pf "C_DS (pF)"} {
@@ -1039,9 +1039,9 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
     }
 
     lappend lines "" "## Every point" "" \
-        "Stage 1 runs tt, stage 2 adds slow_hot and fast_cold, stage 3 adds the 1.1 V stress, AM-AM and idle runs. A bound is judged with the runs of the stage that the point reached." "" \
-        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "Stage 1 runs tt at 1.0 V and the stack capacitance, stage 2 adds slow_hot and fast_cold at 1.0 V and fast_cold at 1.1 V, and stage 3 adds tt and slow_hot at 1.1 V, AM-AM at every corner and idle at every corner and supply. A point is judged over every run of the stages it reached, so a bound whose runs are all in a later stage is not judged yet." "" \
+        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | fast_cold (dBm) | fast_cold PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach point [dict get $result points] {
         set values [dict get $point values]
         set figures [dict get $point figures]
@@ -1061,12 +1061,13 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         } else {
             set fails [join [dict keys [dict create {*}[dict get $point fails]]] ", "]
         }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $point id] [dict get $point topology] [dict get $values re] $lv $hv \
             [dict get $values gate_peak] [dict get $values vb1] [{*}$get $values vbc] $cgate $padding \
             [dict get $values c1_ratio] [dict get $point stage] \
             [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
             [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
+            [cellvalue $figures main_fast_cold_1.0 main_pout_dbm %.2f] [cellvalue $figures main_fast_cold_1.0 main_pae_pct %.1f] \
             [cellvalue $figures main_tt_1.0 main_duty_pct %.1f] [cellvalue $figures main_tt_1.0 main_vds_turnon_v %.2f] \
             [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails]
     }
