@@ -1,13 +1,18 @@
 DESIGN ?= pa2g45
 BUILD := build/$(DESIGN)
 TALLOAD := tclsh bin/talload
-PYTHON ?= python3
+
+# python of the cross-checks and the post script, with the packages the project imports
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PYTHON_READY := $(VENV)/ready
+PYTHON_PACKAGES := pytest spicelib==1.6.4
 
 PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff study-idle study-ron study-sizings study-settling study-ideal-settling study-convergence clean
+.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-ron study-sizings study-settling study-ideal-settling study-convergence clean
 
 all: table netlist layout
 
@@ -24,8 +29,23 @@ $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/fin
 $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice &: $(BUILD)/device.tcl designs/$(DESIGN).point.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl lib/talload/sweep.tcl
 	$(TALLOAD) netlist designs/$(DESIGN).tcl
 
+venv: $(PYTHON_READY)
+
+# the system python's own packages stay visible, so a system klayout module serves
+$(PYTHON_READY):
+	@command -v python3 >/dev/null || { echo "venv: python3 is not installed"; exit 1; }
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV) \
+	    || { echo "venv: python3 -m venv failed; Debian ships venv with ensurepip as python3-venv"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	@$(PYTHON) -c 'import klayout.db' 2>/dev/null || { \
+	    echo "venv: python3 has no klayout module, so the klayout package goes into $(VENV)"; \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check klayout; }
+	$(PYTHON) -c 'import numpy, spicelib, pytest, klayout.db'
+	touch $@
+
 # closed form with an ideal switch, a fresh folder so that no old raw is read
-ideal: netlist
+ideal: netlist $(PYTHON_READY)
 	@rm -rf $(BUILD)/ideal
 	@mkdir -p $(BUILD)/ideal
 	(cd $(BUILD)/ideal && OMP_NUM_THREADS=1 ngspice -b ../ideal.spice > ideal.log 2>&1) || { cat $(BUILD)/ideal/ideal.log; exit 1; }
@@ -44,20 +64,21 @@ table: $(BUILD)/device.tcl
 
 -include layout/Makefile.inc
 
-ringcheck: layout
+ringcheck: layout $(PYTHON_READY)
 	$(PYTHON) rules/guard_ring.py $(BUILD)/gds/pa2g45_switch.gds --top pa2g45_switch
 
 tcltest:
 	tclsh tests/all.tcl
 
-pytest: layout
+pytest: layout $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
 # pytest runs the guard ring check on the built cell; ringcheck serves the fault
 test: all tcltest pytest signoff
 
-signoff: all
-	signoff run signoff/$(DESIGN).toml
+# signoff runs the main bench's post script as python3
+signoff: all $(PYTHON_READY)
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/$(DESIGN).toml
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (8000) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and `doc/main_stage_sweep.md` |
 | `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
+| `make venv` | the Python environment `build/venv` of the checks (`make test` makes it when it is missing) |
 
 Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice`. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
@@ -19,7 +20,7 @@ Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `
 
 ## Tools
 
-tclsh 8.6 with tcltest, ngspice 45, Magic 8.3 with the kit's sg13g2 tech, KLayout 0.30 with its Python module, make, Python 3 with numpy, and pytest and spicelib 1.6.4 from PyPI for the Python checks. `.ci/run` installs pytest and spicelib into `build/venv` and puts it first on PATH, because signoff runs the main bench's post script as `python3`. The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Every named package was served, so none was replaced.
+tclsh 8.6 with tcltest, ngspice 45, Magic 8.3 with the kit's sg13g2 tech, KLayout 0.30 with its Python module, make, Python 3 with venv (Debian's python3-venv), and pytest and spicelib 1.6.4 from PyPI for the Python checks. `make venv` creates `build/venv` on the system's `python3` with its site packages visible, installs pytest and spicelib into it, and installs the klayout package there too when the system's `python3` cannot import `klayout.db`, saying so. The `test`, `pytest`, `ideal`, `ringcheck` and `signoff` targets depend on it and run its Python, and `signoff` runs with `build/venv/bin` first on PATH, because signoff runs the main bench's post script as `python3`. `.ci/run` installs the Debian packages that are missing (python3-venv among them) and calls `make test`. The kit is taken from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). Every named package was served, so none was replaced.
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs the kit's DRC and LVS, the extraction and the specification rows. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
