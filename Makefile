@@ -1,4 +1,5 @@
 DESIGN ?= pa2g45
+DESIGN_FILE ?= designs/$(DESIGN).tcl
 BUILD := build/$(DESIGN)
 TALLOAD := tclsh bin/talload
 PYTHON ?= python3
@@ -15,8 +16,10 @@ size: $(BUILD)/network.tcl
 device: $(BUILD)/device.tcl
 netlist: $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice
 
-$(BUILD)/network.tcl: designs/$(DESIGN).tcl lib/talload/core.tcl lib/talload/bondwire.tcl lib/talload/bench.tcl bin/talload
-	$(TALLOAD) size designs/$(DESIGN).tcl
+# every design key is checked here, so a bad key stops make before the device step's ngspice
+$(BUILD)/network.tcl: $(DESIGN_FILE) lib/talload/core.tcl lib/talload/device.tcl lib/talload/finger.tcl lib/talload/bondwire.tcl lib/talload/bench.tcl bin/talload
+	$(TALLOAD) check $(DESIGN_FILE)
+	$(TALLOAD) size $(DESIGN_FILE) -build $(BUILD)
 
 $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
 	$(TALLOAD) device designs/$(DESIGN).tcl

@@ -11,6 +11,19 @@ proc talload {args} {
     exec tclsh [file join $root bin talload] {*}$args 2>@1
 }
 
+# the message of a run that must exit 1
+proc refusal {args} {
+    if {![catch {talload {*}$args} output options]} {
+        error "talload [lindex $args 0] was not refused: $output"
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1} {
+        error "talload [lindex $args 0] failed other than by exit 1 ($code): $output"
+    }
+    regsub {\nchild process exited abnormally$} $output {} output
+    return $output
+}
+
 test cli-size {size writes the network of the default design} -body {
     talload size -build $build
     dict get [talload::core::read [file join $build network.tcl]] name
@@ -41,7 +54,7 @@ test cli-exec {a design file that calls exec is refused and touches nothing} -se
     file delete -force $work
 } -match glob -result {talload size: *exec.tcl: calls 'exec', which a dict file may not*}
 
-test cli-range {a gate length outside the kit's range is refused by size and by device} -body {
+test cli-range {a gate length outside the kit's range is refused by check and by device, and size reads no device key} -body {
     set design [file join [configure -tmpdir] short_gate.tcl]
     set in [open [file join $root designs pa2g45.tcl]]
     set text [string map {"length 0.45" "length 0.1"} [read $in]]
@@ -49,11 +62,14 @@ test cli-range {a gate length outside the kit's range is refused by size and by 
     set out [open $design w]
     puts -nonewline $out $text
     close $out
-    catch {talload size $design -build $build} size
+    set sized [expr {![catch {talload size $design -build $build}]}]
+    catch {talload check $design} check
     catch {talload device $design -build $build} device
-    list [string match {talload size: design length = 0.1 is outside 0.45 to 10.0 um*} $size] \
+    list $sized [string match {talload check: design length = 0.1 is outside 0.45 to 10.0 um*} $check] \
         [string match {talload device: design length = 0.1 is outside 0.45 to 10.0 um*} $device]
-} -result {1 1}
+} -cleanup {
+    file delete $design
+} -result {1 1 1}
 
 test cli-missing {a missing design file is refused} -body {
     talload size [file join $cases nothing.tcl] -build $build
@@ -63,6 +79,190 @@ test cli-netlist-without-device {netlist without a device result fails} -body {
     file delete -force [file join $build device.tcl]
     talload netlist -build $build
 } -returnCodes error -match glob -result {talload netlist: *device.tcl is missing*}
+
+# pa2g45 with keys taken out or replaced, as a design file
+proc variant {file drop args} {
+    global root
+    set design [talload::core::read [file join $root designs pa2g45.tcl]]
+    foreach key $drop {
+        dict unset design $key
+    }
+    set path [file join [configure -tmpdir] $file]
+    talload::core::write $path [dict merge $design $args]
+    return $path
+}
+
+# an ngspice first on PATH that records each call and fails
+proc stand_in {folder} {
+    file delete -force $folder
+    file mkdir [file join $folder bin]
+    set program [file join $folder bin ngspice]
+    set out [open $program w]
+    puts $out "#!/bin/sh\necho \"\$*\" >> [file join $folder ngspice_calls]\nexit 1"
+    close $out
+    file attributes $program -permissions 0755
+    return [file join $folder bin]
+}
+
+test cli-check {the default design passes every check} -body {
+    talload check
+} -result {pa2g45 design keys pass the core, device, bond-wire and bench checks}
+
+test cli-check-device-key {a design without a device key is refused naming it} -body {
+    refusal check [file join $cases no_vgs_on.tcl]
+} -result {talload check: design key vgs_on is missing}
+
+test cli-check-bondwire-key {a design without a bond-wire key is refused naming it} -body {
+    refusal check [file join $cases no_wire_pitch.tcl]
+} -result {talload check: design key wire_pitch is missing}
+
+test cli-check-bench-key {a design without a bench key is refused naming it} -body {
+    refusal check [file join $cases no_vb1.tcl]
+} -result {talload check: design key vb1 is missing}
+
+test cli-check-word {a word where a bench number goes is refused naming the key} -body {
+    refusal check [file join $cases word_vb1.tcl]
+} -result {talload check: design vb1 is not a number (got 'low')}
+
+test cli-check-core-word {a word where a core number goes is refused by check and by size} -body {
+    set design [variant core_word.tcl {} f0 fast]
+    list [refusal check $design] [refusal size $design -build $build]
+} -cleanup {
+    file delete $design
+} -result {{talload check: f0 is not a number (got 'fast')} {talload size: f0 is not a number (got 'fast')}}
+
+test cli-check-c2-bank {srf_ratio 2 leaves no C2 bank and is refused by check} -body {
+    set design [variant c2_bank.tcl {} srf_ratio 2.0]
+    talload check $design
+} -cleanup {
+    file delete $design
+} -returnCodes error -match glob -result {talload check: C2 bank is not above zero: srf_ratio 2.0 *}
+
+test cli-check-wire-past {a downbond length just past 3 mm is refused by check} -body {
+    set design [variant wire_past.tcl {} downbond_length 3.001]
+    talload check $design
+} -cleanup {
+    file delete $design
+} -returnCodes error -match glob -result {talload check: design downbond_length = 3.001 is outside 0.3 to 3.0 mm*}
+
+test cli-check-block-past {a dc block just past 1 nF is refused by check} -body {
+    set design [variant block_past.tcl {} c_block 1.001e-9]
+    talload check $design
+} -cleanup {
+    file delete $design
+} -returnCodes error -match glob -result {talload check: design c_block = 1.001e-9 is outside 1e-12 to 1e-9 F*}
+
+test cli-check-core-first {with a core key and a device key missing, check names the core key} -body {
+    set design [variant core_first.tcl {finger_w pout}]
+    refusal check $design
+} -cleanup {
+    file delete $design
+} -result {talload check: pout is missing}
+
+test cli-check-device-first {with a device key and a bond-wire key missing, check names the device key} -body {
+    set design [variant device_first.tcl {wire_pitch vgs_on}]
+    refusal check $design
+} -cleanup {
+    file delete $design
+} -result {talload check: design key vgs_on is missing}
+
+test cli-check-bondwire-first {with a bond-wire key and a bench key missing, check names the bond-wire key} -body {
+    set design [variant bondwire_first.tcl {vb1 wire_pitch}]
+    refusal check $design
+} -cleanup {
+    file delete $design
+} -result {talload check: design key wire_pitch is missing}
+
+test cli-check-nokit {check refuses the kit nokit} -body {
+    talload check [file join $cases nokit.tcl]
+} -returnCodes error -match glob -result {talload check: kit 'nokit' is not supported*}
+
+test cli-check-garbled {check refuses a garbled design file} -body {
+    talload check [file join $cases garbled.tcl]
+} -returnCodes error -match glob -result {talload check: *garbled.tcl: wrong # args*}
+
+test cli-check-missing {check refuses a missing design file} -body {
+    talload check [file join $cases nothing.tcl]
+} -returnCodes error -match glob -result {talload check: *nothing.tcl is missing*}
+
+test cli-paper {the paper's load network inputs alone are sized} -body {
+    talload size [file join $cases paper.tcl] -build $build
+    set network [talload::core::read [file join $build network.tcl]]
+    list [dict get $network name] [format %.2f [dict get $network re]]
+} -result {paper 21.50}
+
+test cli-core-only {the core keys of pa2g45 alone give its network} -setup {
+    set full [file join [configure -tmpdir] cli_full]
+    set core [file join [configure -tmpdir] cli_core]
+} -body {
+    set design [talload::core::read [file join $root designs pa2g45.tcl]]
+    set path [file join [configure -tmpdir] core_only.tcl]
+    talload::core::write $path [dict merge [dict filter $design script {key value} {
+        expr {$key in [list kit {*}$talload::core::required]}
+    }] {name core_only}]
+    talload size -build $full
+    talload size $path -build $core
+    set expected [talload::core::read [file join $full network.tcl]]
+    set network [talload::core::read [file join $core network.tcl]]
+    set differ {}
+    foreach key [lsort -unique [concat [dict keys $expected] [dict keys $network]]] {
+        if {$key eq "name"} {
+            continue
+        }
+        if {![dict exists $expected $key] || ![dict exists $network $key]
+                || [dict get $expected $key] ne [dict get $network $key]} {
+            lappend differ $key
+        }
+    }
+    list [dict size [talload::core::read $path]] [dict get $network name] [dict size $network] $differ
+} -cleanup {
+    file delete -force $full $core $path
+} -result {9 core_only 22 {}}
+
+test cli-stand-in {the device step of pa2g45 reaches the stand-in ngspice} -setup {
+    set folder [file join [configure -tmpdir] cli_stand_in]
+    set bin [stand_in $folder]
+    set path $env(PATH)
+} -body {
+    talload size -build $build
+    set env(PATH) $bin:$path
+    set message [refusal device -build $build]
+    list [string match {talload device: ngspice exited with status 1 on *} $message] \
+        [file exists [file join $folder ngspice_calls]]
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -result {1 1}
+
+test cli-core-only-device {device refuses a core-only design naming the first device key, before any ngspice} -setup {
+    set folder [file join [configure -tmpdir] cli_core_device]
+    set bin [stand_in $folder]
+    set path $env(PATH)
+} -body {
+    talload size [file join $cases paper.tcl] -build $build
+    set env(PATH) $bin:$path
+    set message [refusal device [file join $cases paper.tcl] -build $build]
+    list $message [file exists [file join $folder ngspice_calls]]
+} -cleanup {
+    set env(PATH) $path
+    file delete -force $folder
+} -result {{talload device: design key finger_w is missing} 0}
+
+test cli-make-bench-key {make refuses a design without vb1 before any ngspice run} -setup {
+    set folder [file join [configure -tmpdir] cli_make]
+    set bin [stand_in $folder]
+    set make_build [file join [configure -tmpdir] make_no_vb1]
+    file delete -force $make_build
+} -body {
+    set failed [catch {
+        exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PATH=$bin:$env(PATH) make -C $root \
+            DESIGN_FILE=[file join $cases no_vb1.tcl] BUILD=$make_build 2>@1
+    } output]
+    list $failed [string match {*talload check: design key vb1 is missing*} $output] \
+        [file exists [file join $folder ngspice_calls]] [file exists [file join $make_build network.tcl]]
+} -cleanup {
+    file delete -force $folder $make_build
+} -result {1 1 0 0}
 
 file delete -force $build
 cleanupTests

@@ -211,6 +211,14 @@ test core-read-pa2g45 {the design pa2g45 reads back with its name} -body {
     dict get [talload::core::read [file join $root designs pa2g45.tcl]] name
 } -result pa2g45
 
+test core-size-core-keys {the core keys of pa2g45 alone size to its network} -body {
+    set full [talload::core::read [file join $root designs pa2g45.tcl]]
+    set core [dict filter $full script {key value} {
+        expr {$key in [list name kit {*}$talload::core::required]}
+    }]
+    list [dict size $core] [expr {[talload::core::size $core] eq [talload::core::size $full]}]
+} -result {9 1}
+
 test core-read-hundred {a result file of a hundred keys reads back equal} -body {
     set path [file join [configure -tmpdir] hundred.tcl]
     set value [dict create]
