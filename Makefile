@@ -27,10 +27,10 @@ $(BUILD)/network.tcl: $(DESIGN_FILE) lib/talload/core.tcl lib/talload/device.tcl
 	$(TALLOAD) size $(DESIGN_FILE) -build $(BUILD)
 
 $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
-	$(TALLOAD) device designs/$(DESIGN).tcl
+	$(TALLOAD) device $(DESIGN_FILE) -build $(BUILD)
 
 $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice &: $(BUILD)/device.tcl designs/$(DESIGN).point.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl lib/talload/sweep.tcl
-	$(TALLOAD) netlist designs/$(DESIGN).tcl
+	$(TALLOAD) netlist $(DESIGN_FILE) -build $(BUILD)
 
 venv: $(PYTHON_READY)
 
@@ -60,10 +60,10 @@ SWEEP_WORKERS ?= 6
 SWEEP_RUNS ?= 8000
 
 sweep: $(BUILD)/device.tcl
-	$(TALLOAD) sweep designs/$(DESIGN).tcl -workers $(SWEEP_WORKERS) -runs $(SWEEP_RUNS)
+	$(TALLOAD) sweep $(DESIGN_FILE) -build $(BUILD) -workers $(SWEEP_WORKERS) -runs $(SWEEP_RUNS)
 
 table: $(BUILD)/device.tcl
-	@$(TALLOAD) table designs/$(DESIGN).tcl
+	@$(TALLOAD) table $(DESIGN_FILE) -build $(BUILD)
 
 -include layout/Makefile.inc
 

@@ -15,7 +15,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 | `make venv` | the Python environment `build/venv` of the checks (`make test` makes it when it is missing) |
 
-Results go to `build/pa2g45/`. `bin/talload size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice`. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+Results go to `build/pa2g45/`. `bin/talload check|size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice`. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
 Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling`, `make study-ideal-settling` and `make study-convergence` (after a signoff run).
 
