@@ -143,8 +143,9 @@ def test_main_missing_parts_fails():
     assert status != 0 or "main_pout_dbm" not in figures(log)
 
 
-def amam_error(pouts):
-    block = control_block("benches/main_amam.sp", "* largest deviation")
+def amam_error(pouts, block=None):
+    if block is None:
+        block = control_block("benches/main_amam.sp", "* largest deviation")
     text = (CASES / "amam_error.sp").read_text().replace("ERROR_BLOCK", block)
     for index, value in enumerate(pouts):
         text = text.replace(f"POUT{index}", repr(value))
@@ -153,27 +154,72 @@ def amam_error(pouts):
     return figures(log)
 
 
+AMAM_LEVELS = (1.0, 0.562, 0.316, 0.178)
+
+
+def amam_errors(pouts):
+    return [abs(pouts[k] - pouts[0] - 20 * math.log10(AMAM_LEVELS[k])) for k in (1, 2, 3)]
+
+
 def amam_hand(pouts):
-    levels = (1.0, 0.562, 0.316, 0.178)
-    return max(abs(pouts[k] - pouts[0] - 20 * math.log10(levels[k])) for k in (1, 2, 3))
+    return max(amam_errors(pouts))
 
 
-@pytest.mark.parametrize("pouts", [
-    (13.0, 8.5, 3.0, 1.0, -20.0),
-    (13.0, 9.2, 2.4, 2.5, -20.0),
-    (13.0, 10.0, 3.0, -5.0, -20.0),
-], ids=["worst_at_562", "worst_at_178", "worst_below"])
-def test_amam_error_picks_largest(pouts):
+# ids give the worst step, then the order of the other two
+AMAM_PICKS = {
+    "worst_562_then_316": (13.0, 6.0, 2.0, -2.5, -20.0),
+    "worst_562_then_178": (13.0, 6.0, 3.0, -2.0, -20.0),
+    "worst_316_then_562": (13.0, 9.0, 5.0, -1.5, -20.0),
+    "worst_316_then_178": (13.0, 8.2, 0.0, -3.0, -20.0),
+    "worst_178_then_562": (13.0, 8.5, 3.0, 1.0, -20.0),
+    "worst_178_then_562_316_below": (13.0, 9.2, 2.4, 2.5, -20.0),
+    "worst_178_then_562_178_below": (13.0, 10.0, 3.0, -5.0, -20.0),
+    "worst_178_then_316": (13.0, 8.0, 4.0, 1.0, -20.0),
+}
+
+
+def amam_past_limit(step, margin):
+    pouts = [13.0 + 20 * math.log10(level) for level in AMAM_LEVELS] + [-20.0]
+    pouts[step] += limit("main_amam") + margin
+    return pouts
+
+
+@pytest.mark.parametrize("case", AMAM_PICKS)
+def test_amam_error_picks_largest(case):
+    pouts = AMAM_PICKS[case]
+    errors = dict(zip(("562", "316", "178"), amam_errors(pouts)))
+    order = sorted(errors, key=errors.get, reverse=True)
+    assert case.startswith(f"worst_{order[0]}_then_{order[1]}"), errors
+
     found = amam_error(pouts)
     assert found["main_amam_err_db"] == pytest.approx(amam_hand(pouts), abs=1e-4)
     assert found["main_feedthrough_dbm"] == pytest.approx(pouts[4], abs=1e-6)
 
 
-def test_amam_error_just_past_limit():
-    # 0.178 of the supply gives 0.71 dB over the straight line, the others lie on it
-    pouts = [13.0, 13.0 + 20 * math.log10(0.562), 13.0 + 20 * math.log10(0.316),
-             13.0 + 20 * math.log10(0.178) + limit("main_amam") + 0.01, -20.0]
-    assert amam_error(pouts)["main_amam_err_db"] > limit("main_amam")
+@pytest.mark.parametrize("margin", [0.01, -0.01], ids=["past", "inside"])
+@pytest.mark.parametrize("step", [1, 2, 3], ids=["at_562", "at_316", "at_178"])
+def test_amam_error_just_past_limit(step, margin):
+    # one step off the straight line by the limit and the margin, the others on it
+    found = amam_error(amam_past_limit(step, margin))["main_amam_err_db"]
+    assert found == pytest.approx(limit("main_amam") + margin, abs=1e-4)
+    assert (found > limit("main_amam")) == (margin > 0)
+
+
+@pytest.mark.parametrize("keep, condition", [
+    ("last_step", "if 1"),
+    ("first_step", "if k eq 1"),
+], ids=["last_step_only", "first_step_only"])
+def test_amam_cases_catch_wrong_pick(keep, condition):
+    # deliberate test bug in a copy of the error block: the if keeps only one step
+    block = control_block("benches/main_amam.sp", "* largest deviation")
+    assert "if error > main_amam_err_db" in block
+    block = block.replace("if error > main_amam_err_db", condition)
+
+    cases = list(AMAM_PICKS.values())
+    cases += [amam_past_limit(step, 0.01) for step in (1, 2, 3)]
+    misses = [pouts for pouts in cases
+              if abs(amam_error(pouts, block)["main_amam_err_db"] - amam_hand(pouts)) > 1e-3]
+    assert misses, f"every case passes with only the {keep.replace('_', ' ')} kept"
 
 
 def test_amam_bench_levels():
