@@ -193,8 +193,7 @@ def figures_of(folder):
     pout_dbm = 10 * math.log10(pout / 1e-3)
 
     # supply and gate power
-    pdc = (window_mean(time, waves["v(vdd1)"], start, stop)
-           * window_mean(time, -waves["i(vdd1)"], start, stop))
+    pdc = window_mean(time, -waves["v(vdd1)"] * waves["i(vdd1)"], start, stop)
     if pdc <= 0:
         raise Refusal(raw_path, f"P_DC = {pdc * 1e3:.6g} mW is not positive (Vdd1 must deliver power, "
                                 "so i(vdd1) must be negative)")

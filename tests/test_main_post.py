@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 from spicelib import RawRead
 
@@ -91,11 +92,11 @@ def write_log(folder, pout_dbm=HAND["main_pout_fft_dbm"], pae_pct=HAND["main_pae
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def post(folder=None, signoff_dir=None):
+def post(folder=None, signoff_dir=None, script=SCRIPT):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     if signoff_dir is not None:
         environment["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, str(SCRIPT)] + ([str(folder)] if folder is not None else [])
+    command = [sys.executable, str(script)] + ([str(folder)] if folder is not None else [])
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -123,9 +124,34 @@ def hand_case(folder, **log):
     return post(folder)
 
 
-def first_sample(folder):
+def read_waves(folder):
     raw = RawRead(folder / "main.raw", traces_to_read="*", dialect="ngspice", verbose=False)
-    return float(raw.get_axis()[0])
+    return raw.get_axis(), {name: raw.get_wave(name) for name in raw.get_trace_names()}
+
+
+def first_sample(folder):
+    return float(read_waves(folder)[0][0])
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    assert match, f"cannot read the value {text}"
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def deck_values(deck, element):
+    for line in (DECKS / deck).read_text().splitlines():
+        fields = line.replace("(", " ").replace(")", " ").split()
+        if fields and fields[0].lower() == element.lower():
+            return [spice_value(field) for field in fields[3:] if field.lower() not in ("dc", "pulse")]
+    pytest.fail(f"{deck} has no {element}")
+
+
+def pae_of(pdc_mw):
+    return (10 ** (HAND["main_pout_fft_dbm"] / 10) - HAND["main_pgate_int_mw"]) / pdc_mw * 100
 
 
 # hand case
@@ -162,6 +188,55 @@ def test_ascii_raw_with_branch_names_matches_binary(folder):
     ascii_figures = figures_of(post(folder))
     for name in FIGURES:
         assert ascii_figures[name] == pytest.approx(binary[name], rel=1e-6, abs=1e-9), name
+
+
+# supply behind a series resistance
+
+def ripple_hand():
+    deck = "supply_ripple.sp"
+    supply, = deck_values(deck, "Vdd1")
+    resistance, = deck_values(deck, "Rsupply")
+    steady, = deck_values(deck, "Iload")
+    low, high, delay, rise, fall, width, period = deck_values(deck, "Ipulse")
+    assert (low, delay) == (0, 0) and period == pytest.approx(PERIOD, rel=1e-12)
+
+    # the window holds whole pulses, and v(vdd1) = supply - resistance * current at every instant
+    pulse = high * (rise / 2 + width + fall / 2) / period
+    pulse_square = high ** 2 * (rise / 3 + width + fall / 3) / period
+    current = steady + pulse
+    current_square = steady ** 2 + 2 * steady * pulse + pulse_square
+    return {
+        "ripple_v": resistance * high,
+        "integral_mw": (supply * current - resistance * current_square) * 1e3,
+        "product_mw": (supply - resistance * current) * current * 1e3,
+    }
+
+
+def test_supply_ripple_pdc_is_power_integral(folder):
+    hand = ripple_hand()
+    assert abs(pae_of(hand["product_mw"]) - pae_of(hand["integral_mw"])) > PAE_LIMIT
+
+    simulate("supply_ripple.sp", folder)
+    time, waves = read_waves(folder)
+    inside = (time >= START) & (time <= STOP)
+    assert np.ptp(waves["v(vdd1)"][inside]) == pytest.approx(hand["ripple_v"], rel=1e-3)
+
+    write_log(folder, pae_pct=pae_of(hand["integral_mw"]))
+    figures = figures_of(post(folder))
+    assert figures["main_pdc_int_mw"] == pytest.approx(hand["integral_mw"], abs=HAND_TOLERANCE["main_pdc_int_mw"])
+    assert figures["main_pae_int_pct"] == pytest.approx(pae_of(hand["integral_mw"]),
+                                                         abs=HAND_TOLERANCE["main_pae_int_pct"])
+    assert figures["main_pae_int_err_pct"] < PAE_LIMIT / 10
+
+
+def test_supply_ripple_product_of_means_misses_pae_row(folder):
+    hand = ripple_hand()
+    simulate("supply_ripple.sp", folder)
+    write_log(folder, pae_pct=pae_of(hand["product_mw"]))
+    figures = figures_of(post(folder))
+    gap = abs(pae_of(hand["product_mw"]) - pae_of(hand["integral_mw"]))
+    assert figures["main_pae_int_err_pct"] == pytest.approx(gap, abs=HAND_TOLERANCE["main_pae_int_pct"])
+    assert figures["main_pae_int_err_pct"] > PAE_LIMIT
 
 
 # faults in the raw
@@ -261,6 +336,47 @@ def test_window_before_raw_refused(folder):
 def test_window_past_raw_refused(folder):
     assert_refused(hand_case(folder, start=START + PERIOD, stop=STOP + PERIOD),
                    "main.raw", "periods before the window stop")
+
+
+# coarse raw, its first sample on the window start
+
+def coarse_case(folder, gap, script=SCRIPT):
+    simulate("coarse.sp", folder)
+    time = read_waves(folder)[0]
+    assert time[1] - time[0] > 0.05 * PERIOD, "coarse.sp no longer writes coarse samples"
+    start = time[0] - gap * PERIOD
+    write_log(folder, start=start, stop=start + 4 * PERIOD)
+    return float(time[0]), post(folder, script=script)
+
+
+@pytest.mark.parametrize("gap", [0.0, 0.009], ids=["on_first_sample", "just_inside"])
+def test_coarse_raw_covers_window(folder, gap):
+    supply, = deck_values("coarse.sp", "Vdd1")
+    steady, = deck_values("coarse.sp", "Iload")
+    figures = figures_of(coarse_case(folder, gap)[1])
+    assert figures["main_pdc_int_mw"] == pytest.approx(supply * steady * 1e3, abs=HAND_TOLERANCE["main_pdc_int_mw"])
+    assert figures["main_pgate_int_mw"] == pytest.approx(HAND["main_pgate_int_mw"],
+                                                          abs=HAND_TOLERANCE["main_pgate_int_mw"])
+
+
+def test_coarse_raw_early_window_names_first_sample(folder):
+    first, result = coarse_case(folder, 0.011)
+    assert_refused(result, "main.raw", f"first sample at {first:.6g} s is 0.011 periods after the window start")
+
+
+def test_coarse_raw_catches_second_sample_mutant(folder):
+    # deliberate test bug in a copy of the script: check_cover reads time[1] for time[0]
+    source = SCRIPT.read_text()
+    cover = source[source.index("def check_cover"):source.index("def window_mean")]
+    assert "time[0]" in cover
+    mutant = folder / "main_post_second_sample.py"
+    mutant.write_text(source.replace(cover, cover.replace("time[0]", "time[1]")))
+
+    figures_of(coarse_case(folder, 0.0)[1])
+    assert_refused(coarse_case(folder, 0.0, script=mutant)[1], "main.raw", "periods after the window start")
+    first, result = coarse_case(folder, 0.011, script=mutant)
+    assert_refused(result, "main.raw", "periods after the window start")
+    assert f"first sample at {first:.6g} s" not in result.stderr
 
 
 # missing or garbled inputs
