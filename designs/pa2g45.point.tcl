@@ -3,51 +3,52 @@ dict create \
     design designs/pa2g45.tcl \
     topology cascode \
     attempt 2 \
-    point 2.1113 \
+    point 2.1181 \
     re 5.8 \
     hv_fraction 0.09 \
     lv_fraction 0.045 \
-    gate_peak 1.4 \
+    gate_peak 1.48 \
     vb1 0.35 \
     vbc 1.6 \
     cgate_ratio 20 \
-    padding_ratio 0.8 \
-    c1_ratio 0.7 \
+    padding_ratio 0.6 \
+    c1_ratio 0.65 \
     pout_design 0.235345 \
     lv_fingers 1568 \
     hv_fingers 1248 \
     cgate_pf 227.733 \
-    padding_pf 6.14163 \
-    c1_pf 2.51061 \
+    padding_pf 4.60657 \
+    c1_pf 2.33128 \
     cds_pf 7.67214 \
-    pout_dbm_tt 15.5028 \
-    pae_pct_tt 45.547 \
-    de_pct_tt 50.7134 \
-    pgate_mw_tt 3.61695 \
-    duty_pct_tt 38.5779 \
-    vds_turnon_v_tt 0.671815 \
-    vds_peak_v_tt 2.26124 \
-    pout_dbm_slow_hot 14.8836 \
-    pae_pct_slow_hot 41.5972 \
-    de_pct_slow_hot 47.2503 \
-    pgate_mw_slow_hot 3.68333 \
-    duty_pct_slow_hot 38.5779 \
-    vds_turnon_v_slow_hot 0.750618 \
-    vds_peak_v_slow_hot 2.12836 \
-    pout_dbm_fast_cold 16.0172 \
-    pae_pct_fast_cold 49.3728 \
-    de_pct_fast_cold 54.086 \
-    pgate_mw_fast_cold 3.48302 \
-    duty_pct_fast_cold 38.5779 \
-    vds_turnon_v_fast_cold 0.643239 \
-    vds_peak_v_fast_cold 2.39405 \
-    amam_db_tt 0.699227 \
-    amam_db_slow_hot 0.429197 \
-    idle_decay 6.43385e-8 \
-    vds_peak_1v1_v 2.67062 \
-    hv_vds_v 1.80322 \
-    hv_vgs_v 1.53578 \
-    hv_vgd_v 1.47681 \
-    lv_stress_v 1.4 \
+    pout_dbm_tt 15.5508 \
+    pae_pct_tt 47.3971 \
+    de_pct_tt 51.3424 \
+    pgate_mw_tt 2.75854 \
+    duty_pct_tt 38.6255 \
+    vds_turnon_v_tt 0.538032 \
+    vds_peak_v_tt 2.49757 \
+    pout_dbm_slow_hot 14.9341 \
+    pae_pct_slow_hot 42.248 \
+    de_pct_slow_hot 46.9911 \
+    pgate_mw_slow_hot 3.1438 \
+    duty_pct_slow_hot 38.6255 \
+    vds_turnon_v_slow_hot 0.528847 \
+    vds_peak_v_slow_hot 2.34612 \
+    pout_dbm_fast_cold 16.0555 \
+    pae_pct_fast_cold 52.0759 \
+    de_pct_fast_cold 55.4974 \
+    pgate_mw_fast_cold 2.48599 \
+    duty_pct_fast_cold 38.6255 \
+    vds_turnon_v_fast_cold 0.557966 \
+    vds_peak_v_fast_cold 2.64429 \
+    amam_db_tt 0.870961 \
+    amam_db_slow_hot 0.578554 \
+    amam_db_fast_cold 1.06316 \
+    idle_decay 9.11492e-7 \
+    vds_peak_1v1_v 2.96772 \
+    hv_vds_v 2.09856 \
+    hv_vgs_v 1.5328 \
+    hv_vgd_v 1.46796 \
+    lv_stress_v 1.48 \
     stack_cap_pf 7.4354 \
-    fails pout
+    fails {pout amam}
