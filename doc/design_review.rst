@@ -121,17 +121,17 @@ The device step, the main-stage topology, the benches and the data flow changed 
      - The sweep ran in every CI build. One candidate needs about 12 transients at about 9 core-minutes on the schematic, so 90 core-minutes hold about ten candidates against 81 for a three-level grid of the single switch. (plan review)
      - high
      - The sweep runs outside CI (``make sweep``) and writes the chosen point with its predicted figures to the committed, generated ``designs/pa2g45.point.tcl``. CI builds from it, and the sizing prediction check holds the benches to the prediction.
-     - ``make sweep`` runs outside CI with a run limit by count (8000 in the Makefile) and writes the committed point and ``doc/main_stage_sweep.md``. The committed run took 0.79 core-hours on the schematic, where a run takes about a second. CI reads the point and writes the cascode's schematic. The sizing prediction check is not built yet, under its pending row.
+     - ``make sweep`` runs outside CI with a run limit by count (8000 in the Makefile) and writes the committed point and ``doc/main_stage_sweep.md``. The committed run made 6672 runs in 1.08 core-hours on the schematic, about 0.6 core-seconds a run, and judges every bound at every corner at which signoff judges its row. CI reads the point and writes the cascode's schematic. The sizing prediction check is not built yet, under its pending row.
    * - 16
      - With VB1 below threshold the two-harmonic drive conducts for 36.7 to 37.3 % of the period, while eqs. (1) to (5) assume 50 %. An ideal switch at 37 % gave 1.24 V at turn-on and 37.0 mW against 48.1 mW at 50 %. (plan review)
      - high
      - The sweep trims the padding and C1 around the closed form and reports the duty and the V_DS at turn-on of every point. The ideal-switch ZVS check of the closed form stays at 50 %.
-     - The main bench reports the duty and the V_DS at turn-on of the drawn cell: 38.1 % and 0.79 to 0.91 V at VDD1 = 1.0 V (``doc/main_stage.md``). The sweep trims the padding and C1 and lists the duty and the turn-on V_DS of every point at tt, and the point file holds them at every corner (38.6 % and 0.64 to 0.75 V for the chosen cascode). The ideal-switch check (``make ideal``, ``tests/test_ideal.py``) gives -0.016 V at turn-on and Pout 0.99 % under Pout_design at 50 %.
+     - The main bench reports the duty and the V_DS at turn-on of the drawn cell: 38.1 % and 0.79 to 0.91 V at VDD1 = 1.0 V (``doc/main_stage.md``). The sweep trims the padding and C1 and lists the duty and the turn-on V_DS of every point at tt, and the point file holds them at every corner (38.6 % and 0.53 to 0.56 V for the chosen cascode). The ideal-switch check (``make ideal``, ``tests/test_ideal.py``) gives -0.016 V at turn-on and Pout 0.99 % under Pout_design at 50 %.
    * - 17
      - The single thick-oxide switch cannot hold V_GD: a run at fast_cold, 1.1 V and +10 % drive gave a peak V_DS of 3.09 V with V_GD 3.59 V. The cascode alone missed AM-AM (0.85 dB against 0.7 dB) and its stack held 3.9 pF against 1.96 pF of C_DS. (plan review)
      - high
      - The single switch stays only as the first recorded attempt, with V_GD held to 3.3 V as a row of the project's own. The cascode is the main stage, and the sweep treats R_E, the widths and a finite gate capacitor on the common-gate device as variables.
-     - The main_hv_vgd row on the main bench. The single switch is the first recorded attempt in ``doc/main_stage.md``: on the extracted cell V_GD reaches 3.45 to 3.81 V at 1.1 V, and the row stays pending with that figure. The sweep records the three attempts in ``doc/main_stage.md``: the single switch fails V_GD at every size tried, and the chosen cascode holds its stress bounds and AM-AM on the schematic with its stack below C_DS, but misses Pout at slow_hot.
+     - The main_hv_vgd row on the main bench. The single switch is the first recorded attempt in ``doc/main_stage.md``: on the extracted cell V_GD reaches 3.45 to 3.81 V at 1.1 V, and the row stays pending with that figure. The sweep records the three attempts in ``doc/main_stage.md``: the single switch fails V_GD at every size tried, and the chosen cascode holds its stress bounds on the schematic with its stack below C_DS, but misses Pout at slow_hot and AM-AM at tt and fast_cold, as every cascode finalist misses AM-AM at some corner.
    * - 18
      - The idle oscillation of the study lay at 3.1 to 3.5 GHz, next to 1.41 f0, where the driver's L3C3 tank is tuned, so a cell-only idle bench misses the loop through the coupling cap. (plan review)
      - medium

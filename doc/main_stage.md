@@ -18,9 +18,9 @@ The main stage is chosen from a record of three attempts: the single thick-oxide
 
 ## The sweep
 
-Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold, and the finalists through the 1.1 V stress runs, AM-AM at tt and slow_hot, and idle at every corner at 1.0 and 1.1 V. The bounds are those of the main rows above at slow_hot (Pout and PAE), fast_cold at 1.1 V (peak V_DS), every corner at 1.1 V (stress), tt and slow_hot (AM-AM) and every corner at both supplies (idle), plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). The point with the highest worst-corner PAE that meets every bound is chosen. When none does, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE.
+Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold and at fast_cold and 1.1 V, and the finalists through the other 1.1 V runs, AM-AM at every corner and idle at every corner at 1.0 and 1.1 V. Each bound is that of its main row above and is judged at every corner at which signoff judges the row: Pout, PAE and AM-AM at every corner at 1.0 V, the peak V_DS and the stress figures at every corner at 1.1 V, and idle at every corner at both supplies, plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). A point is judged over every run of the stages it reached, so a failure at tt in the first stage still counts at the last. The point with the highest worst-corner PAE that meets every bound is chosen. When none does, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE.
 
-The committed run made 6619 ngspice runs of the 8000 allowed in the Makefile, on 8 workers, in 6.2 minutes and 0.77 core-hours. The figures below come from that run unless a section names another.
+The committed run (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831) made 6672 ngspice runs of the 8000 allowed in the Makefile, on 5 workers, in 13.3 minutes and 1.08 core-hours. The figures below come from that run unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
 
 The DC feed sets a floor on R_E that the plan's search did not have. The feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep therefore refuses R_E below that with the feed wire named.
 
@@ -77,11 +77,11 @@ The plan's search found 2000 thin-oxide fingers and 1500 thick-oxide fingers, VB
 | 2.001 | the plan's values | refused: L of 0.214 nH less the downbonds needs a 0.076 nH feed wire, below three 0.3 mm wires |
 | 2.002 | R_E 5.8 ohm, the same 2000 thin fingers, 1504 thick fingers (the nearest whole groups), 76.5 pF and 4.09 pF | 15.83 dBm and 38.67 % at slow_hot, 16.37 dBm and 42.48 % at tt |
 
-Point 2.002 fails three bounds: VB1 0.4 V is above the project's thin-oxide threshold at tt (0.373 V at 100 nA W/L), AM-AM reaches 0.93 dB at tt, and the stack holds 10.07 pF against 7.67 pF of C_DS. The project's figures differ from the plan's in three ways. R_E cannot go below 5.8 ohm. At the higher R_E, Pout at slow_hot comes out 0.13 dB lower and PAE 3.4 points higher. The AM-AM error at tt is 0.93 dB (at 0.562 V) against the plan's 0.78 dB. Every stress figure is inside its bound, as in the plan (thin oxide 1.4 V, thick-oxide V_GD 1.55 V).
+Point 2.002 fails three bounds: VB1 0.4 V is above the project's thin-oxide threshold at tt (0.373 V at 100 nA W/L), AM-AM reaches 0.93 dB at tt and 1.06 dB at fast_cold, and the stack holds 10.07 pF against 7.67 pF of C_DS. The project's figures differ from the plan's in three ways. R_E cannot go below 5.8 ohm. At the higher R_E, Pout at slow_hot comes out 0.13 dB lower and PAE 3.4 points higher. The AM-AM error at tt is 0.93 dB (at 0.562 V) against the plan's 0.78 dB. Every stress figure is inside its bound, as in the plan (thin oxide 1.4 V, thick-oxide V_GD 1.55 V).
 
 ## Attempt 2: cascode with R_E, widths, drive and biases swept
 
-The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, thick-oxide fractions 0.075 to 0.105, peaks of 1.4, 1.45 and 1.48 V, VB1 0.3 and 0.35 V, VBC 1.5 to 1.7 V, padding at 0.6 and 0.8 of C_DS and C1 at 0.65 to 0.8 of eq. (3), with the gate capacitor at 20 C_GG as decoupling (2592 points), after the four listed points of the reproduction and of the frontier below. The chosen point 2.1113 is the best of all three attempts:
+The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, thick-oxide fractions 0.075 to 0.105, peaks of 1.4, 1.45 and 1.48 V, VB1 0.3 and 0.35 V, VBC 1.5 to 1.7 V, padding at 0.6 and 0.8 of C_DS and C1 at 0.65 to 0.8 of eq. (3), with the gate capacitor at 20 C_GG as decoupling (2592 points), after the four listed points of the reproduction and of the frontier below. Its best point 2.1181 is the best of all three attempts:
 
 | Variable | Value |
 |---|---|
@@ -89,32 +89,34 @@ The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, th
 | thin-oxide switch | 1568 sg13_lv_nmos fingers of 2 um at 0.13 um (Ron fraction 0.045 at ss) |
 | common-gate device | 1248 sg13_hv_nmos fingers of 5 um at 0.45 um (Ron fraction 0.09 at ss, with the device step's Ron at VBC = 1.8 V) |
 | VBC, gate capacitor | 1.6 V through 10 kohm, 227.7 pF (183 MIM units of 28.75 um) |
-| drive | VB1 0.35 V, peak 1.4 V |
-| padding, C1 | 6.14 pF (0.8 of C_DS), 2.51 pF (0.7 of eq. (3)) |
+| drive | VB1 0.35 V, peak 1.48 V |
+| padding, C1 | 4.61 pF (0.6 of C_DS), 2.33 pF (0.65 of eq. (3)) |
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Pout (dBm) | 15.50 | 14.88 | 16.02 |
-| PAE (%) | 45.55 | 41.60 | 49.37 |
-| drain efficiency (%) | 50.71 | 47.25 | 54.09 |
-| gate drive power (mW) | 3.62 | 3.68 | 3.48 |
+| Pout (dBm) | 15.55 | 14.93 | 16.06 |
+| PAE (%) | 47.40 | 42.25 | 52.08 |
+| drain efficiency (%) | 51.34 | 46.99 | 55.50 |
+| gate drive power (mW) | 2.76 | 3.14 | 2.49 |
 | duty above threshold (%) | 38.6 | 38.6 | 38.6 |
-| V_DS at turn-on (V) | 0.67 | 0.75 | 0.64 |
-| AM-AM error (dB) | 0.699 | 0.429 | not run |
-| peak V_DS at 1.1 V (V) | 2.51 | 2.35 | 2.67 |
-| thick-oxide V_GS / V_GD at 1.1 V (V) | 1.53 / 1.46 | 1.54 / 1.44 | 1.52 / 1.48 |
-| thin-oxide stress at 1.1 V (V) | 1.40 | 1.40 | 1.40 |
+| V_DS at turn-on (V) | 0.54 | 0.53 | 0.56 |
+| AM-AM error (dB) | 0.871 | 0.579 | 1.063 |
+| peak V_DS at 1.1 V (V) | 2.79 | 2.60 | 2.97 |
+| thick-oxide V_GS / V_GD at 1.1 V (V) | 1.53 / 1.45 | 1.53 / 1.41 | 1.52 / 1.47 |
+| thin-oxide stress at 1.1 V (V) | 1.48 | 1.48 | 1.48 |
 
-The output at VDD1 = 0 is -10.1 dBm at tt, the idle decay is at most 6.4e-8, and the stack holds 7.44 pF against 7.67 pF of C_DS. The point meets every bound but Pout at slow_hot, which it misses by 0.62 dB. Its AM-AM error at tt lies 0.001 dB inside the bound, so the extracted cell will need margin there. The gate capacitor of 227.7 pF takes about 0.15 mm2 of MIM, which the area row must carry.
+The output at VDD1 = 0 is -9.6 dBm at tt, the idle decay is at most 9.1e-7, and the stack holds 7.44 pF against 7.67 pF of C_DS. The point fails two bounds: Pout at slow_hot, 0.57 dB short, and AM-AM, which it misses at tt (0.871 dB) and at fast_cold (1.063 dB), in both cases at VDD1 = 0.316 V, where Pout falls under the square law. The gate capacitor of 227.7 pF takes about 0.15 mm2 of MIM, which the area row must carry.
 
-Pout and the stack capacitance are not met together anywhere in the record. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the record holds them, 2.003 (15.50 dBm, 8.48 pF, every other bound met, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF, AM-AM 0.75 dB). Among the points whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Point 2.003 fails one bound, as 2.1113 does, and loses the tie on worst-corner PAE (39.86 % against 41.60 %). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
+Point 2.1113 of the earlier run has the same devices, VBC and gate capacitor with a 1.4 V peak, 0.8 of C_DS of padding and C1 at 0.7. It also fails Pout (14.88 dBm) and AM-AM (0.699, 0.429 and 0.876 dB at tt, slow_hot and fast_cold), and loses the tie on worst-corner PAE (41.60 % against 42.25 %). Its AM-AM miss is the smaller one, 0.18 dB against 0.36 dB, which the rule of the sweep does not weigh.
 
-AM-AM is the other narrow bound: 40 of the 48 cascode finalists of attempts 2 and 3 miss it. At tt their largest error sits mostly at VDD1 = 0.316 V, where Pout falls under the square law, and at slow_hot at 0.178 V, where it lies above it (from -0.94 to +1.20 dB among the misses). The eight finalists that meet it have VBC of 1.5 to 1.7 V and padding of 0.6 or 0.8 of C_DS, while the reproduction point at VBC 1.8 V and 0.53 of C_DS misses at 0.93 dB.
+Pout and the stack capacitance are not met together anywhere in the record. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the record holds them, 2.003 (15.50 dBm, 8.48 pF, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF). Both also miss AM-AM at fast_cold (0.864 and 0.899 dB), so they fail two bounds, as 2.1181 does, and lose the tie on worst-corner PAE. Among the finalists whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
+
+AM-AM is the other bound that no point meets: all 48 cascode finalists of attempts 2 and 3 miss it at some corner. At tt and fast_cold their largest error sits mostly at VDD1 = 0.316 V, where Pout falls under the square law, and at slow_hot about half of them sit at 0.178 V, where it lies above it. Judged at tt and slow_hot alone, eight finalists met it. fast_cold is the worst corner of every finalist of attempt 2 (0.81 to 1.17 dB), and slow_hot that of every finalist of attempt 3 (0.79 to 1.20 dB). The smallest worst-corner error of the record is 0.790 dB (3.141, at slow_hot), and the smallest of attempt 2 is 0.812 dB (2.1299, at fast_cold).
 
 ## Attempt 3: cascode with a finite gate capacitor
 
-The grid crosses R_E 5.8 and 6.2 ohm, the two narrower Ron fractions of each device, a 1.45 V peak, VB1 0.35 V, VBC 1.5 and 1.6 V, the gate capacitor at 1, 2 and 4 C_GG, padding at 0.6 to 1.0 of C_DS and C1 at 0.7 and 0.8 (288 points). Its best point 3.285 (R_E 6.2 ohm, 1472 thin and 1168 thick fingers, VBC 1.6 V, 42.6 pF, 5.74 pF of padding, C1 at 0.7) gives 14.45 dBm and 40.43 % at slow_hot and 15.13 dBm and 45.07 % at tt, with an AM-AM error of 0.81 dB at slow_hot. It fails Pout and AM-AM. No point of attempt 3 passes 14.91 dBm at slow_hot. Against the same devices and VBC with the decoupled gate of attempt 2, the finite capacitor moves the stack capacitance by 0.17 pF at most, in either direction, so it does not move the frontier of attempt 2.
+The grid crosses R_E 5.8 and 6.2 ohm, the two narrower Ron fractions of each device, a 1.45 V peak, VB1 0.35 V, VBC 1.5 and 1.6 V, the gate capacitor at 1, 2 and 4 C_GG, padding at 0.6 to 1.0 of C_DS and C1 at 0.7 and 0.8 (288 points). Its best point 3.285 (R_E 6.2 ohm, 1472 thin and 1168 thick fingers, VBC 1.6 V, 42.6 pF, 5.74 pF of padding, C1 at 0.7) gives 14.45 dBm and 40.43 % at slow_hot and 15.13 dBm and 45.07 % at tt, with AM-AM errors of 0.45, 0.81 and 0.69 dB at tt, slow_hot and fast_cold. It fails Pout and AM-AM. No point of attempt 3 passes 14.91 dBm at slow_hot. Against the same devices and VBC with the decoupled gate of attempt 2, the finite capacitor moves the stack capacitance by 0.17 pF at most, in either direction, so it does not move the frontier of attempt 2.
 
 ## The design
 
-No point meets every bound. Point 2.1113 fails the fewest (Pout at slow_hot only) with the highest worst-corner PAE, so it is the design, and `talload netlist` writes it as `build/pa2g45/pa2g45_main.spice`. The Pout row stays on `signoff/pending` with its best figure, 14.88 dBm at slow_hot on the schematic. The three attempts are recorded here. The main-stage Pout bound at slow_hot is therefore named out of reach on the schematic with the bond-wire feed and downbond array of the design file, at 0.62 dB short.
+No point meets every bound, and none fails fewer than two. Point 2.1181 fails two (Pout at slow_hot and AM-AM) with the highest worst-corner PAE, so it is the design, and `talload netlist` writes it as `build/pa2g45/pa2g45_main.spice`. The Pout and AM-AM rows stay on `signoff/pending` with their best figures on the schematic: 14.93 dBm at slow_hot for the chosen point (15.50 dBm for 2.003, whose stack exceeds C_DS), and a worst-corner AM-AM error of 1.063 dB for the chosen point (0.790 dB is the smallest of the record). The three attempts are recorded here. With the bond-wire feed and downbond array of the design file, the main-stage Pout bound at slow_hot and the AM-AM bound at every corner are therefore named out of reach on the schematic, at 0.57 dB and 0.36 dB short for the chosen point.
