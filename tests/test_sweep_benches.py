@@ -15,11 +15,12 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.MULTILINE)
 
 pytestmark = pytest.mark.built_netlist
 
-# the committed point, and one with VBC raised and the drive lowered, where the
-# thin device's drain, not its gate, sets the stress
+# the committed point, and two with VBC raised and the drive lowered, where the
+# thin device's drain, not its gate, should set the stress
 VARIANTS = {
     "point": "",
     "high_vbc": "dict set point vbc 2.1\ndict set point gate_peak 1.3\n",
+    "higher_vbc": "dict set point vbc 2.3\ndict set point gate_peak 1.2\n",
 }
 
 PREPARE = r"""
@@ -70,14 +71,21 @@ def stack(request):
     return request.param, *run_point(request.param)
 
 
-def test_thin_oxide_stress(stack):
+# listed miss: on point 2.1181 the thin drain at VBC 2.1 V reaches only 0.037 V over the
+# 1.3 V gate, so high_vbc no longer tells a gate-only figure apart; higher_vbc does
+MISSES = {"high_vbc": "the thin drain lies only 0.037 V above the gate on point 2.1181"}
+
+
+def test_thin_oxide_stress(stack, request):
     name, figures, waves = stack
+    if name in MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=MISSES[name]))
     vss = waves["v(vss)"]
     mid = waves["v(xdut.mid)"] - vss
     gate = waves["v(main_gate)"] - vss
     expected = max(largest(mid), largest(gate), largest(gate - mid))
     assert figures["main_lv_stress_v"] == pytest.approx(expected, abs=1e-3)
-    if name == "high_vbc":
+    if name != "point":
         # the drain of the thin device sets it, so a gate-only figure would be caught
         assert largest(mid) > largest(gate) + 0.05
         assert figures["main_lv_stress_v"] > largest(gate) + 0.05
