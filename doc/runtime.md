@@ -10,6 +10,8 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 | `.ci/run` at b8c8ab6, in a clean clone under /work, post script on one thread | 6 min 59 s | 40.4 min |
 | `.ci/run` at 2555184, in a clean clone under /work, with the sweep's tests, the ideal-switch check and the cascode schematic | 8 min 7 s | 46.7 min |
 | `.ci/run` at 6b421f0, in a clean clone under /work | 9 min 13 s | 52.1 min |
+| `.ci/run` at cf0fe0f, in a clean clone under /work, with `make venv`, while `make test` ran in a second clean clone beside it | 13 min 3 s | 47.1 min |
+| `make test` at cf0fe0f, in a clean clone with no venv, beside the run above | 12 min 47 s | 46.2 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
