@@ -87,7 +87,7 @@ proc variant {file drop args} {
     foreach key $drop {
         dict unset design $key
     }
-    set path [file join [configure -tmpdir] $file]
+    set path [file join [configure -tmpdir] cli_designs $file]
     talload::core::write $path [dict merge $design $args]
     return $path
 }
@@ -109,19 +109,19 @@ test cli-check {the default design passes every check} -body {
 } -result {pa2g45 design keys pass the core, device, bond-wire and bench checks}
 
 test cli-check-device-key {a design without a device key is refused naming it} -body {
-    refusal check [file join $cases no_vgs_on.tcl]
+    refusal check [variant no_vgs_on.tcl vgs_on]
 } -result {talload check: design key vgs_on is missing}
 
 test cli-check-bondwire-key {a design without a bond-wire key is refused naming it} -body {
-    refusal check [file join $cases no_wire_pitch.tcl]
+    refusal check [variant no_wire_pitch.tcl wire_pitch]
 } -result {talload check: design key wire_pitch is missing}
 
 test cli-check-bench-key {a design without a bench key is refused naming it} -body {
-    refusal check [file join $cases no_vb1.tcl]
+    refusal check [variant no_vb1.tcl vb1]
 } -result {talload check: design key vb1 is missing}
 
 test cli-check-word {a word where a bench number goes is refused naming the key} -body {
-    refusal check [file join $cases word_vb1.tcl]
+    refusal check [variant word_vb1.tcl {} vb1 low]
 } -result {talload check: design vb1 is not a number (got 'low')}
 
 test cli-check-core-word {a word where a core number goes is refused by check and by size} -body {
@@ -256,7 +256,7 @@ test cli-make-bench-key {make refuses a design without vb1 before any ngspice ru
 } -body {
     set failed [catch {
         exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PATH=$bin:$env(PATH) make -C $root \
-            DESIGN_FILE=[file join $cases no_vb1.tcl] BUILD=$make_build 2>@1
+            DESIGN_FILE=[variant make_no_vb1.tcl vb1] BUILD=$make_build 2>@1
     } output]
     list $failed [string match {*talload check: design key vb1 is missing*} $output] \
         [file exists [file join $folder ngspice_calls]] [file exists [file join $make_build network.tcl]]
@@ -264,5 +264,5 @@ test cli-make-bench-key {make refuses a design without vb1 before any ngspice ru
     file delete -force $folder $make_build
 } -result {1 1 0 0}
 
-file delete -force $build
+file delete -force $build [file join [configure -tmpdir] cli_designs]
 cleanupTests
