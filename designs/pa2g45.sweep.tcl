@@ -11,8 +11,8 @@ dict create \
              padding_ratio 0.5 c1_ratio {0.8 1.0}}}
         {name "cascode, decoupled common-gate device" topology cascode keep 60 final 30
          points {
-             {re 4.5 lv_fraction 0.0452 hv_fraction 0.0962 gate_peak 1.4 vb1 0.4 vbc 1.8 cgate_ratio 5.57 padding_ratio 0.415 c1_ratio 0.8}
-             {re 5.8 lv_fraction 0.03508 hv_fraction 0.0747 gate_peak 1.4 vb1 0.4 vbc 1.8 cgate_ratio 5.57 padding_ratio 0.534 c1_ratio 0.8}
+             {re 4.5 lv_fraction 0.0452 hv_fraction 0.0962 gate_peak 1.4 vb1 0.4 vbc 1.8 cgate_ratio 5.57 cgate_feed_r 10e3 padding_ratio 0.415 c1_ratio 0.8}
+             {re 5.8 lv_fraction 0.03508 hv_fraction 0.0747 gate_peak 1.4 vb1 0.4 vbc 1.8 cgate_ratio 5.57 cgate_feed_r 10e3 padding_ratio 0.534 c1_ratio 0.8}
              {re 5.8 lv_fraction 0.035 hv_fraction 0.075 gate_peak 1.45 vb1 0.35 vbc 1.5 cgate_ratio 20 padding_ratio 0.8 c1_ratio 0.8}
              {re 5.8 lv_fraction 0.03 hv_fraction 0.085 gate_peak 1.48 vb1 0.35 vbc 1.6 cgate_ratio 20 padding_ratio 0.6 c1_ratio 0.7}
          }
@@ -23,6 +23,6 @@ dict create \
         {name "cascode, finite gate capacitor" topology cascode keep 30 final 15
          variables {
              re {5.8 6.2} lv_fraction {0.035 0.045} hv_fraction {0.075 0.09}
-             gate_peak 1.45 vb1 0.35 vbc {1.5 1.6} cgate_ratio {1 2 4}
+             gate_peak 1.45 vb1 0.35 vbc {1.5 1.6} cgate_ratio {1 2 4} cgate_feed_r 10e3
              padding_ratio {0.6 0.8 1.0} c1_ratio {0.7 0.8}}}
     }

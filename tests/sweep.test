@@ -156,13 +156,46 @@ test sweep-candidate-network {the network sits at the point's R_E with C1 scaled
 } -result {1 1 1}
 
 test sweep-candidate-banks {gate capacitor and padding banks land within 1 % of their targets} -body {
-    set candidate [candidate]
+    set candidate [candidate cgate_feed_r 10e3]
     set sizes [dict get $candidate sizes]
     set cgg [expr {[dict get $device cgg_per_um_tt] * 5.0 * [dict get $sizes hv_fingers]}]
     list [near [dict get $sizes cgate] [expr {4.0 * $cgg}] 0.01] \
         [near [dict get $sizes padding_drawn] [expr {0.415 * [dict get $candidate cds]}] 0.01] \
+        [dict get $candidate cell main_rfeed_w] [dict get $candidate cell main_rfeed_l]
+} -result {1 1 0.500 3.676}
+
+# gate feed: 10 kohm from 20 C_GG up, three periods below
+test sweep-feed-full {at 20 C_GG the feed is 10 kohm of 0.5 um by 3.676 um} -body {
+    set candidate [candidate cgate_ratio 20]
+    list [dict get $candidate sizes cgate_feed_r] [dict get $candidate cell main_rfeed_w] \
         [dict get $candidate cell main_rfeed_l]
-} -result {1 1 3.676}
+} -result {10000.0 0.500 3.676}
+
+test sweep-feed-below {at 4 C_GG the time constant is three periods, 0.5 um long} -body {
+    set candidate [candidate]
+    set sizes [dict get $candidate sizes]
+    set tau [expr {[dict get $sizes cgate_feed_r] * [dict get $sizes cgate] * 2.45e9}]
+    set width [dict get $candidate cell main_rfeed_w]
+    list [near $tau 3.0 1e-9] [dict get $candidate cell main_rfeed_l] \
+        [near [expr {1360.0 * 0.5 / $width}] [dict get $sizes cgate_feed_r] 1e-3]
+} -result {1 0.500 1}
+
+test sweep-feed-just-under-20 {19.9 C_GG takes the three-period feed, not 10 kohm} -body {
+    set sizes [dict get [candidate cgate_ratio 19.9] sizes]
+    expr {[dict get $sizes cgate_feed_r] < 100.0}
+} -result 1
+
+test sweep-feed-stated {a stated feed resistor is taken as given} -body {
+    dict get [candidate cgate_ratio 1 cgate_feed_r 10e3] sizes cgate_feed_r
+} -result 10000.0
+
+test sweep-feed-impedance {a feed under ten times the capacitor's impedance at f0 is refused} -body {
+    candidate cgate_ratio 20 cgate_feed_r 1.0
+} -returnCodes error -match glob -result {gate feed 1 ohm is not 10 times the gate capacitor's * ohm at f0}
+
+test sweep-feed-range {a stated feed resistor out of range or garbled is refused by name} -body {
+    list [catch {candidate cgate_feed_r 2e5} one] $one [catch {candidate cgate_feed_r 10k} two] $two
+} -match glob -result {1 {point cgate_feed_r = 200000 ohm is outside 1 to 100000 ohm} 1 {*cgate_feed_r*}}
 
 test sweep-candidate-render {a cascode cell renders the main template in full} -body {
     set text [talload::netlist::render [file join $root templates pa2g45_main.spice] [dict get [candidate] cell]]

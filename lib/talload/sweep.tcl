@@ -30,11 +30,21 @@ namespace eval talload::sweep {
         cascode {re hv_fraction lv_fraction gate_peak vb1 vbc cgate_ratio padding_ratio c1_ratio}
     }
 
-    # gate feed of the common-gate device, rhigh at 0.5 um width
+    # gate feed of the common-gate device, rhigh at 0.5 um width and longer,
+    # or 0.5 um long and wider where the resistance is low
     variable feed_r 10e3
     variable feed_w 0.5
+    variable feed_l_min 0.5
     variable rhigh_sheet 1360.0
     variable cgate_side 28.8
+
+    # Below 20 C_GG the feed's time constant is held to three periods, so that the
+    # node settles within the benches' 15 periods; it must stay ten times the
+    # capacitor's impedance at f0.
+    variable feed_full_ratio 20.0
+    variable feed_periods 3.0
+    variable feed_impedance_ratio 10.0
+    variable feed_r_range {1.0 1e5}
 
     variable corners {
         tt       {mos mos_tt res res_typ cap cap_typ temp 27}
@@ -126,9 +136,6 @@ proc talload::sweep::fingers {ron_w fraction re finger_w group_fingers} {
 
 # the network, the cell's template values and the bench parts of a point
 proc talload::sweep::candidate {design device values} {
-    variable feed_r
-    variable feed_w
-    variable rhigh_sheet
     variable cgate_side
 
     variable keys
@@ -192,8 +199,10 @@ proc talload::sweep::candidate {design device values} {
         }
         dict set cell main_cgate_side $cgate_side_drawn
         dict set cell main_cgate_units $cgate_units
-        dict set cell main_rfeed_w $feed_w
-        dict set cell main_rfeed_l [format %.3f [expr {$feed_r * $feed_w / $rhigh_sheet}]]
+        lassign [gate_feed $values [expr {$cgate_units * $cgate_unit}] [dict get $network f0]] \
+            gate_feed_r gate_feed_w gate_feed_l
+        dict set cell main_rfeed_w $gate_feed_w
+        dict set cell main_rfeed_l $gate_feed_l
         set padding_drawn 0.0
         if {$padding > 0.0} {
             lassign [talload::device::bank $padding $mim_side] side unit units
@@ -207,7 +216,7 @@ proc talload::sweep::candidate {design device values} {
             cgg [expr {[talload::core::value device $device lv_cgg_per_um_tt] * $lv_width}] \
             vth [talload::core::value device $device lv_vth_tt]]
         set sizes [dict create hv_fingers $hv_fingers lv_fingers $lv_fingers \
-            padding_drawn $padding_drawn cgate [expr {$cgate_units * $cgate_unit}]]
+            padding_drawn $padding_drawn cgate [expr {$cgate_units * $cgate_unit}] cgate_feed_r $gate_feed_r]
         set template pa2g45_main.spice
     }
 
@@ -226,6 +235,37 @@ proc talload::sweep::candidate {design device values} {
     dict create values $values network $network cell $cell parts $parts sizes $sizes \
         template $template dut $dut cds $cds pout_design [dict get $network pout_design] \
         vth [dict get $stage vth]
+}
+
+# the rhigh feed of the gate capacitor: resistance, width and length in um
+proc talload::sweep::gate_feed {values cgate f0} {
+    variable feed_r
+    variable feed_w
+    variable feed_l_min
+    variable rhigh_sheet
+    variable feed_full_ratio
+    variable feed_periods
+    variable feed_impedance_ratio
+    variable feed_r_range
+
+    if {[dict exists $values cgate_feed_r]} {
+        set resistance [talload::core::number "point cgate_feed_r" [dict get $values cgate_feed_r]]
+        lassign $feed_r_range low high
+        if {$resistance < $low || $resistance > $high} {
+            error [format "point cgate_feed_r = %g ohm is outside %g to %g ohm" $resistance $low $high]
+        }
+    } elseif {[dict get $values cgate_ratio] >= $feed_full_ratio} {
+        set resistance [expr {double($feed_r)}]
+    } else {
+        set resistance [expr {$feed_periods / ($f0 * $cgate)}]
+    }
+    set impedance [expr {1.0 / (2.0 * acos(-1) * $f0 * $cgate)}]
+    if {$resistance < $feed_impedance_ratio * $impedance} {
+        error [format "gate feed %.4g ohm is not %g times the gate capacitor's %.4g ohm at f0" \
+            $resistance $feed_impedance_ratio $impedance]
+    }
+    set width [expr {max($feed_w, $rhigh_sheet * $feed_l_min / $resistance)}]
+    list $resistance [format %.3f $width] [format %.3f [expr {$resistance * $width / $rhigh_sheet}]]
 }
 
 # bounds that a point fails before any run
