@@ -9,7 +9,7 @@ pa2g45 main stage, switch cell with the driver's stand-in
 .param vdd=1.0
 .param settle_periods=15 measure_periods=10
 .options klu
-.csparam f0={f0} rl={rl} vth={vth} cascode={cascode} settle_periods={settle_periods} measure_periods={measure_periods}
+.csparam f0={f0} rl={rl} vth={vth} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods}
 
 Vdd1 vdd1 0 dc {vdd}
 
@@ -42,6 +42,13 @@ let hv_vds = vds
 let hv_vgs = vgs
 let hv_vgd = vgd
 if cascode > 0.5
+  * a let on a missing node does not stop ngspice, so the run stops here with a status
+  let inner_nodes = 0
+  let inner_nodes = length(v(xdut.mid)) * length(v(xdut.cg_gate))
+  if inner_nodes eq 0
+    echo "error: the cascode cell has no node xdut.mid or xdut.cg_gate"
+    quit 1
+  end
   let mid = v(xdut.mid) - v(vss)
   let cg_gate = v(xdut.cg_gate) - v(vss)
   let hv_vds = vds - mid
@@ -52,6 +59,7 @@ if cascode > 0.5
   meas tran lv_vds_min min mid from=$&tstart to=$&tstop
   meas tran lv_vgd_max max lv_vgd from=$&tstart to=$&tstop
   meas tran lv_vgd_min min lv_vgd from=$&tstart to=$&tstop
+  meas tran cg_gate_mean avg cg_gate from=$&tstart to=$&tstop
 end
 
 meas tran load_c integ v(load_cos) from=$&tstart to=$&tstop
@@ -126,6 +134,10 @@ if cascode > 0.5
     let main_lv_stress_v = -lv_vgd_min
   end
   echo "main_lv_stress_v = $&main_lv_stress_v"
+
+  * common-gate node off VBC
+  let main_cg_settle_mv = 1e3*(cg_gate_mean - vbc)
+  echo "main_cg_settle_mv = $&main_cg_settle_mv"
   write main_stack.raw v(xdut.mid) v(xdut.cg_gate) v(main_gate) v(main_drain) v(vss)
 end
 

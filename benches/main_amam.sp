@@ -9,7 +9,7 @@ pa2g45 main stage am-am, supply stepped with the drive unchanged
 .param vdd=1.0
 .param settle_periods=15 measure_periods=10
 .options klu
-.csparam f0={f0} rl={rl} vdd={vdd} settle_periods={settle_periods} measure_periods={measure_periods}
+.csparam f0={f0} rl={rl} vdd={vdd} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods}
 
 Vdd1 vdd1 0 dc {vdd}
 
@@ -36,6 +36,7 @@ let levels[2] = 0.316
 let levels[3] = 0.178
 let levels[4] = 0
 let pouts = vector(5)
+let settles = vector(5)
 set appendwrite
 
 let k = 0
@@ -48,6 +49,18 @@ while k < 5
   meas tran load_s integ v(load_sin) from=$&tstart to=$&tstop
   let a1 = 2*sqrt(load_c^2 + load_s^2)/span
   let const.pouts[k] = 10*log10(a1^2/(2*rl)/1e-3)
+  if cascode > 0.5
+    * a let on a missing node does not stop ngspice, so the run stops here with a status
+    let inner_nodes = 0
+    let inner_nodes = length(v(xdut.cg_gate))
+    if inner_nodes eq 0
+      echo "error: the cascode cell has no node xdut.cg_gate"
+      quit 1
+    end
+    let cg_gate = v(xdut.cg_gate) - v(vss)
+    meas tran cg_gate_mean avg cg_gate from=$&tstart to=$&tstop
+    let const.settles[k] = 1e3*(cg_gate_mean - vbc)
+  end
   destroy
   setplot const
   let k = k + 1
@@ -74,5 +87,18 @@ echo "main_amam_pout_316_dbm = $&pout_316"
 echo "main_amam_pout_178_dbm = $&pout_178"
 echo "main_amam_err_db = $&main_amam_err_db"
 echo "main_feedthrough_dbm = $&main_feedthrough_dbm"
+
+* common-gate node, the step furthest off VBC with its sign
+if cascode > 0.5
+  let main_amam_cg_settle_mv = settles[0]
+  let k = 1
+  while k < 5
+    if abs(settles[k]) > abs(main_amam_cg_settle_mv)
+      let main_amam_cg_settle_mv = settles[k]
+    end
+    let k = k + 1
+  end
+  echo "main_amam_cg_settle_mv = $&main_amam_cg_settle_mv"
+end
 .endc
 .end

@@ -46,7 +46,7 @@ def parts():
             re.findall(r"^\s+(\w+) ([-+0-9.eE]+)(?: \\)?$", text, re.MULTILINE)}
 
 
-def ngspice(folder, text):
+def ngspice(folder, text, files=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     if folder.exists():
@@ -54,6 +54,8 @@ def ngspice(folder, text):
     folder.mkdir(parents=True)
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
+    for name, content in (files or {}).items():
+        (folder / name).write_text(content)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=900)
@@ -135,6 +137,12 @@ def test_main_second_calculation(main_run):
     share = (values["vth"] - vgs[rising]) / (vgs[rising + 1] - vgs[rising])
     turnon = vds[rising] + share * (vds[rising + 1] - vds[rising])
     assert deck["main_vds_turnon_v"] == pytest.approx(turnon, abs=0.01)
+
+
+def test_main_switch_cell_has_no_settle_figure(main_run):
+    folder, deck = main_run
+    assert "main_pout_dbm" in deck
+    assert "cg_settle" not in (folder / "run.log").read_text()
 
 
 def test_main_missing_parts_fails():
@@ -222,12 +230,137 @@ def test_amam_cases_catch_wrong_pick(keep, condition):
     assert misses, f"every case passes with only the {keep.replace('_', ' ')} kept"
 
 
-def test_amam_bench_levels():
+@pytest.fixture(scope="module")
+def amam_run():
     status, log = ngspice(RUNS / "amam_tt", hand_deck("benches/main_amam.sp"))
     assert status == 0, log[-2000:]
-    found = figures(log)
+    return log
+
+
+def test_amam_bench_levels(amam_run):
+    found = figures(amam_run)
     pouts = [found[f"main_amam_pout_{name}_dbm"] for name in ("full", "562", "316", "178")]
     assert found["main_amam_err_db"] == pytest.approx(amam_hand(pouts + [0.0]), abs=1e-3)
+
+
+def test_amam_switch_cell_has_no_settle_figure(amam_run):
+    assert "main_amam_err_db" in figures(amam_run)
+    assert "cg_settle" not in amam_run
+
+
+# stand-in cascode cells: the sweep's instance in place of the switch cell, the built
+# parts with cascode set, and the common-gate node's offset in mV at each supply step
+SETTLE_STEPS = ("full", "562", "316", "178", "0")
+
+
+def cascode_run(name, deck, cell, offsets, drop=""):
+    parts = (BUILD / "pa2g45_parts.spice").read_text()
+    assert parts.count(" cascode=0\n") == 1, "the built parts file sets no cascode=0"
+    if drop:
+        parts, count = re.subn(drop, "", parts)
+        assert count == 1, f"the built parts file has no match of {drop}"
+    stage = (ROOT / "benches" / "main_stage.cir").read_text()
+    switch = "Xdut main_gate main_drain vss pa2g45_switch\n"
+    assert stage.count(switch) == 1, "benches/main_stage.cir has no switch cell instance"
+    values = " ".join(f"offset_{step}_mv={value!r}" for step, value in zip(SETTLE_STEPS, offsets))
+    text = hand_deck(deck, [
+        (str(BUILD / "pa2g45_switch.spice"), str(CASES / cell)),
+        (str(BUILD / "pa2g45_parts.spice"), "parts.spice"),
+        (str(ROOT / "benches" / "main_stage.cir"), "stage.cir"),
+        (".param vdd=1.0\n", f".param vdd=1.0\n.param {values}\n"),
+    ])
+    files = {
+        "parts.spice": parts.replace(" cascode=0\n", " cascode=1\n"),
+        "stage.cir": stage.replace(switch, "Xdut main_gate main_bias main_drain vss pa2g45_main\n"),
+    }
+    return ngspice(RUNS / name, text, files)
+
+
+# a swapped sign or a lost mV scale fails the first two, the others sit 0.1 mV either
+# side of the 10 mV that tests/test_sweep_benches.py holds the cascode point to
+@pytest.mark.parametrize("offset", [23.0, -23.0, 10.1, 9.9, -10.1],
+                         ids=["above", "below", "past_limit", "inside_limit", "past_limit_below"])
+def test_main_cg_settle_hand(offset):
+    status, log = cascode_run(f"settle_{offset:g}", "benches/main.sp", "cascode_offset.spice",
+                              [offset] * 5)
+    assert status == 0, log[-2000:]
+    found = figures(log)["main_cg_settle_mv"]
+    assert found == pytest.approx(offset, abs=0.05)
+    assert (abs(found) > 10) == (abs(offset) > 10)
+
+
+# offsets in mV at the full, 562, 316, 178 and 0 steps; ids name the step furthest off VBC,
+# and in the negative cases a signed maximum would take the positive runner-up
+AMAM_SETTLES = {
+    "full_then_178": (30.0, 10.0, -5.0, 20.0, 2.0),
+    "178_then_full": (20.0, 10.0, -5.0, 30.0, 2.0),
+    "178_over_negative": (10.0, -25.0, 5.0, 30.0, 2.0),
+    "negative_full": (-30.0, 20.0, 10.0, 5.0, 2.0),
+    "negative_316": (20.0, 10.0, -30.0, 5.0, 2.0),
+    "negative_0": (5.0, -10.0, 15.0, 20.0, -25.0),
+}
+
+
+def settle_hand(offsets):
+    return max(offsets, key=abs)
+
+
+@pytest.mark.parametrize("case", AMAM_SETTLES)
+def test_amam_cg_settle_picks_largest(case):
+    offsets = AMAM_SETTLES[case]
+    magnitudes = sorted(abs(value) for value in offsets)
+    assert magnitudes[-1] > magnitudes[-2]
+    status, log = cascode_run(f"amam_settle_{case}", "benches/main_amam.sp", "cascode_offset.spice",
+                              offsets)
+    assert status == 0, log[-2000:]
+    assert log.count("cg_gate_mean") == 5
+    assert figures(log)["main_amam_cg_settle_mv"] == pytest.approx(settle_hand(offsets), abs=0.05)
+
+
+def settle_pick(offsets, block):
+    text = (CASES / "amam_settle_pick.sp").read_text().replace("PICK_BLOCK", block)
+    for index, value in enumerate(offsets):
+        text = text.replace(f"SETTLE{index}", repr(value))
+    status, log = ngspice(RUNS / "amam_settle_pick", text)
+    assert status == 0, log[-2000:]
+    return figures(log)["main_amam_cg_settle_mv"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("if abs(settles[k]) > abs(main_amam_cg_settle_mv)", "if settles[k] > main_amam_cg_settle_mv"),
+    ("if abs(settles[k]) > abs(main_amam_cg_settle_mv)", "if 1"),
+], ids=["signed_largest", "last_step_only"])
+def test_amam_settle_cases_catch_wrong_pick(old, new):
+    block = control_block("benches/main_amam.sp", "* common-gate node, the step furthest")
+    for offsets in AMAM_SETTLES.values():
+        assert settle_pick(offsets, block) == pytest.approx(settle_hand(offsets), abs=1e-3)
+
+    # deliberate test bug in a copy of the pick block: the comparison is replaced
+    assert old in block
+    block = block.replace(old, new)
+    misses = [offsets for offsets in AMAM_SETTLES.values()
+              if abs(settle_pick(offsets, block) - settle_hand(offsets)) > 1e-3]
+    assert misses, f"every case passes with '{new}'"
+
+
+@pytest.mark.parametrize("deck", ["benches/main.sp", "benches/main_amam.sp"], ids=["main", "amam"])
+def test_missing_cg_gate_fails(deck):
+    name = Path(deck).stem
+    status, log = cascode_run(f"{name}_no_cg_gate", deck, "cascode_no_cg_gate.spice", [23.0] * 5)
+    assert status != 0
+    assert "error: the cascode cell has no node" in log
+    assert "cg_settle_mv =" not in log
+    assert "_dbm =" not in log
+
+
+@pytest.mark.parametrize("deck", ["benches/main.sp", "benches/main_amam.sp"], ids=["main", "amam"])
+def test_parts_without_vbc_fails(deck):
+    name = Path(deck).stem
+    status, log = cascode_run(f"{name}_no_vbc", deck, "cascode_offset.spice", [23.0] * 5,
+                              drop=r" vbc=\S+")
+    assert status != 0
+    assert "Undefined parameter [vbc]" in log
+    assert "cg_settle_mv =" not in log
 
 
 def idle_synthetic(tau):

@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,10 @@ VARIANTS = {
     "point": "",
     "high_vbc": "dict set point vbc 2.1\ndict set point gate_peak 1.3\n",
     "higher_vbc": "dict set point vbc 2.3\ndict set point gate_peak 1.2\n",
+    "cgate_1_feed_10k": "dict set point cgate_ratio 1\ndict set point cgate_feed_r 10e3\n",
+    "cgate_1": "dict set point cgate_ratio 1\n",
 }
+STRESS = ("point", "high_vbc", "higher_vbc")
 
 PREPARE = r"""
 lappend auto_path [file join {root} lib talload]
@@ -31,44 +35,59 @@ set device [talload::core::read {device}]
 set point [talload::sweep::read_point [file join {root} designs pa2g45.point.tcl] designs/pa2g45.tcl]
 {change}
 set candidate [talload::sweep::candidate $design $device $point]
-talload::sweep::prepare {folder} [dict create candidate $candidate] main_tt_1.1 ihp-sg13g2
+puts "cgate_ratio = [dict get $candidate values cgate_ratio]"
+puts "cgate_feed_r = [dict get $candidate sizes cgate_feed_r]"
+puts "cgate_f = [dict get $candidate sizes cgate]"
+puts "f0 = [dict get $candidate network f0]"
+puts "vbc = [dict get $candidate values vbc]"
+talload::sweep::prepare {folder} [dict create candidate $candidate] {run} ihp-sg13g2
 """
 
 
-def run_point(name):
+def numbers(text):
+    found = {}
+    for key, value in FIGURE.findall(text):
+        try:
+            found[key] = float(value)
+        except ValueError:
+            pass
+    return found
+
+
+def run_point(name, run):
     if not DEVICE.is_file():
         pytest.fail(f"{DEVICE} is missing, run make first")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    folder = RUNS / name
+    folder = RUNS / f"{name}_{run}"
     if folder.exists():
         shutil.rmtree(folder)
-    script = PREPARE.format(root=ROOT, device=DEVICE, change=VARIANTS[name], folder=folder)
-    subprocess.run(["tclsh"], input=script, text=True, check=True, timeout=120)
+    script = PREPARE.format(root=ROOT, device=DEVICE, change=VARIANTS[name], folder=folder, run=run)
+    prepared = subprocess.run(["tclsh"], input=script, text=True, check=True, timeout=120,
+                              capture_output=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True, timeout=900)
+    seconds = time.monotonic() - start
     (folder / "run.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stderr[-2000:]
-    figures = {}
-    for key, value in FIGURE.findall(result.stdout):
-        try:
-            figures[key] = float(value)
-        except ValueError:
-            pass
+    figures = numbers(result.stdout)
+    figures["run_s"] = seconds
     raw = RawRead(str(folder / "main_stack.raw"), verbose=False)
     waves = {name.lower(): np.asarray(raw.get_trace(name).get_wave(0), dtype=float)
              for name in raw.get_trace_names()}
-    return figures, waves
+    return figures, waves, numbers(prepared.stdout)
 
 
 def largest(wave):
     return max(wave.max(), -wave.min())
 
 
-@pytest.fixture(scope="module", params=list(VARIANTS))
+@pytest.fixture(scope="module", params=STRESS)
 def stack(request):
-    return request.param, *run_point(request.param)
+    figures, waves, _ = run_point(request.param, "main_tt_1.1")
+    return request.param, figures, waves
 
 
 # listed miss: on point 2.1181 the thin drain at VBC 2.1 V reaches only 0.037 V over the
@@ -108,3 +127,49 @@ def test_thick_oxide_figures(stack):
     assert figures["main_vds_peak_v"] > figures["main_hv_vds_v"] + 0.3
     # V_GS and V_GD differ enough that swapped nodes would fail
     assert abs(vgs - vgd) > 5e-3
+
+
+# common-gate node at main_tt_1.0, and whether it is expected still settling after
+# the 15 periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the committed point
+SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False}
+
+# listed miss: the committed point's node still sits 13.47 mV under VBC after the
+# 15 periods, because its 10 kohm feed is 5579 periods long on the 20 C_GG bank
+SETTLE_MISSES = {"point": "point 2.1181 reads main_cg_settle_mv -13.47 at main_tt_1.0"}
+
+
+@pytest.fixture(scope="module", params=list(SETTLING))
+def settle(request):
+    return request.param, *run_point(request.param, "main_tt_1.0")
+
+
+def test_cg_settle_feed(settle):
+    name, figures, waves, sizes = settle
+    periods = sizes["cgate_feed_r"] * sizes["cgate_f"] * sizes["f0"]
+    print(f"{name}: {sizes['cgate_ratio']:g} C_GG, {1e12 * sizes['cgate_f']:.4g} pF behind "
+          f"{sizes['cgate_feed_r']:.4g} ohm ({periods:.4g} periods), "
+          f"main_cg_settle_mv {figures['main_cg_settle_mv']:.4g}, ngspice {figures['run_s']:.1f} s")
+    if name == "cgate_1":
+        assert sizes["cgate_ratio"] == 1
+        assert periods == pytest.approx(3.0, rel=1e-6)
+    else:
+        assert sizes["cgate_ratio"] == (1 if name == "cgate_1_feed_10k" else 20)
+        assert sizes["cgate_feed_r"] == pytest.approx(10e3)
+
+
+def test_cg_settle_against_raw(settle):
+    name, figures, waves, sizes = settle
+    time = np.abs(waves["time"])
+    gate = waves["v(xdut.cg_gate)"] - waves["v(vss)"]
+    # the raw starts at the first step past the window start
+    assert time[0] == pytest.approx(figures["main_window_start_s"], abs=2e-12)
+    assert time[-1] == pytest.approx(figures["main_window_stop_s"], abs=1e-15)
+    mean = np.sum((gate[1:] + gate[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
+    assert figures["main_cg_settle_mv"] == pytest.approx(1e3 * (mean - sizes["vbc"]), abs=0.01)
+
+
+def test_cg_settle_limit(settle, request):
+    name, figures, waves, sizes = settle
+    if name in SETTLE_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=SETTLE_MISSES[name]))
+    assert (abs(figures["main_cg_settle_mv"]) > 10) == SETTLING[name]
