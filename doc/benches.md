@@ -5,11 +5,13 @@ The main-stage cell is judged by transient testbenches before the driver exists.
 | Bench | Deck | Prints |
 |---|---|---|
 | main | `benches/main.sp`, post script `benches/main_post.py` | main_pout_dbm, main_de_pct, main_pgate_mw, main_pae_pct, main_pdc_mw, main_hd2_dbc, main_vds_peak_v, main_vds_turnon_v, main_duty_pct, main_hv_vds_v, main_hv_vgs_v, main_hv_vgd_v; from the post script main_pout_fft_dbm, main_pae_int_pct, main_pdc_int_mw, main_pgate_int_mw, main_pout_fft_err_db, main_pae_int_err_pct |
+| main, cascode only | `benches/main.sp` | main_lv_stress_v, main_cg_settle_mv |
 | main_amam | `benches/main_amam.sp` | main_amam_err_db, main_feedthrough_dbm, main_amam_pout_full_dbm, main_amam_pout_562_dbm, main_amam_pout_316_dbm, main_amam_pout_178_dbm |
+| main_amam, cascode only | `benches/main_amam.sp` | main_amam_cg_settle_mv |
 | idle | `benches/idle.sp` | idle_decay, idle_current_ma, idle_ringing_early_mv, idle_ringing_late_mv |
 | stack_cap (sweep only) | `benches/stack_cap.sp` | stack_cap_pf |
 
-The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss pa2g45_switch`. The sweep (`doc/main_stage_sweep.md`) runs the same decks on the schematic of each point and puts the point's cell in that line's place, `Xdut main_gate main_bias main_drain vss pa2g45_main` for the cascode. main_bias is held at VBC by `Vbias` in `benches/main_stage.cir`, which the single switch leaves unconnected. For the cascode the main bench also prints main_lv_stress_v, and its thick-oxide figures are those of the common-gate device (V_DS from main_drain to the inner node, V_GS and V_GD from its gate). The thin-oxide figure is the largest of |V_DS|, |V_GS| and |V_GD| of the switch. The drawn switch cell has no thin-oxide device, so signoff sees no main_lv_stress_v yet. Each run writes its waveforms into its own run folder: `main.raw`, `main_stack.raw` (cascode only, the inner nodes), `main_amam.raw` (one plot per supply step) and `idle.raw`.
+The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss pa2g45_switch`. The sweep (`doc/main_stage_sweep.md`) runs the same decks on the schematic of each point and puts the point's cell in that line's place, `Xdut main_gate main_bias main_drain vss pa2g45_main` for the cascode. main_bias is held at VBC by `Vbias` in `benches/main_stage.cir`, which the single switch leaves unconnected. For the cascode the main bench also prints main_lv_stress_v, and its thick-oxide figures are those of the common-gate device (V_DS from main_drain to the inner node, V_GS and V_GD from its gate). The thin-oxide figure is the largest of |V_DS|, |V_GS| and |V_GD| of the switch. The drawn switch cell has neither a thin-oxide device nor a common-gate node, so signoff sees no main_lv_stress_v, main_cg_settle_mv or main_amam_cg_settle_mv yet. Each run writes its waveforms into its own run folder: `main.raw`, `main_stack.raw` (cascode only, the inner nodes), `main_amam.raw` (one plot per supply step) and `idle.raw`.
 
 ## Circuit
 
@@ -38,6 +40,18 @@ The main bench starts from the operating point, runs 15 settling periods and mea
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
+The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid.
+
+The sweep's schematic of point 2.1181 at main_tt_1.0 reads (run at commit 169f549, about 0.6 s of ngspice each):
+
+| Gate capacitor | Feed | Feed time constant | main_cg_settle_mv |
+|---|---|---|---|
+| 20 C_GG (227.7 pF), the committed point | 10 kohm | 5579 periods | -13.47 |
+| 1 C_GG (11.39 pF), cgate_feed_r 10e3 | 10 kohm | 279 periods | -107.4 |
+| 1 C_GG (11.39 pF) | 107.5 ohm | 3 periods | 2.886 |
+
+`tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it and the other two must stay within it. The committed point misses, and its case is kept as a listed miss. The AM-AM bench on the committed point at fast_cold reads main_amam_cg_settle_mv -16.34 mV, at the full supply.
+
 The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off, from an operating point at time zero in which main_bias already holds VBC (the 10 kohm feed would need microseconds to charge the common-gate device's gate capacitor), and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
 
 The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, ramps the drain from 0 to 3.56 V (the design's vds_peak_ratio at VDD1 = 1.0 V) in 2 ns and prints the charge drawn over the ramp divided by 3.56 V. The ramp is slow against the devices and fast against the gate feed of the common-gate device, so its gate sits on its capacitor as it does at f0. The sweep runs it on the cell without its padding, and the point's stack capacitance must stay below C_DS. For the single switch the sweep takes the device step's charge-averaged Coss instead. `tests/sweep.test` runs the bench on ideal 5 pF and 10 pF capacitors in place of the cell and reads 5.00 and 10.00 pF.
@@ -47,6 +61,8 @@ The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, r
 `benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the supply power and the drive power separately by the trapezoid rule for PAE. P_DC is the window mean of -v(vdd1) i(vdd1) and not the product of the mean voltage and the mean current, because the two differ once the VDD1 node carries ripple. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner.
 
 `tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
+
+The settling figures are checked on stand-in cascode cells from `tests/cases/benches/`, which take the place of the switch cell as the sweep's cell does, with the built parts set to cascode. The stand-in's common-gate node is VBC plus a set offset and a 1 V sine at f0, and the offset follows VDD1 in steps, so each supply step of the AM-AM bench has its own. The main bench must read +23.0 and -23.0 mV within 0.05 mV, and offsets 0.1 mV either side of 10 mV must fall on their own sides. The AM-AM bench must print the step with the largest magnitude, with that step first, later, at VDD1 = 0 and negative against a positive runner-up. Copies of the pick block that compare signed values or keep only the last step must miss at least one case. A stand-in without the node and a parts file without vbc must make both benches fail, and the switch cell must print neither figure. `tests/test_sweep_benches.py` also compares main_cg_settle_mv with the mean of the node in `main_stack.raw`.
 
 ## Settling and step
 
