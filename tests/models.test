@@ -35,22 +35,28 @@ proc run {name template values names} {
 
 proc wire_values {wires} {
     set values [dict create]
-    foreach key {count l r k12 k13 f0} {
+    foreach key {count l r f0} {
         dict set values $key [format %.10g [dict get $wires $key]]
     }
+    set couplings {}
+    set distance 0
+    foreach k [dict get $wires k] {
+        lappend couplings [format k%d=%.10g [incr distance] $k]
+    }
+    dict set values couplings [join $couplings]
     return $values
 }
 
 # effective L and R of the array at f0
 proc impedance {name wires} {
-    set figures [run $name bondwire_ac.sp [wire_values $wires] {z_real z_imag}]
+    set figures [run $name bondwire_array_ac.sp [wire_values $wires] {z_real z_imag}]
     set w0 [expr {2.0 * acos(-1) * [dict get $wires f0]}]
     list [expr {[dict get $figures z_imag] / $w0}] [dict get $figures z_real]
 }
 
 # Tcl against ngspice: L within 1 %, R within 0.1 % (the Tcl R is exact to first order in 1/Q)
 set count 0
-foreach {wire_count length} {1 0.54 2 0.54 3 0.54 2 1.0 3 0.3 3 3.0} {
+foreach {wire_count length} {1 0.54 2 0.54 3 0.54 4 0.54 5 0.54 6 0.54 7 0.54 8 0.54 2 1.0 3 0.3 3 3.0 8 0.3 8 3.0} {
     incr count
     test models-bondwire-ac-$count "$wire_count wires of $length mm: ngspice agrees with the Tcl L and R" -body {
         set wires [talload::bondwire::wires $wire_count $length $pitch $diameter $f0]
@@ -67,11 +73,14 @@ foreach {wire_count length} {1 0.54 2 0.54 3 0.54 2 1.0 3 0.3 3 3.0} {
 }
 
 test models-bondwire-defaults {the model defaults are a 1 mm wire at 0.1 mm pitch} -body {
-    set figures [run bondwire_defaults bondwire_defaults.sp [dict create f0 $f0] \
-        {z1_real z1_imag z2_real z2_imag z3_real z3_imag}]
+    set names {}
+    foreach wire_count {1 2 3 4 5 6 7 8} {
+        lappend names z${wire_count}_real z${wire_count}_imag
+    }
+    set figures [run bondwire_defaults bondwire_array_defaults.sp [dict create f0 $f0] $names]
     set w0 [expr {2.0 * acos(-1) * $f0}]
     set wrong {}
-    foreach wire_count {1 2 3} {
+    foreach wire_count {1 2 3 4 5 6 7 8} {
         set wires [talload::bondwire::wires $wire_count 1.0 $pitch $diameter $f0]
         set inductance [expr {[dict get $figures z${wire_count}_imag] / $w0}]
         set resistance [dict get $figures z${wire_count}_real]
@@ -113,12 +122,59 @@ test models-gate-branch {one 0.3 mm wire and the series cap resonate 10 pF at 2 
     dict set values cgg 10e-12
     dict set values start 3e9
     dict set values stop 7e9
-    set frequency [dict get [run gate_branch gate_ac.sp $values f_parallel] f_parallel]
+    set frequency [dict get [run gate_branch gate_branch_ac.sp $values f_parallel] f_parallel]
     if {![near $frequency [expr {2.0 * $f0}] 0.005]} {
         error [format "branch resonance at %.4f GHz" [expr {$frequency / 1e9}]]
     }
     list [dict get $branch count] [dict get $branch length_mm]
 } -result {1 0.3}
+
+# supply loop with main_drain tied to vss, so Im(Z) / w0 is the loop L
+set loop_base [dict create order side feed_count 4 feed_length 0.311 downbond_count 5 downbond_length 0.3 \
+    pitch $pitch gap 0.3 edge 5.0 diameter $diameter f0 $f0]
+
+proc loop_run {name loop names} {
+    global f0
+    set values [dict create loop_lines [talload::bondwire::loop_lines $loop] f0 [format %.10g $f0]]
+    run $name supply_loop_ac.sp $values $names
+}
+
+# ngspice sets the zero resistors to 1e-12 ohm, far too small to move Im(Z)
+foreach {name change} {
+    side          {}
+    side-one-two  {feed_count 1 downbond_count 2}
+    side-eight    {feed_count 8 downbond_count 8 feed_length 3.0 downbond_length 3.0}
+    apart-near    {order apart feed_length 0.3 gap 0.3}
+    apart-far     {order apart feed_length 0.3 gap 1.0}
+    interleaved   {order interleaved}
+    interleaved-5-2 {order interleaved feed_count 5 downbond_count 2 feed_length 0.6}
+    interleaved-2-5 {order interleaved feed_count 2 downbond_count 5 feed_length 0.6}
+} {
+    test models-loop-$name "supply loop $name: ngspice agrees with the Tcl loop L within 0.01 %" -body {
+        set loop [talload::bondwire::loop [dict merge $loop_base $change]]
+        set lossless [dict replace $loop feed_r 0.0 downbond_r 0.0]
+        set figures [loop_run loop_$name $lossless z_imag]
+        set inductance [expr {[dict get $figures z_imag] / (2.0 * acos(-1) * $f0)}]
+        if {![near $inductance [dict get $loop inductance] 1e-4]} {
+            error [format "L %.6g nH against %.6g" [expr {$inductance * 1e9}] \
+                [expr {[dict get $loop inductance] * 1e9}]]
+        }
+        list ok
+    } -result ok
+}
+
+# with R the Tcl figures hold to first order in 1/Q, here Q is near 90
+test models-loop-resistance {supply loop side by side with R: ngspice agrees with the Tcl loop R within 1 %} -body {
+    set loop [talload::bondwire::loop $loop_base]
+    set figures [loop_run loop_resistance $loop {z_real z_imag}]
+    set inductance [expr {[dict get $figures z_imag] / (2.0 * acos(-1) * $f0)}]
+    set resistance [dict get $figures z_real]
+    if {![near $resistance [dict get $loop resistance] 0.01] || ![near $inductance [dict get $loop inductance] 0.001]} {
+        error [format "R %.5g ohm against %.5g, L %.6g nH against %.6g" $resistance [dict get $loop resistance] \
+            [expr {$inductance * 1e9}] [expr {[dict get $loop inductance] * 1e9}]]
+    }
+    list ok
+} -result ok
 
 test models-no-ngspice {a missing ngspice fails the run} -setup {
     set saved $talload::device::ngspice
@@ -130,7 +186,7 @@ test models-no-ngspice {a missing ngspice fails the run} -setup {
 } -returnCodes error -match glob -result {ngspice (ngspice_not_installed) is not found*}
 
 test models-deck-token {a deck value left out fails before any run} -body {
-    run bondwire_token bondwire_ac.sp [dict create count 2 l 1e-9 r 0.1 k12 0.3 f0 $f0] {z_real z_imag}
-} -returnCodes error -match glob -result {bondwire_ac.sp: %k13% has no value}
+    run bondwire_token bondwire_array_ac.sp [dict create count 2 l 1e-9 r 0.1 f0 $f0] {z_real z_imag}
+} -returnCodes error -match glob -result {bondwire_array_ac.sp: %couplings% has no value}
 
 cleanupTests
