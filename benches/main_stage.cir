@@ -5,9 +5,8 @@ Xdut main_gate main_drain vss pa2g45_switch
 * common-gate bias of the cascode stage, unused by the single switch
 Vbias main_bias vss dc {vbc}
 
-* feed and ground return
-Xfeed vdd1 main_drain feed_wire
-Xground vss 0 ground_wire
+* feed and ground return, one coupled set
+Xsupply vdd1 main_drain vss 0 supply_loop
 
 * load network
 XL2 main_drain tank inductor_q l={l2} q={q} f0={f0} srf={srf}

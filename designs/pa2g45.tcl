@@ -19,6 +19,10 @@ dict create \
     mim_side 10.0 \
     wire_diameter 25.0 \
     wire_pitch 0.1 \
+    pad_edge 2.0 \
+    wire_order side \
+    wire_gap 0.1 \
+    feed_count 1 \
     downbond_count 3 \
     downbond_length 0.3 \
     lv_finger_w 2.0 \

@@ -11,7 +11,8 @@ proc near {value expected tolerance} {
 }
 
 set design [dict create vb1 0.5 gate_peak 2.8 c_block 20e-12 wire_diameter 25.0 \
-    wire_pitch 0.1 downbond_count 3 downbond_length 0.3 vbc 1.8]
+    wire_pitch 0.1 downbond_count 3 downbond_length 0.3 vbc 1.8 \
+    wire_order separate feed_count 1 wire_gap 0.1 pad_edge 2.0]
 set network [talload::core::tank 22.66968934306771 50.0 2.45e9]
 dict set network q 12.0
 dict set network srf 9.8e9
@@ -39,10 +40,34 @@ test bench-drive-peak {a 2.8 V peak at vb1 0.5 V needs A = 2.3 / (1/2 + 2/(3 pi)
 } -result {3.2294 2.800000}
 
 # the supply loop closes through the downbonds
-test bench-feed-less-downbonds {feed wire plus downbonds make L} -body {
+test bench-feed-less-downbonds {separate arrays: feed wire plus downbonds make L} -body {
     set parts [parts]
-    near [expr {[dict get $parts feed_inductance] + [dict get $parts ground_inductance]}] \
-        [dict get $network l] 1e-5
+    list [near [dict get $parts supply_inductance] [dict get $network l] 1e-5] \
+        [dict get $parts feed_count] [format %.4f [dict get $parts feed_length_mm]] \
+        [regexp {^Xfeed vdd1 main_drain bondwire1 l=\S+ r=\S+\nXground vss ground bondwire3 l=\S+ r=\S+ k1=\S+ k2=\S+$} \
+            [dict get $parts supply_lines]]
+} -result {1 1 0.9401 1}
+
+test bench-coupled-side {one feed wire beside three downbonds: the loop of the set is L} -body {
+    set parts [parts wire_order side]
+    set lines [split [dict get $parts supply_lines] \n]
+    set couplings [lsearch -all -inline -regexp $lines {^K}]
+    set negative [lsearch -all -inline -regexp $couplings {^K\S+ Lfeed\S+ Ldown\S+ -}]
+    list [near [dict get $parts supply_inductance] [dict get $network l] 1e-5] \
+        [expr {[dict get $parts feed_length_mm] > 0.9401}] [llength $couplings] [llength $negative] \
+        [dict get $parts wire_order]
+} -result {1 1 6 3 side}
+
+test bench-coupled-longer {wire_scale lengthens every wire of the set after the fit} -body {
+    set base [parts wire_order side]
+    set long [parts wire_order side wire_scale 1.1]
+    list [near [dict get $long feed_length_mm] [expr {1.1 * [dict get $base feed_length_mm]}] 1e-9] \
+        [near [dict get $long ground_length_mm] 0.33 1e-9] \
+        [expr {[dict get $long supply_inductance] > [dict get $base supply_inductance]}]
+} -result {1 1 1}
+
+test bench-coupled-refused {a loop the placement cannot reach is refused by name} -body {
+    string match "feed and downbonds for L * nH: *" [lindex [list [catch {parts wire_order side downbond_length 3.0} message] $message] 1]
 } -result 1
 
 test bench-gate-two-wires {2000 um switch, 3.65 pF: two wires at 2 f0, no series cap} -body {
@@ -78,7 +103,7 @@ foreach {key low high past_low past_high} {
 test bench-range-edges {both ends of every range pass} -body {
     list [dict size [talload::bench::check [dict merge $design {vb1 0.1 gate_peak 3.3 c_block 1e-12}]]] \
         [dict size [talload::bench::check [dict merge $design {vb1 1.0 gate_peak 3.3 c_block 1e-9}]]]
-} -result {8 8}
+} -result {12 12}
 
 test bench-missing {a missing key is refused by name} -body {
     catch {talload::bench::check [dict remove $design gate_peak]} message
@@ -147,10 +172,11 @@ test bench-stage-cascode-value {cascode values other than 0 and 1 are refused} -
 } -result {{stage cascode must be 0 or 1 (got 2)} {stage cascode must be 0 or 1 (got -1)} {stage cascode must be 0 or 1 (got yes)}}
 
 # the template renders with every key
-test bench-template {the parts template renders three subcircuits and no unset token} -body {
+test bench-template {the parts template renders the supply loop and the gate branch and no unset token} -body {
     set text [talload::netlist::render [file join $root templates pa2g45_parts.spice] [parts]]
-    list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] [regexp {(?m)^Xwire a b bondwire1 } $text] \
+    list [regexp -all {(?m)^\.subckt } $text] [regexp {\$} $text] \
+        [regexp {(?m)^\.subckt supply_loop vdd1 main_drain vss ground\nXfeed vdd1 main_drain bondwire1 } $text] \
         [regexp {(?m)^\.param vb1=\S+ drive_a=\S+ vth=\S+ vbc=1.8 cascode=0$} $text]
-} -result {3 0 1 1}
+} -result {2 0 1 1}
 
 cleanupTests

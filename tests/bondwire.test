@@ -725,12 +725,9 @@ test bondwire-lines-missing {a loop without its matrix is refused} -body {
 # design keys
 set design [talload::core::read [file join $root designs pa2g45.tcl]]
 
-# Listed miss: pa2g45 has no feed_count, wire_order, wire_gap or pad_edge yet, so check
-# refuses it. Seen: "design key feed_count is missing". The result is the plain pass
-# once designs/pa2g45.tcl carries those keys.
 test bondwire-check-pa2g45 {the wire keys of pa2g45 pass} -body {
     expr {[talload::bondwire::check $design] eq $design}
-} -returnCodes error -result {design key feed_count is missing}
+} -result 1
 
 set wired [dict merge $design {feed_count 4 wire_order separate wire_gap 0.3 pad_edge 1.5}]
 

@@ -30,18 +30,20 @@ namespace eval talload::sweep {
         cascode {re hv_fraction lv_fraction gate_peak vb1 vbc cgate_ratio padding_ratio c1_ratio}
     }
 
+    # feed and downbond set of a point, from its placement variable; R_E "loop" takes
+    # the loop of the set with the feed as long as the downbonds
+    variable placement_keys {wire_order feed_count downbond_count downbond_length wire_gap}
+
     # gate feed of the common-gate device, rhigh at 0.5 um width and longer,
     # or 0.5 um long and wider where the resistance is low
-    variable feed_r 10e3
     variable feed_w 0.5
     variable feed_l_min 0.5
     variable rhigh_sheet 1360.0
     variable cgate_side 28.8
 
-    # Below 20 C_GG the feed's time constant is held to three periods, so that the
-    # node settles within the benches' 15 periods; it must stay ten times the
-    # capacitor's impedance at f0.
-    variable feed_full_ratio 20.0
+    # The feed's time constant is held to three periods, so that the node settles
+    # within the benches' 15 periods; it must stay ten times the capacitor's impedance
+    # at f0. 10 kohm left the node of point 2.1181 (20 C_GG) 13.5 mV low at tt.
     variable feed_periods 3.0
     variable feed_impedance_ratio 10.0
     variable feed_r_range {1.0 1e5}
@@ -100,7 +102,21 @@ namespace eval talload::sweep {
         hv_vgs    max   3.1  V   {main_tt_1.1 main_hv_vgs_v main_slow_hot_1.1 main_hv_vgs_v main_fast_cold_1.1 main_hv_vgs_v}
         hv_vgd    max   3.3  V   {main_tt_1.1 main_hv_vgd_v main_slow_hot_1.1 main_hv_vgd_v main_fast_cold_1.1 main_hv_vgd_v}
         lv_stress max   1.5  V   {main_tt_1.1 main_lv_stress_v main_slow_hot_1.1 main_lv_stress_v main_fast_cold_1.1 main_lv_stress_v}
+        cg_settle absmax 10.0 mV {main_tt_1.0 main_cg_settle_mv main_slow_hot_1.0 main_cg_settle_mv
+                                  main_fast_cold_1.0 main_cg_settle_mv main_tt_1.1 main_cg_settle_mv
+                                  main_slow_hot_1.1 main_cg_settle_mv main_fast_cold_1.1 main_cg_settle_mv
+                                  amam_tt main_amam_cg_settle_mv amam_slow_hot main_amam_cg_settle_mv
+                                  amam_fast_cold main_amam_cg_settle_mv}
     }
+    variable cascode_bounds {lv_stress cg_settle}
+
+    # a point this close under the thin-oxide bound counts as on it
+    variable stress_margin 0.005
+
+    # tolerance runs of the chosen point, every wire of the set longer
+    variable wire_tolerance 1.1
+    variable tolerance_runs {main_slow_hot_1.0 amam_slow_hot amam_fast_cold}
+
 }
 
 # a point's variables against their ranges, by topology
@@ -118,6 +134,9 @@ proc talload::sweep::check {values} {
     }
     set wanted [dict create]
     foreach key [dict get $keys $topology] {
+        if {$key eq "re" && [dict exists $values re] && [dict get $values re] eq "loop"} {
+            continue
+        }
         dict set wanted $key [dict get $ranges $key]
     }
     if {[catch {talload::core::ranges $values $wanted} message]} {
@@ -145,6 +164,35 @@ proc talload::sweep::candidate {design device values} {
         set $key [dict get $values $key]
     }
     set vdd1 [talload::core::value design $design vdd1]
+    set f0 [talload::core::value design $design f0]
+
+    # the point's feed and downbond set over the design's
+    variable placement_keys
+    foreach key [concat $placement_keys wire_scale] {
+        if {[dict exists $values $key]} {
+            dict set design $key [dict get $values $key]
+        }
+    }
+    if {$re eq "loop"} {
+        talload::bondwire::check $design
+        set set [dict create order [dict get $design wire_order] \
+            feed_count [talload::bondwire::value $design feed_count] \
+            downbond_count [talload::bondwire::value $design downbond_count]]
+        foreach {name key} {feed_length downbond_length downbond_length downbond_length pitch wire_pitch
+            gap wire_gap edge pad_edge diameter wire_diameter} {
+            dict set set $name [talload::core::value design $design $key]
+        }
+        dict set set f0 $f0
+        if {[dict get $set order] eq "separate"} {
+            error "R_E loop needs a coupled placement, not separate"
+        }
+        set loop [talload::bondwire::loop $set]
+        set per_ohm [dict get [talload::core::tank 1.0 [talload::core::value design $design rl] $f0] l]
+        set re [expr {[dict get $loop inductance] / $per_ohm}]
+        if {$re < 1.0 || $re > 22.7} {
+            error [format "R_E %.4g ohm of the loop %.4g nH is outside 1 to 22.7 ohm" $re [expr {[dict get $loop inductance] * 1e9}]]
+        }
+    }
 
     # network at the point's R_E, C1 trimmed
     set sized [dict merge $design [dict create pout [expr {1.365 * $vdd1 * $vdd1 / $re}] loss_db 0.0]]
@@ -234,16 +282,16 @@ proc talload::sweep::candidate {design device values} {
     } $topology]
     dict create values $values network $network cell $cell parts $parts sizes $sizes \
         template $template dut $dut cds $cds pout_design [dict get $network pout_design] \
-        vth [dict get $stage vth]
+        vth [dict get $stage vth] re $re gap [talload::core::value design $biased wire_gap] \
+        pitch [talload::core::value design $biased wire_pitch] \
+        edge [talload::core::value design $biased pad_edge]
 }
 
 # the rhigh feed of the gate capacitor: resistance, width and length in um
 proc talload::sweep::gate_feed {values cgate f0} {
-    variable feed_r
     variable feed_w
     variable feed_l_min
     variable rhigh_sheet
-    variable feed_full_ratio
     variable feed_periods
     variable feed_impedance_ratio
     variable feed_r_range
@@ -254,8 +302,6 @@ proc talload::sweep::gate_feed {values cgate f0} {
         if {$resistance < $low || $resistance > $high} {
             error [format "point cgate_feed_r = %g ohm is outside %g to %g ohm" $resistance $low $high]
         }
-    } elseif {[dict get $values cgate_ratio] >= $feed_full_ratio} {
-        set resistance [expr {double($feed_r)}]
     } else {
         set resistance [expr {$feed_periods / ($f0 * $cgate)}]
     }
@@ -289,7 +335,8 @@ proc talload::sweep::worst {figures sense pairs} {
         set value [talload::core::finite "$run $name" [dict get $figures $run $name]]
         if {$worst eq ""
             || ($sense eq "min" && $value < $worst)
-            || ($sense ne "min" && $value > $worst)} {
+            || ($sense eq "absmax" && abs($value) > abs($worst))
+            || ($sense ni {min absmax} && $value > $worst)} {
             set worst $value
         }
     }
@@ -300,10 +347,11 @@ proc talload::sweep::worst {figures sense pairs} {
 # with the runs done so far given, a bound counts those runs only, and waits while it has none
 proc talload::sweep::judge {topology figures cds {done {}}} {
     variable bounds
+    variable cascode_bounds
 
     set fails {}
     foreach {name sense limit unit pairs} $bounds {
-        if {$name eq "lv_stress" && $topology ne "cascode"} {
+        if {$name in $cascode_bounds && $topology ne "cascode"} {
             continue
         }
         if {[llength $done]} {
@@ -320,14 +368,15 @@ proc talload::sweep::judge {topology figures cds {done {}}} {
             continue
         }
         set met [switch -- $sense {
-            min   {expr {$value >= $limit}}
-            max   {expr {$value <= $limit}}
-            below {expr {$value < $limit}}
+            min    {expr {$value >= $limit}}
+            max    {expr {$value <= $limit}}
+            below  {expr {$value < $limit}}
+            absmax {expr {abs($value) <= $limit}}
         }]
         if {!$met} {
             lappend fails $name [format "%.4g%s against %s %g" $value \
                 [expr {$unit eq "" ? "" : " $unit"}] \
-                [dict get {min >= max <= below <} $sense] $limit]
+                [dict get {min >= max <= below < absmax "magnitude <="} $sense] $limit]
         }
     }
 
@@ -398,7 +447,66 @@ proc talload::sweep::choose {points} {
         }
         error "no point finished every run"
     }
-    lindex [rank $finished] 0
+    set ranked [rank $finished]
+    set best [lindex $ranked 0]
+    if {[llength [dict get $best fails]] || ![on_bound $best]} {
+        return [dict merge $best [dict create on_stress_bound [on_bound $best]]]
+    }
+
+    # a point on the thin-oxide bound only where none below it meets every bound
+    foreach point $ranked {
+        if {![llength [dict get $point fails]] && ![on_bound $point]} {
+            return [dict merge $point [dict create on_stress_bound 0]]
+        }
+    }
+    dict merge $best [dict create on_stress_bound 1]
+}
+
+# whether a cascode point's thin-oxide stress sits on its bound
+proc talload::sweep::on_bound {point} {
+    variable bounds
+    variable stress_margin
+    if {[dict get $point topology] ne "cascode"} {
+        return 0
+    }
+    foreach {name sense limit unit pairs} $bounds {
+        if {$name eq "lv_stress"} {
+            return [expr {[worst [dict get $point figures] max $pairs] >= $limit - $stress_margin}]
+        }
+    }
+    error "no lv_stress bound"
+}
+
+# the chosen point's runs with every wire of the feed and downbond set longer
+proc talload::sweep::tolerance {design device point folder workers kit count limit} {
+    variable wire_tolerance
+    variable tolerance_runs
+
+    if {$count + [llength $tolerance_runs] > $limit} {
+        error "run limit of $limit reached: the tolerance runs need [llength $tolerance_runs] runs after $count; raise the limit"
+    }
+    set values [dict merge [dict get $point values] [dict create wire_scale $wire_tolerance]]
+    set long [dict create candidate [candidate $design $device $values]]
+    set jobs {}
+    foreach run $tolerance_runs {
+        set runfolder [file join $folder [dict get $point id] long_$run]
+        prepare $runfolder $long $run $kit
+        lappend jobs [list $run $runfolder]
+    }
+    set topology [dict get $point topology]
+    set results [batch $jobs $workers $kit [list talload::sweep::names_for $topology] {apply {{key result} {}}}]
+    set figures [dict create]
+    foreach run $tolerance_runs {
+        lassign [dict get $results $run] status value
+        if {$status ne "ok"} {
+            error "tolerance run $run of point [dict get $point id]: $value"
+        }
+        dict set figures $run $value
+    }
+    puts [format "point %s with every wire %g times as long: %.2f dBm at slow_hot, AM-AM %.3f and %.3f dB at slow_hot and fast_cold" \
+        [dict get $point id] $wire_tolerance [dict get $figures main_slow_hot_1.0 main_pout_dbm] \
+        [dict get $figures amam_slow_hot main_amam_err_db] [dict get $figures amam_fast_cold main_amam_err_db]]
+    dict merge $point [dict create tolerance $figures]
 }
 
 # a bench deck for one run: corner models first, the point's cell in place of the
@@ -574,6 +682,24 @@ proc talload::sweep::parse {log names} {
     talload::device::parse $log $names talload::core::finite
 }
 
+# a placement variable is a dict of the set's keys, merged into the point
+proc talload::sweep::expand {values} {
+    variable placement_keys
+    if {![dict exists $values placement]} {
+        return $values
+    }
+    set placement [dict get $values placement]
+    if {[catch {dict size $placement}]} {
+        error "point placement is not a dict of [join $placement_keys {, }]"
+    }
+    foreach key [dict keys $placement] {
+        if {$key ni $placement_keys} {
+            error "point placement key $key is not known (known: [join $placement_keys {, }])"
+        }
+    }
+    dict merge [dict remove $values placement] $placement
+}
+
 # every combination of the listed values, in the order given
 proc talload::sweep::combinations {variables} {
     set combos [list [dict create]]
@@ -649,8 +775,11 @@ proc talload::sweep::names {run} {
 
 proc talload::sweep::names_for {topology run} {
     set names [names $run]
-    if {$topology eq "cascode" && [string match main_* $run] && ![string match *amam* $run]} {
-        lappend names main_lv_stress_v
+    if {$topology eq "cascode" && [string match main_* $run]} {
+        lappend names main_lv_stress_v main_cg_settle_mv
+    }
+    if {$topology eq "cascode" && [string match amam_* $run]} {
+        lappend names main_amam_cg_settle_mv
     }
     return $names
 }
@@ -681,7 +810,7 @@ proc talload::sweep::run {design device grid folder workers limit} {
             set id [format "%d.%03d" $number $index]
             set point [dict create id $id attempt $number topology $topology \
                 listed [expr {$index <= [llength $listed]}] \
-                values [dict merge $values [dict create topology $topology]] \
+                values [dict merge [expand $values] [dict create topology $topology]] \
                 figures [dict create] fails {} failure "" finished 0 stage 0 pae_worst -1e9]
             if {[catch {candidate $design $device [dict get $point values]} candidate]} {
                 dict set point failure $candidate
@@ -862,9 +991,11 @@ namespace eval talload::sweep {
         pout_dbm main_pout_dbm pae_pct main_pae_pct de_pct main_de_pct pgate_mw main_pgate_mw
         duty_pct main_duty_pct vds_turnon_v main_vds_turnon_v vds_peak_v main_vds_peak_v
     }
-    variable point_sizes {pout_design lv_fingers hv_fingers cgate_pf padding_pf c1_pf cds_pf}
+    variable point_sizes {pout_design lv_fingers hv_fingers cgate_pf cgate_feed_r cgate_area_mm2 padding_pf c1_pf cds_pf
+        feed_length_mm loop_nh loop_r_ohm}
     variable point_figures {amam_db_tt amam_db_slow_hot amam_db_fast_cold idle_decay vds_peak_1v1_v hv_vds_v hv_vgs_v hv_vgd_v
-        lv_stress_v stack_cap_pf}
+        lv_stress_v cg_settle_mv stack_cap_pf on_stress_bound
+        pout_dbm_long_slow_hot amam_db_long_slow_hot amam_db_long_fast_cold}
 }
 
 proc talload::sweep::point_keys {topology} {
@@ -874,7 +1005,8 @@ proc talload::sweep::point_keys {topology} {
     variable corner_figures
     variable corners
 
-    set result [list design topology attempt point {*}[dict get $keys $topology] {*}$point_sizes]
+    variable placement_keys
+    set result [list design topology attempt point {*}[dict get $keys $topology] {*}$placement_keys {*}$point_sizes]
     foreach corner [dict keys $corners] {
         foreach name [dict keys $corner_figures] {
             lappend result ${name}_$corner
@@ -889,21 +1021,41 @@ proc talload::sweep::record {point design_file} {
     variable corners
     variable keys
     variable stress_runs
+    variable bounds
 
     set candidate [dict get $point candidate]
     set figures [dict get $point figures]
     set topology [dict get $point topology]
     set values [dict get $point values]
+    variable cgate_side
     set result [dict create design $design_file topology $topology attempt [dict get $point attempt] \
         point [dict get $point id]]
     foreach key [dict get $keys $topology] {
         dict set result $key [dict get $values $key]
     }
+    dict set result re [format %.10g [dict get $candidate re]]
+    set parts [dict get $candidate parts]
+    dict set result wire_order [dict get $parts wire_order]
+    dict set result feed_count [dict get $parts feed_count]
+    dict set result downbond_count [dict get $parts ground_count]
+    dict set result downbond_length [format %.6g [dict get $parts ground_length_mm]]
+    dict set result wire_gap [dict get $candidate gap]
     set sizes [dict get $candidate sizes]
     dict set result pout_design [format %.6g [dict get $candidate pout_design]]
     dict set result lv_fingers [dict get $sizes lv_fingers]
     dict set result hv_fingers [dict get $sizes hv_fingers]
     dict set result cgate_pf [format %.6g [expr {1e12 * [dict get $sizes cgate]}]]
+    if {$topology eq "cascode"} {
+        dict set result cgate_feed_r [format %.6g [dict get $sizes cgate_feed_r]]
+        set side [dict get $candidate cell main_cgate_side]
+        dict set result cgate_area_mm2 [format %.4g [expr {[dict get $candidate cell main_cgate_units] * $side * $side * 1e-6}]]
+    } else {
+        dict set result cgate_feed_r 0.0
+        dict set result cgate_area_mm2 0.0
+    }
+    dict set result feed_length_mm [format %.6g [dict get $parts feed_length_mm]]
+    dict set result loop_nh [format %.6g [expr {1e9 * [dict get $parts supply_inductance]}]]
+    dict set result loop_r_ohm [format %.6g [dict get $parts supply_resistance]]
     dict set result padding_pf [format %.6g [expr {1e12 * [dict get $sizes padding_drawn]}]]
     dict set result c1_pf [format %.6g [expr {1e12 * [dict get $candidate network c1]}]]
     dict set result cds_pf [format %.6g [expr {1e12 * [dict get $candidate cds]}]]
@@ -924,9 +1076,62 @@ proc talload::sweep::record {point design_file} {
         }
         dict set result $key [worst $figures max [join [lmap run $stress_runs {list $run $figure}]]]
     }
+    if {$topology eq "cascode"} {
+        set pairs {}
+        foreach {name sense limit unit runs} $bounds {
+            if {$name eq "cg_settle"} {
+                set pairs $runs
+            }
+        }
+        dict set result cg_settle_mv [format %.6g [worst $figures absmax $pairs]]
+    } else {
+        dict set result cg_settle_mv 0.0
+    }
     dict set result stack_cap_pf [format %.6g [dict get $figures stack_tt stack_cap_pf]]
+    dict set result on_stress_bound [expr {[dict exists $point on_stress_bound] ? [dict get $point on_stress_bound] : [on_bound $point]}]
+    if {![dict exists $point tolerance]} {
+        error "point [dict get $point id] has no tolerance runs"
+    }
+    set long [dict get $point tolerance]
+    dict set result pout_dbm_long_slow_hot [dict get $long main_slow_hot_1.0 main_pout_dbm]
+    dict set result amam_db_long_slow_hot [dict get $long amam_slow_hot main_amam_err_db]
+    dict set result amam_db_long_fast_cold [dict get $long amam_fast_cold main_amam_err_db]
     dict set result fails [dict keys [dict create {*}[dict get $point fails]]]
     return $result
+}
+
+# pads of the feed and downbond set along the macro edge, for the layout
+proc talload::sweep::write_placement {path candidate} {
+    set parts [dict get $candidate parts]
+    set order [dict get $parts wire_order]
+    if {$order eq "separate"} {
+        error "the point's feed and downbonds are separate arrays with no placement on the macro edge"
+    }
+    set placement [talload::bondwire::placement $order [dict get $parts feed_count] [dict get $parts ground_count] \
+        [dict get $candidate pitch] [dict get $candidate gap] [dict get $candidate edge]]
+    set pads {}
+    foreach pad [dict get $placement pads] {
+        lassign $pad role position
+        set length [dict get $parts [expr {$role eq "feed" ? "feed_length_mm" : "ground_length_mm"}]]
+        lappend pads [list $role [format %.4f $position] [format %.6g $length]]
+    }
+    set record [dict create order $order pitch_mm [dict get $candidate pitch] gap_mm [dict get $candidate gap] \
+        edge_mm [dict get $candidate edge] span_mm [format %.4f [dict get $placement span]] pads $pads \
+        loop_nh [format %.6g [expr {1e9 * [dict get $parts supply_inductance]}]]]
+    set out [open $path.tmp w]
+    puts $out "# written by talload netlist from the committed point, not edited by hand"
+    puts $out "# pads along the macro edge: role, position (mm), wire length (mm)"
+    close $out
+    talload::core::write $path.body $record
+    set in [open $path.body]
+    set body [::read $in]
+    close $in
+    file delete $path.body
+    set out [open $path.tmp a]
+    puts -nonewline $out $body
+    close $out
+    file rename -force $path.tmp $path
+    return $record
 }
 
 proc talload::sweep::write_point {path point design_file grid_file} {
@@ -970,7 +1175,7 @@ proc talload::sweep::read_point {path design_file} {
         if {![dict exists $point $key]} {
             error "$path: point key $key is missing"
         }
-        if {$key in {design topology point fails}} {
+        if {$key in {design topology point fails wire_order}} {
             continue
         }
         if {[catch {talload::core::finite "point key $key" [dict get $point $key]} message]} {
@@ -1041,10 +1246,30 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
             amam_db_fast_cold "AM-AM error at fast_cold (dB)"
             idle_decay "largest idle decay" vds_peak_1v1_v "peak V_DS at 1.1 V (V)" hv_vds_v "thick-oxide V_DS at 1.1 V (V)"
             hv_vgs_v "thick-oxide V_GS at 1.1 V (V)" hv_vgd_v "thick-oxide V_GD at 1.1 V (V)"
-            lv_stress_v "thin-oxide stress at 1.1 V (V)" stack_cap_pf "stack capacitance (pF)" cds_pf "C_DS (pF)"} {
+            lv_stress_v "thin-oxide stress at 1.1 V (V)" cg_settle_mv "common-gate node settling, largest (mV)"
+            stack_cap_pf "stack capacitance (pF)" cds_pf "C_DS (pF)"} {
             lappend lines [format "| %s | %.4g |" $label [dict get $record $name]]
         }
-        lappend lines ""
+        lappend lines "" "| Feed and downbond set | Value |" "|---|---|" \
+            "| order | [dict get $record wire_order] |" \
+            "| feed wires | [dict get $record feed_count] of [format %.4g [dict get $record feed_length_mm]] mm |" \
+            "| downbonds | [dict get $record downbond_count] of [format %.4g [dict get $record downbond_length]] mm |" \
+            "| gap between the groups (mm) | [dict get $record wire_gap] |" \
+            [format "| loop L (nH), R at f0 (ohm) | %.4g, %.4g |" [dict get $record loop_nh] [dict get $record loop_r_ohm]] \
+            [format "| R_E (ohm) | %.4g |" [dict get $record re]] ""
+        lappend lines "| Reported, gates nothing | Value |" "|---|---|" \
+            [format "| Pout at slow_hot, every wire 10 %% longer (dBm) | %.4g |" [dict get $record pout_dbm_long_slow_hot]] \
+            [format "| AM-AM at slow_hot, every wire 10 %% longer (dB) | %.4g |" [dict get $record amam_db_long_slow_hot]] \
+            [format "| AM-AM at fast_cold, every wire 10 %% longer (dB) | %.4g |" [dict get $record amam_db_long_fast_cold]] \
+            [format "| gate capacitor, %.4g pF behind %.4g ohm, MIM area (mm2) | %.4g |" [dict get $record cgate_pf] \
+                [dict get $record cgate_feed_r] [dict get $record cgate_area_mm2]] ""
+        if {[dict get $chosen topology] eq "cascode"} {
+            if {[dict get $record on_stress_bound]} {
+                lappend lines "The chosen point sits on the thin-oxide bound, because no point below it meets every bound." ""
+            } else {
+                lappend lines "The chosen point sits below the thin-oxide bound." ""
+            }
+        }
     } else {
         lappend lines "No point was chosen." ""
     }
@@ -1080,8 +1305,8 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
 
     lappend lines "" "## Every point" "" \
         "Stage 1 runs tt at 1.0 V and the stack capacitance, stage 2 adds slow_hot and fast_cold at 1.0 V and fast_cold at 1.1 V, and stage 3 adds tt and slow_hot at 1.1 V, AM-AM at every corner and idle at every corner and supply. A point is judged over every run of the stages it reached, so a bound whose runs are all in a later stage is not judged yet." "" \
-        "| Point | Topology | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | fast_cold (dBm) | fast_cold PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "| Point | Topology | Feed and downbond set | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | fast_cold (dBm) | fast_cold PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach point [dict get $result points] {
         set values [dict get $point values]
         set figures [dict get $point figures]
@@ -1096,13 +1321,25 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
             set cells {"" "" "" "" ""}
         }
         lassign $cells lv hv cgate padding cds
+        set re [dict get $values re]
+        set set ""
+        if {[dict exists $point candidate]} {
+            set re [format %.3f [dict get $point candidate re]]
+            set parts [dict get $point candidate parts]
+            set set [format "%s %d/%d, %.3g/%.3g mm, %.4g nH" [dict get $parts wire_order] \
+                [dict get $parts feed_count] [dict get $parts ground_count] [dict get $parts feed_length_mm] \
+                [dict get $parts ground_length_mm] [expr {1e9 * [dict get $parts supply_inductance]}]]
+            if {[dict get $parts wire_order] eq "apart"} {
+                append set [format ", gap %g mm" [dict get $point candidate gap]]
+            }
+        }
         if {[dict get $point failure] ne ""} {
             set fails "refused or failed: [dict get $point failure]"
         } else {
             set fails [join [dict keys [dict create {*}[dict get $point fails]]] ", "]
         }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
-            [dict get $point id] [dict get $point topology] [dict get $values re] $lv $hv \
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+            [dict get $point id] [dict get $point topology] $set $re $lv $hv \
             [dict get $values gate_peak] [dict get $values vb1] [{*}$get $values vbc] $cgate $padding \
             [dict get $values c1_ratio] [dict get $point stage] \
             [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
