@@ -1321,7 +1321,7 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
             set cells {"" "" "" "" ""}
         }
         lassign $cells lv hv cgate padding cds
-        set re [dict get $values re]
+        set re [{*}$get $values re]
         set set ""
         if {[dict exists $point candidate]} {
             set re [format %.3f [dict get $point candidate re]]
@@ -1340,8 +1340,8 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         }
         lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
             [dict get $point id] [dict get $point topology] $set $re $lv $hv \
-            [dict get $values gate_peak] [dict get $values vb1] [{*}$get $values vbc] $cgate $padding \
-            [dict get $values c1_ratio] [dict get $point stage] \
+            [{*}$get $values gate_peak] [{*}$get $values vb1] [{*}$get $values vbc] $cgate $padding \
+            [{*}$get $values c1_ratio] [dict get $point stage] \
             [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
             [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
             [cellvalue $figures main_fast_cold_1.0 main_pout_dbm %.2f] [cellvalue $figures main_fast_cold_1.0 main_pae_pct %.1f] \
