@@ -50,7 +50,7 @@ dict create \
          variables {
              re loop lv_fraction {0.05 0.06} hv_fraction {0.08 0.088 0.095}
              gate_peak {1.4 1.45 1.5} vb1 0.35 vbc {1.5 1.6} cgate_ratio {10 15 20}
-             padding_ratio {0.75 0.9} c1_ratio {0.8 0.9}
+             padding_ratio {0.8 0.9 1.0} c1_ratio {0.9 1.0}
              placement {
                  {wire_order apart wire_gap 1.0 feed_count 4 downbond_count 5 downbond_length 0.3}
                  {wire_order apart wire_gap 0.3 feed_count 4 downbond_count 5 downbond_length 0.3}

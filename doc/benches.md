@@ -15,13 +15,12 @@ The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss 
 
 ## Circuit
 
-Node 0 is the board. The cell's vss reaches it through the downbond array, so the supply loop of the DC feed closes through the downbonds, while the load, the drive and the on-macro banks return to vss as the probes and the driver will.
+Node 0 is the board. The cell's vss reaches it through the downbond array, so the supply loop of the DC feed closes through the downbonds, while the load, the drive and the on-macro banks return to vss as the probes and the driver will. The feed and the downbonds carry the same current in opposite directions, so they are modelled as one coupled set: `talload::bondwire::loop` places the pads along the macro edge in the design's order (wire_order side, apart by wire_gap, or interleaved, at wire_pitch), couples every pair by Grover's mutual inductance with every feed-to-downbond term negative, and `talload netlist` writes the set as the subcircuit `supply_loop` in `pa2g45_parts.spice`. The feed length is fit so that the loop equals L. The sweep's first three attempts keep the model they were run with (wire_order separate), a feed array and a downbond array with no coupling between them.
 
 | Part | Between | Model | pa2g45 value |
 |---|---|---|---|
 | VDD1 | vdd1, 0 | ideal source at `{vdd}` | 1.0 V, 1.1 V for the stress rows |
-| DC feed L | vdd1, main_drain | `bondwire1..3`, L less the downbonds | one wire of 0.940 mm, 0.940 nH, 0.184 ohm |
-| downbonds | vss, 0 | `bondwire3` | three wires of 0.3 mm at 0.1 mm pitch, 0.138 nH, 0.020 ohm |
+| DC feed and downbonds | vdd1, main_drain and vss, 0 | `supply_loop`, one coupled set in the design's placement, the feed length fit to L | one feed wire of 1.134 mm beside three downbonds of 0.3 mm at 0.1 mm pitch, loop 1.078 nH and 0.243 ohm |
 | L2 | main_drain, tank | `inductor_q`, Q 12 at f0, self-resonance 4 f0 | 1.213 nH, 0.217 pF of its own |
 | C2 bank | main_drain, tank | stand-in, C2 of eq. (5) less the L2 self-capacitance | 0.652 pF |
 | C1 bank | tank, vss | stand-in, eq. (3) | 1.427 pF |
