@@ -20,8 +20,8 @@ dict create \
     wire_diameter 25.0 \
     wire_pitch 0.1 \
     pad_edge 2.0 \
-    wire_order side \
-    wire_gap 0.1 \
+    wire_order apart \
+    wire_gap 1.0 \
     feed_count 1 \
     downbond_count 3 \
     downbond_length 0.3 \

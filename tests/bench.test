@@ -48,15 +48,17 @@ test bench-feed-less-downbonds {separate arrays: feed wire plus downbonds make L
             [dict get $parts supply_lines]]
 } -result {1 1 0.9401 1}
 
-test bench-coupled-side {one feed wire beside three downbonds: the loop of the set is L} -body {
+test bench-coupled-side {one feed wire beside three downbonds: the two branches of the set make L} -body {
     set parts [parts wire_order side]
     set lines [split [dict get $parts supply_lines] \n]
-    set couplings [lsearch -all -inline -regexp $lines {^K}]
-    set negative [lsearch -all -inline -regexp $couplings {^K\S+ Lfeed\S+ Ldown\S+ -}]
-    list [near [dict get $parts supply_inductance] [dict get $network l] 1e-5] \
-        [expr {[dict get $parts feed_length_mm] > 0.9401}] [llength $couplings] [llength $negative] \
+    set sum 0.0
+    foreach line [lsearch -all -inline -regexp $lines {^L}] {
+        set sum [expr {$sum + [lindex $line 3]}]
+    }
+    list [near [dict get $parts supply_inductance] [dict get $network l] 1e-5] [near $sum [dict get $network l] 1e-5] \
+        [expr {[dict get $parts feed_length_mm] > 0.9401}] [llength $lines] [lsearch -all -inline -regexp $lines {^K}] \
         [dict get $parts wire_order]
-} -result {1 1 6 3 side}
+} -result {1 1 1 4 {} side}
 
 test bench-coupled-longer {wire_scale lengthens every wire of the set after the fit} -body {
     set base [parts wire_order side]

@@ -419,7 +419,7 @@ proc loop {args} {
 
 test bondwire-loop-keys {loop returns the set, the pads, the matrix and the loop figures} -body {
     dict keys [loop]
-} -result {order feed_count feed_length downbond_count downbond_length pitch gap edge diameter f0 pads matrix inductance resistance q feed_r downbond_r shares}
+} -result {order feed_count feed_length downbond_count downbond_length pitch gap edge diameter f0 pads matrix inductance resistance q feed_r downbond_r shares feed_inductance downbond_inductance feed_resistance downbond_resistance}
 
 # one feed of 0.311 mm at 0 mm, downbonds of 0.3 mm at 0.1 and 0.2 mm: the 3x3 inverse by
 # cofactors, a = G11, b = G12 + G13, c = the sum of the downbond block, L = (a + c - 2b) / (ac - b^2)
@@ -721,6 +721,32 @@ test bondwire-lines-sign {only the K lines between a feed and a downbond are neg
 test bondwire-lines-missing {a loop without its matrix is refused} -body {
     talload::bondwire::loop_lines [dict remove [loop] matrix]
 } -returnCodes error -result {supply loop key matrix is missing}
+
+# the two branches of the benches
+test bondwire-branches-sum {the feed and downbond branches add up to the loop, L and R} -body {
+    set loop [talload::bondwire::loop [dict create order side feed_count 4 feed_length 0.311 downbond_count 5 \
+        downbond_length 0.3 pitch 0.1 gap 0.1 edge 2.0 diameter 25.0 f0 2.45e9]]
+    set lines [split [talload::bondwire::loop_branches $loop] \n]
+    set values [lmap line $lines {lindex $line 3}]
+    lassign $values feed_l feed_r down_l down_r
+    list [llength $lines] [near [expr {$feed_l + $down_l}] [dict get $loop inductance] 1e-7] \
+        [near [expr {$feed_r + $down_r}] [dict get $loop resistance] 1e-7] \
+        [expr {$down_l < 0.3e-9 / 5 * 2}] [lmap line $lines {lrange $line 0 2}]
+} -result {4 1 1 1 {{Lfeed vdd1 feed} {Rfeed feed main_drain} {Ldown vss down} {Rdown down ground}}}
+
+test bondwire-branches-negative {a branch without positive inductance is refused} -body {
+    talload::bondwire::loop_branches {feed_inductance 2e-10 downbond_inductance -1e-12
+        feed_resistance 0.02 downbond_resistance 0.01}
+} -returnCodes error -result {the downbond branch of the supply loop has -0.001 nH, so the set needs its coupled form}
+
+test bondwire-branches-missing {a loop without its branch figures is refused by name} -body {
+    talload::bondwire::loop_branches {feed_inductance 2e-10 downbond_inductance 1e-10 feed_resistance 0.02}
+} -returnCodes error -result {supply loop key downbond_resistance is missing}
+
+test bondwire-branches-garbled {a garbled branch figure is refused by name} -body {
+    talload::bondwire::loop_branches {feed_inductance 2e-10 downbond_inductance 1nH
+        feed_resistance 0.02 downbond_resistance 0.01}
+} -returnCodes error -match glob -result {supply loop downbond_inductance*}
 
 # design keys
 set design [talload::core::read [file join $root designs pa2g45.tcl]]

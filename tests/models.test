@@ -163,6 +163,45 @@ foreach {name change} {
     } -result ok
 }
 
+# the two branches of the benches against the coupled set: loop and downbond voltage
+foreach {name change} {
+    side        {}
+    switch-cell {feed_count 1 downbond_count 3 feed_length 1.1337}
+    apart-far   {order apart feed_length 0.3 gap 1.0}
+    interleaved {order interleaved}
+} {
+    test models-branches-$name "supply loop $name: the two branches give the coupled set's loop and downbond voltage" -body {
+        set loop [talload::bondwire::loop [dict merge $loop_base $change]]
+        set values [dict create loop_lines [talload::bondwire::loop_lines $loop] \
+            branch_lines [talload::bondwire::loop_branches $loop] f0 [format %.10g $f0]]
+        set figures [run branches_$name supply_branches_ac.sp $values \
+            {coupled_real coupled_imag branches_real branches_imag
+             coupled_down_real coupled_down_imag branches_down_real branches_down_imag}]
+        set wrong {}
+        foreach {part tolerance} {imag 1e-4 down_imag 1e-4 real 1e-2} {
+            set coupled [dict get $figures coupled_$part]
+            set branches [dict get $figures branches_$part]
+            if {![near $branches $coupled $tolerance]} {
+                lappend wrong [format "%s %.6g against %.6g" $part $branches $coupled]
+            }
+        }
+
+        # the split of R between the groups is by squared current shares, which misses
+        # the resistance that the mutual couples across; seen up to 1.3 mohm
+        set coupled [dict get $figures coupled_down_real]
+        set branches [dict get $figures branches_down_real]
+        if {abs($branches - $coupled) > 2e-3} {
+            lappend wrong [format "down_real %.6g against %.6g ohm" $branches $coupled]
+        }
+        if {[llength $wrong]} {
+            error [join $wrong ", "]
+        }
+        set w0 [expr {2.0 * acos(-1) * $f0}]
+        list [near [expr {[dict get $figures branches_down_imag] / $w0}] [dict get $loop downbond_inductance] 1e-4] \
+            [near [expr {[dict get $figures branches_imag] / $w0}] [dict get $loop inductance] 1e-4]
+    } -result {1 1}
+}
+
 # with R the Tcl figures hold to first order in 1/Q, here Q is near 90
 test models-loop-resistance {supply loop side by side with R: ngspice agrees with the Tcl loop R within 1 %} -body {
     set loop [talload::bondwire::loop $loop_base]

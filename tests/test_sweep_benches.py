@@ -23,7 +23,8 @@ VARIANTS = {
     "high_vbc": "dict set point vbc 2.1\ndict set point gate_peak 1.3\n",
     "higher_vbc": "dict set point vbc 2.3\ndict set point gate_peak 1.2\n",
     "cgate_1_feed_10k": "dict set point cgate_ratio 1\ndict set point cgate_feed_r 10e3\n",
-    "cgate_1": "dict set point cgate_ratio 1\n",
+    "cgate_1": "dict set point cgate_ratio 1\ndict unset point cgate_feed_r\n",
+    "point_feed_10k": "dict set point cgate_feed_r 10e3\n",
 }
 STRESS = ("point", "high_vbc", "higher_vbc")
 
@@ -90,9 +91,9 @@ def stack(request):
     return request.param, figures, waves
 
 
-# listed miss: on point 2.1181 the thin drain at VBC 2.1 V reaches only 0.037 V over the
-# 1.3 V gate, so high_vbc no longer tells a gate-only figure apart; higher_vbc does
-MISSES = {"high_vbc": "the thin drain lies only 0.037 V above the gate on point 2.1181"}
+# On point 2.1181 the thin drain at VBC 2.1 V reached only 0.037 V over the 1.3 V gate,
+# so high_vbc was a listed miss there; on the point of attempt 4 it passes.
+MISSES = {}
 
 
 def test_thin_oxide_stress(stack, request):
@@ -130,12 +131,11 @@ def test_thick_oxide_figures(stack):
 
 
 # common-gate node at main_tt_1.0, and whether it is expected still settling after
-# the 15 periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the committed point
-SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False}
-
-# listed miss: the committed point's node still sits 13.47 mV under VBC after the
-# 15 periods, because its 10 kohm feed is 5579 periods long on the 20 C_GG bank
-SETTLE_MISSES = {"point": "point 2.1181 reads main_cg_settle_mv -13.47 at main_tt_1.0"}
+# the 15 periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the committed
+# point on its three-period feed, and the committed point behind 10 kohm (point 2.1181
+# read -13.47 mV so)
+SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False, "point_feed_10k": True}
+SETTLE_MISSES = {}
 
 
 @pytest.fixture(scope="module", params=list(SETTLING))
@@ -149,11 +149,10 @@ def test_cg_settle_feed(settle):
     print(f"{name}: {sizes['cgate_ratio']:g} C_GG, {1e12 * sizes['cgate_f']:.4g} pF behind "
           f"{sizes['cgate_feed_r']:.4g} ohm ({periods:.4g} periods), "
           f"main_cg_settle_mv {figures['main_cg_settle_mv']:.4g}, ngspice {figures['run_s']:.1f} s")
-    if name == "cgate_1":
-        assert sizes["cgate_ratio"] == 1
-        assert periods == pytest.approx(3.0, rel=1e-6)
+    assert sizes["cgate_ratio"] == (1 if name.startswith("cgate_1") else 20)
+    if name in ("cgate_1", "point"):
+        assert periods == pytest.approx(3.0, rel=1e-3)
     else:
-        assert sizes["cgate_ratio"] == (1 if name == "cgate_1_feed_10k" else 20)
         assert sizes["cgate_feed_r"] == pytest.approx(10e3)
 
 

@@ -155,5 +155,5 @@ proc talload::bench::supply {design l f0} {
         feed_count $feed_count feed_length_mm [dict get $loop feed_length] \
         ground_count $downbond_count ground_length_mm [dict get $loop downbond_length] \
         supply_inductance [dict get $loop inductance] supply_resistance [dict get $loop resistance] \
-        supply_lines [talload::bondwire::loop_lines $loop]
+        supply_lines [talload::bondwire::loop_branches $loop]
 }

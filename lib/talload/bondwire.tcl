@@ -416,7 +416,45 @@ proc talload::bondwire::loop {set} {
         pitch $pitch gap [dict get $place gap] edge [dict get $place edge] \
         diameter $diameter f0 $f0 pads $pads matrix $matrix inductance $inductance \
         resistance $resistance q [expr {2.0 * acos(-1) * $f0 * $inductance / $resistance}] \
-        feed_r $feed_r downbond_r $downbond_r shares $shares
+        feed_r $feed_r downbond_r $downbond_r shares $shares \
+        feed_inductance $feed_voltage downbond_inductance $downbond_voltage \
+        feed_resistance [group_resistance $pads $shares feed $feed_r] \
+        downbond_resistance [group_resistance $pads $shares downbond $downbond_r]
+}
+
+# The set as one branch for the feed and one for the downbonds, each with its group's own
+# inductance plus the mutual between the groups. This is exact while the loop current is
+# the only current in both groups, as in the benches, where nothing else reaches the
+# board. A K line between the groups stopped ngspice's KLU at the first step on the
+# extracted switch cell ("Timestep too small"), so the benches take this form.
+proc talload::bondwire::loop_branches {loop} {
+    foreach key {feed_inductance downbond_inductance feed_resistance downbond_resistance} {
+        if {![dict exists $loop $key]} {
+            error "supply loop key $key is missing"
+        }
+        set $key [talload::core::finite "supply loop $key" [dict get $loop $key]]
+    }
+    foreach group {feed downbond} {
+        if {[set ${group}_inductance] <= 0.0} {
+            error [format "the %s branch of the supply loop has %.4g nH, so the set needs its coupled form" \
+                $group [expr {[set ${group}_inductance] * 1e9}]]
+        }
+    }
+    join [list \
+        [format "Lfeed vdd1 feed %.8g" $feed_inductance] \
+        [format "Rfeed feed main_drain %.8g" $feed_resistance] \
+        [format "Ldown vss down %.8g" $downbond_inductance] \
+        [format "Rdown down ground %.8g" $downbond_resistance]] \n
+}
+
+proc talload::bondwire::group_resistance {pads shares role each} {
+    set sum 0.0
+    foreach pad $pads share $shares {
+        if {[lindex $pad 0] eq $role} {
+            set sum [expr {$sum + $each * $share * $share}]
+        }
+    }
+    return $sum
 }
 
 # bisection on the feed length, the loop inductance rises with it
