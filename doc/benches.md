@@ -15,12 +15,12 @@ The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss 
 
 ## Circuit
 
-Node 0 is the board. The cell's vss reaches it through the downbond array, so the supply loop of the DC feed closes through the downbonds, while the load, the drive and the on-macro banks return to vss as the probes and the driver will. The feed and the downbonds carry the same current in opposite directions, so they are modelled as one coupled set: `talload::bondwire::loop` places the pads along the macro edge in the design's order (wire_order side, apart by wire_gap, or interleaved, at wire_pitch), couples every pair by Grover's mutual inductance with every feed-to-downbond term negative, and `talload netlist` writes the set as the subcircuit `supply_loop` in `pa2g45_parts.spice`. The feed length is fit so that the loop equals L. The sweep's first three attempts keep the model they were run with (wire_order separate), a feed array and a downbond array with no coupling between them.
+Node 0 is the board. The cell's vss reaches it through the downbond array, so the supply loop of the DC feed closes through the downbonds, while the load, the drive and the on-macro banks return to vss as the probes and the driver will. The feed and the downbonds carry the same current in opposite directions, so they are modelled as one coupled set: `talload::bondwire::loop` places the pads along the macro edge in the design's order (wire_order side, apart by wire_gap, or interleaved, at wire_pitch), couples every pair by Grover's mutual inductance with every feed-to-downbond term negative, and `talload netlist` writes the set as the subcircuit `supply_loop` in `pa2g45_parts.spice`. The feed length is fit so that the loop equals L. The subcircuit holds one branch for the feed and one for the downbonds, each with its group's own inductance plus the mutual inductance between the groups and its share of the loop R. This is exact while the loop current is the only current in both groups, as here, where nothing but the feed and the downbonds reaches the board. The per-wire form with a K line for every pair (`talload::bondwire::loop_lines`) stopped the AM-AM bench at its first time step on the extracted switch cell with KLU ("Timestep too small"), while the two branches run. `tests/models.test` compares the two forms in ngspice AC: the loop and the downbond voltage agree within 0.01 % in their imaginary parts, and the downbond branch's R within 2 mohm. The sweep's first three attempts keep the model they were run with (wire_order separate), a feed array and a downbond array with no coupling between them.
 
 | Part | Between | Model | pa2g45 value |
 |---|---|---|---|
 | VDD1 | vdd1, 0 | ideal source at `{vdd}` | 1.0 V, 1.1 V for the stress rows |
-| DC feed and downbonds | vdd1, main_drain and vss, 0 | `supply_loop`, one coupled set in the design's placement, the feed length fit to L | one feed wire of 1.134 mm beside three downbonds of 0.3 mm at 0.1 mm pitch, loop 1.078 nH and 0.243 ohm |
+| DC feed and downbonds | vdd1, main_drain and vss, 0 | `supply_loop`, one coupled set in the design's placement, the feed length fit to L | one feed wire of 0.991 mm 1.0 mm apart from three downbonds of 0.3 mm at 0.1 mm pitch, loop 1.078 nH and 0.213 ohm, 0.965 nH in the feed branch and 0.113 nH in the downbond branch |
 | L2 | main_drain, tank | `inductor_q`, Q 12 at f0, self-resonance 4 f0 | 1.213 nH, 0.217 pF of its own |
 | C2 bank | main_drain, tank | stand-in, C2 of eq. (5) less the L2 self-capacitance | 0.652 pF |
 | C1 bank | tank, vss | stand-in, eq. (3) | 1.427 pF |
@@ -41,15 +41,24 @@ The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316,
 
 The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid.
 
-The sweep's schematic of point 2.1181 at main_tt_1.0 reads (run at commit 169f549, about 0.6 s of ngspice each):
+The sweep's schematic of point 2.1181 at main_tt_1.0 read (run at commit 169f549, about 0.6 s of ngspice each):
 
 | Gate capacitor | Feed | Feed time constant | main_cg_settle_mv |
 |---|---|---|---|
-| 20 C_GG (227.7 pF), the committed point | 10 kohm | 5579 periods | -13.47 |
+| 20 C_GG (227.7 pF), point 2.1181 | 10 kohm | 5579 periods | -13.47 |
 | 1 C_GG (11.39 pF), cgate_feed_r 10e3 | 10 kohm | 279 periods | -107.4 |
 | 1 C_GG (11.39 pF) | 107.5 ohm | 3 periods | 2.886 |
 
-`tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it and the other two must stay within it. The committed point misses, and its case is kept as a listed miss. The AM-AM bench on the committed point at fast_cold reads main_amam_cg_settle_mv -16.34 mV, at the full supply.
+The AM-AM bench on point 2.1181 at fast_cold read main_amam_cg_settle_mv -16.34 mV, at the full supply. The sweep therefore feeds the capacitor for a time constant of three periods at every ratio (`doc/main_stage.md`). On the committed point 4.2262 at main_tt_1.0 (`pytest tests/test_sweep_benches.py` on the tree of the commit that carries this table):
+
+| Gate capacitor | Feed | Feed time constant | main_cg_settle_mv |
+|---|---|---|---|
+| 20 C_GG (362.1 pF), the committed point | 3.381 ohm | 3 periods | 0.90 |
+| 20 C_GG (362.1 pF) | 10 kohm | 8872 periods | -8.42 |
+| 1 C_GG (18.1 pF), cgate_feed_r 10e3 | 10 kohm | 444 periods | -98.1 |
+| 1 C_GG (18.1 pF) | 67.65 ohm | 3 periods | 7.02 |
+
+`tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it, and the two points on the three-period feed must stay within it. The committed point behind 10 kohm is expected to exceed it, as point 2.1181 did, but reads -8.42 mV at tt, so that case is kept as a listed miss.
 
 The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off, from an operating point at time zero in which main_bias already holds VBC (the 10 kohm feed would need microseconds to charge the common-gate device's gate capacitor), and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
 

@@ -11,18 +11,21 @@ The main stage switches the class-E drain of `pa2g45` at 2.45 GHz from VDD1 = 1.
 | main_hv_vgs | main.main_hv_vgs_v | at most 3.1 V | every corner, VDD1 = 1.1 V |
 | main_hv_vgd | main.main_hv_vgd_v | at most 3.3 V | every corner, VDD1 = 1.1 V |
 | main_lv_stress | main.main_lv_stress_v | at most 1.5 V | every corner, VDD1 = 1.1 V |
+| main_cg_settle, main_amam_cg_settle | main.main_cg_settle_mv, main_amam.main_amam_cg_settle_mv | within 10 mV either side | every corner, the main bench at VDD1 = 1.0 and 1.1 V |
 | idle_decay | idle.idle_decay | at most 0.1 | every corner, VDD1 = 1.0 and 1.1 V |
 | main_pout_fft_err, main_pae_int_err | from `benches/main_post.py` | at most 0.2 dB, 1 % point | every corner |
 
-The main stage is chosen from a record of three attempts: the single thick-oxide switch, the cascode with R_E, widths, drive and biases swept, and the cascode with a finite gate capacitor on its common-gate device. `make sweep` runs all three on the schematic (`doc/main_stage_sweep.md`, written by the sweep) and commits the chosen point as `designs/pa2g45.point.tcl`. Until the cascode is laid out, CI keeps building the drawn switch cell of attempt 1, so the rows above measure that cell. A row that the built cell misses stays in `signoff/pending` with the figure seen.
+The main stage is chosen from a record of four attempts: the single thick-oxide switch, the cascode with R_E, widths, drive and biases swept, the cascode with a finite gate capacitor on its common-gate device, and the cascode with the DC feed and the downbonds as one coupled set of up to eight wires each. `make sweep` runs all four on the schematic (`doc/main_stage_sweep.md`, written by the sweep) and commits the chosen point as `designs/pa2g45.point.tcl`. Until the cascode is laid out, CI keeps building the drawn switch cell of attempt 1, so the rows above measure that cell. A row that the built cell misses stays in `signoff/pending` with the figure seen.
 
 ## The sweep
 
-Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold and at fast_cold and 1.1 V, and the finalists through the other 1.1 V runs, AM-AM at every corner and idle at every corner at 1.0 and 1.1 V. Each bound is that of its main row above and is judged at every corner at which signoff judges the row: Pout, PAE and AM-AM at every corner at 1.0 V, the peak V_DS and the stress figures at every corner at 1.1 V, and idle at every corner at both supplies, plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). A point is judged over every run of the stages it reached, so a failure at tt in the first stage still counts at the last. The point with the highest worst-corner PAE that meets every bound is chosen. When none does, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE.
+Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the placement of its feed and downbond wires, the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold and at fast_cold and 1.1 V, and the finalists through the other 1.1 V runs, AM-AM at every corner and idle at every corner at 1.0 and 1.1 V. Each bound is that of its main row above and is judged at every corner at which signoff judges the row: Pout, PAE and AM-AM at every corner at 1.0 V, the peak V_DS and the stress figures at every corner at 1.1 V, and idle at every corner at both supplies, the common-gate node within 10 mV of VBC in every main and AM-AM run of a cascode, plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). A point is judged over every run of the stages it reached, so a failure at tt in the first stage still counts at the last. The point with the highest worst-corner PAE that meets every bound is chosen, unless its thin-oxide stress sits on the 1.5 V bound (within 5 mV). Such a point is chosen only where no point below the bound meets every bound, and the record says which. When no point meets every bound, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE. The chosen point is then run once more at slow_hot, and through the AM-AM bench at slow_hot and fast_cold, with every wire of its set 10 % longer. Those figures are reported and gate nothing.
 
-The committed run (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831) made 6672 ngspice runs of the 8000 allowed in the Makefile, on 5 workers, in 13.3 minutes and 1.08 core-hours. The figures below come from that run unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
+The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.4 ohm for the 362 pF of the chosen point, 19 times the capacitor's impedance at f0), so that the node settles within the benches' 15 periods. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
 
-The DC feed sets a floor on R_E that the plan's search did not have. The feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep therefore refuses R_E below that with the feed wire named.
+The committed run (`make sweep SWEEP_WORKERS=7` on a clean clone of commit f273c34) made 15315 ngspice runs of the 15500 allowed in the Makefile, on 7 workers, in 21.6 minutes and 2.25 core-hours. It reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in this run, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
+
+The DC feed sets a floor on R_E that the plan's search did not have. In attempts 1 to 3 the feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, with no coupling between the two arrays, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep refuses R_E below that with the feed wire named. In attempt 4 the feed and the downbonds are one coupled set (`doc/benches.md`), and R_E follows the loop of its placement (R_E loop, every wire of the downbonds' length).
 
 ## Attempt 1: single thick-oxide switch
 
@@ -62,6 +65,8 @@ The FFT and integrated cross-checks agree with the bench within 0.0004 dB and 0.
 
 The single switch fails the bounds that the plan expected. The drive reaches the load through C_GD (the device's and 132 fF of gate-to-drain wiring), so the output at VDD1 = 0 lies only 12.8 dB under full power at tt and AM-AM misses by 2.7 to 4.0 dB. The gate's mean is held at VB1, so the gate sits near -0.66 V while the drain peaks and V_GD passes 3.3 V at every corner at 1.1 V. Pout is short at every corner: the conduction angle of 38 % and the switch losses leave 13.1 dBm at tt of a 17.8 dBm lossless design. With VB1 below threshold the idle stage carries 37 to 60 uA and its ringing dies out.
 
+The benches now close the DC feed through the feed and downbond set of the design file, one 0.991 mm feed wire 1.0 mm apart from three 0.3 mm downbonds (`doc/benches.md`), in place of the two uncoupled arrays of the table above. `signoff run` on the tree of commit f273c34 gives 13.10, 12.65 and 13.59 dBm, 37.86, 35.12 and 40.69 % PAE and 4.06, 4.75 and 3.38 dB of AM-AM error at tt, slow_hot and fast_cold, a peak V_DS of 3.21 V and V_GD of 3.81 V at fast_cold and 1.1 V. With the feed pad beside the downbonds instead (wire_order side, every pair of wires coupled in the netlist), `make test` on the tree of commit a9b1098 gave 34.71 % at slow_hot, under the 35 % row. On the schematic at slow_hot the placements give 39.81 % (side), 40.17 % (1.0 mm apart) and 40.28 % (uncoupled arrays), so the design file states the chosen point's order, 1.0 mm apart.
+
 `signoff sim signoff/pa2g45.toml BENCH --schematic` on the same commit gives the schematic's figures. The worst values are 12.72 dBm of Pout and 40.28 % PAE at slow_hot, 5.53 dB of AM-AM error at slow_hot and 3.88 V of V_GD at fast_cold. The layout therefore costs 0.07 dB of Pout and 5 points of PAE, most of it in the gate drive.
 
 Before the gate straps of 6716f8d the extracted gate had 2.24 ohm at f0 against 0.32 ohm in the schematic, and the gate drive took 19.4 mW against 6.3 mW, so the extracted PAE at tt was 5.3 % (`decks/study/main_convergence.sh` on commit 46fb4c9, `doc/benches.md`). The straps bring the extracted gate to 0.62 ohm. The cascode will draw its thin-oxide gate with the same straps.
@@ -81,7 +86,7 @@ Point 2.002 fails three bounds: VB1 0.4 V is above the project's thin-oxide thre
 
 ## Attempt 2: cascode with R_E, widths, drive and biases swept
 
-The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, thick-oxide fractions 0.075 to 0.105, peaks of 1.4, 1.45 and 1.48 V, VB1 0.3 and 0.35 V, VBC 1.5 to 1.7 V, padding at 0.6 and 0.8 of C_DS and C1 at 0.65 to 0.8 of eq. (3), with the gate capacitor at 20 C_GG as decoupling (2592 points), after the four listed points of the reproduction and of the frontier below. Its best point 2.1181 is the best of all three attempts:
+The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, thick-oxide fractions 0.075 to 0.105, peaks of 1.4, 1.45 and 1.48 V, VB1 0.3 and 0.35 V, VBC 1.5 to 1.7 V, padding at 0.6 and 0.8 of C_DS and C1 at 0.65 to 0.8 of eq. (3), with the gate capacitor at 20 C_GG as decoupling (2592 points), after the four listed points of the reproduction and of the frontier below. Its best point in the run on 22c4831, 2.1181, was the best of attempts 1 to 3:
 
 | Variable | Value |
 |---|---|
@@ -107,16 +112,70 @@ The grid crosses R_E 5.8 and 6.2 ohm, thin-oxide Ron fractions 0.03 to 0.045, th
 
 The output at VDD1 = 0 is -9.6 dBm at tt, the idle decay is at most 9.1e-7, and the stack holds 7.44 pF against 7.67 pF of C_DS. The point fails two bounds: Pout at slow_hot, 0.57 dB short, and AM-AM, which it misses at tt (0.871 dB) and at fast_cold (1.063 dB), in both cases at VDD1 = 0.316 V, where Pout falls under the square law. The gate capacitor of 227.7 pF takes about 0.15 mm2 of MIM, which the area row must carry.
 
+In the committed run every point of attempt 2 fails the settling bound, because its 10 kohm feed leaves the common-gate node more than 10 mV off VBC (2.1181 reads -13.5 mV at tt and stops after the first stage). The best point of the attempt is then 2.2368 (R_E 6.2 ohm, VBC 1.5 V, a 1.48 V peak), which fails Pout (14.90 dBm at slow_hot), AM-AM (0.827 dB) and settling.
+
 Point 2.1113 of the earlier run has the same devices, VBC and gate capacitor with a 1.4 V peak, 0.8 of C_DS of padding and C1 at 0.7. It also fails Pout (14.88 dBm) and AM-AM (0.699, 0.429 and 0.876 dB at tt, slow_hot and fast_cold), and loses the tie on worst-corner PAE (41.60 % against 42.25 %). Its AM-AM miss is the smaller one, 0.18 dB against 0.36 dB, which the rule of the sweep does not weigh.
 
-Pout and the stack capacitance are not met together anywhere in the record. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the record holds them, 2.003 (15.50 dBm, 8.48 pF, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF). Both also miss AM-AM at fast_cold (0.864 and 0.899 dB), so they fail two bounds, as 2.1181 does, and lose the tie on worst-corner PAE. Among the finalists whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
+Pout and the stack capacitance are not met together anywhere in attempts 1 to 3. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the record holds them, 2.003 (15.50 dBm, 8.48 pF, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF). Both also miss AM-AM at fast_cold (0.864 and 0.899 dB), so they fail two bounds, as 2.1181 does, and lose the tie on worst-corner PAE. Among the finalists whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
 
-AM-AM is the other bound that no point meets: all 48 cascode finalists of attempts 2 and 3 miss it at some corner. At tt and fast_cold their largest error sits mostly at VDD1 = 0.316 V, where Pout falls under the square law, and at slow_hot about half of them sit at 0.178 V, where it lies above it. Judged at tt and slow_hot alone, eight finalists met it. fast_cold is the worst corner of every finalist of attempt 2 (0.81 to 1.17 dB), and slow_hot that of every finalist of attempt 3 (0.79 to 1.20 dB). The smallest worst-corner error of the record is 0.790 dB (3.141, at slow_hot), and the smallest of attempt 2 is 0.812 dB (2.1299, at fast_cold).
+AM-AM is the other bound that no point of attempts 1 to 3 meets: all 48 cascode finalists of attempts 2 and 3 miss it at some corner. At tt and fast_cold their largest error sits mostly at VDD1 = 0.316 V, where Pout falls under the square law, and at slow_hot about half of them sit at 0.178 V, where it lies above it. Judged at tt and slow_hot alone, eight finalists met it. fast_cold is the worst corner of every finalist of attempt 2 (0.81 to 1.17 dB), and slow_hot that of every finalist of attempt 3 (0.79 to 1.20 dB). The smallest worst-corner error of attempts 1 to 3 is 0.790 dB (3.141, at slow_hot), and the smallest of attempt 2 is 0.812 dB (2.1299, at fast_cold).
 
 ## Attempt 3: cascode with a finite gate capacitor
 
-The grid crosses R_E 5.8 and 6.2 ohm, the two narrower Ron fractions of each device, a 1.45 V peak, VB1 0.35 V, VBC 1.5 and 1.6 V, the gate capacitor at 1, 2 and 4 C_GG, padding at 0.6 to 1.0 of C_DS and C1 at 0.7 and 0.8 (288 points). Its best point 3.285 (R_E 6.2 ohm, 1472 thin and 1168 thick fingers, VBC 1.6 V, 42.6 pF, 5.74 pF of padding, C1 at 0.7) gives 14.45 dBm and 40.43 % at slow_hot and 15.13 dBm and 45.07 % at tt, with AM-AM errors of 0.45, 0.81 and 0.69 dB at tt, slow_hot and fast_cold. It fails Pout and AM-AM. No point of attempt 3 passes 14.91 dBm at slow_hot. Against the same devices and VBC with the decoupled gate of attempt 2, the finite capacitor moves the stack capacitance by 0.17 pF at most, in either direction, so it does not move the frontier of attempt 2.
+The grid crosses R_E 5.8 and 6.2 ohm, the two narrower Ron fractions of each device, a 1.45 V peak, VB1 0.35 V, VBC 1.5 and 1.6 V, the gate capacitor at 1, 2 and 4 C_GG, padding at 0.6 to 1.0 of C_DS and C1 at 0.7 and 0.8 (288 points). Its best point 3.285 (R_E 6.2 ohm, 1472 thin and 1168 thick fingers, VBC 1.6 V, 42.6 pF, 5.74 pF of padding, C1 at 0.7) gives 14.45 dBm and 40.43 % at slow_hot and 15.13 dBm and 45.07 % at tt, with AM-AM errors of 0.45, 0.81 and 0.69 dB at tt, slow_hot and fast_cold. It fails Pout and AM-AM. No point of attempt 3 passes 14.91 dBm at slow_hot. Against the same devices and VBC with the decoupled gate of attempt 2, the finite capacitor moves the stack capacitance by 0.17 pF at most, in either direction, so it does not move the frontier of attempt 2. In the committed run 3.285 is still the best point of attempt 3, and it also fails the settling bound (-56.5 mV behind its 10 kohm feed).
+
+## Attempt 4: cascode with the feed and downbonds as one coupled set
+
+With the feed and the downbonds coupled, four feed and five downbond wires of 0.3 mm make a loop of 0.163 nH side by side and 0.196 nH 1.0 mm apart, against 0.214 nH for the two arrays taken apart (`tests/bondwire.test`). The loop falls below the 0.276 nH of attempts 1 to 3, so R_E reaches 3.8 to 4.9 ohm and C1, the padding and the widths grow with it. The attempt starts from the four points of a study of the plan, listed as 4.001 to 4.004, all at VB1 0.35 V, VBC 1.6 V, C1 and padding at 0.9, a thick-oxide Ron fraction of 0.088 and a thin-oxide fraction of 0.06, and the gate capacitor at 20 C_GG. The sweep's model and benches reproduce the study within 0.02 dB and 0.1 point at slow_hot:
+
+| Point | Placement (0.1 mm pitch) | Loop (nH) | R_E (ohm) | Pout at slow_hot (dBm) | PAE at slow_hot (%) | AM-AM tt / slow_hot / fast_cold (dB) | Study |
+|---|---|---|---|---|---|---|---|
+| 4.001 | four feed and five downbond pads 1.0 mm apart, 0.3 mm wires | 0.1955 | 4.11 | 16.34 | 37.1 | 0.43 / 0.59 / 0.67 | 16.32 dBm, 37.2 %, 0.42 / 0.61 / 0.66 dB |
+| 4.002 | the same at a 1.45 V peak | 0.1955 | 4.11 | 16.25 | 36.9 | 0.42 / 0.61 / 0.65 | 16.23 dBm, 36.9 %, 0.40 / 0.63 / 0.64 dB |
+| 4.003 | four feed beside five downbond pads, 0.4 mm wires | 0.2152 | 4.53 | 15.96 | 37.2 | 0.40 / 0.62 / 0.64 | 15.94 dBm, 37.2 %, 0.39 / 0.65 / 0.63 dB |
+| 4.004 | four feed and five downbond pads 0.3 mm apart, 0.3 mm wires | 0.1790 | 3.77 | 16.63 | 36.6 | 0.45 / 0.57 / 0.68 | 16.62 dBm, 36.7 %, 0.43 / 0.59 / 0.67 dB |
+
+All four meet every bound at every corner. A fifth listed point, eight feed and eight downbond pads 1.0 mm apart, is refused because the set spans 2.5 mm of the 2.0 mm pad edge of the design file.
+
+The grid crosses six placements (four feed and five downbonds 1.0 and 0.3 mm apart and four and five side by side at 0.4 mm, four and four 1.0 mm apart, three and four side by side, and two feed interleaved with three downbonds at 0.4 mm, R_E 3.77 to 4.86 ohm), thin-oxide Ron fractions 0.05 and 0.06, thick-oxide fractions 0.08, 0.088 and 0.095, peaks of 1.4, 1.45 and 1.5 V, VBC 1.5 and 1.6 V, the gate capacitor at 10, 15 and 20 C_GG, padding at 0.8 to 1.0 of C_DS and C1 at 0.9 and 1.0 of eq. (3) (3888 points). A first run of this attempt had C1 at 0.8 and 0.9 and padding at 0.75 and 0.9 (`make sweep` on a clean clone of commit ef22a5f, not committed). Its first stage ranks by PAE at tt, where C1 at 0.8 is better, so all 40 grid finalists had C1 at 0.8 and every one missed AM-AM at fast_cold (0.76 to 1.03 dB). The committed grid therefore holds C1 at 0.9 and above. Of its 40 grid finalists, 18 meet every bound, all at C1 0.9, and 22 miss AM-AM. Of the 18, 13 have a 1.5 V peak and sit on the thin-oxide bound.
 
 ## The design
 
-No point meets every bound, and none fails fewer than two. Point 2.1181 fails two (Pout at slow_hot and AM-AM) with the highest worst-corner PAE, so it is the design, and `talload netlist` writes it as `build/pa2g45/pa2g45_main.spice`. The Pout and AM-AM rows stay on `signoff/pending` with their best figures on the schematic: 14.93 dBm at slow_hot for the chosen point (15.50 dBm for 2.003, whose stack exceeds C_DS), and a worst-corner AM-AM error of 1.063 dB for the chosen point (0.790 dB is the smallest of the record). The three attempts are recorded here. With the bond-wire feed and downbond array of the design file, the main-stage Pout bound at slow_hot and the AM-AM bound at every corner are therefore named out of reach on the schematic, at 0.57 dB and 0.36 dB short for the chosen point.
+Point 4.2262 of attempt 4 is the design. It meets every bound at every corner with its thin-oxide stress at 1.45 V, below the bound. The point with the highest worst-corner PAE, 4.2442 (37.39 %), has a 1.5 V peak and sits on the thin-oxide bound, so the choice passes over it to the best point below the bound (37.34 %). `talload netlist` writes the point as `build/pa2g45/pa2g45_main.spice` and its pads as `build/pa2g45/placement.tcl`.
+
+| Variable | Value |
+|---|---|
+| feed and downbond set | four feed and five downbond wires of 0.3 mm, the two groups 1.0 mm apart at 0.1 mm pitch, 1.8 mm of the 2.0 mm pad edge, loop 0.1955 nH and 0.027 ohm at f0 |
+| R_E, Pout_design | 4.112 ohm, 332 mW |
+| thin-oxide switch | 1664 sg13_lv_nmos fingers of 2 um at 0.13 um (Ron fraction 0.06 at ss) |
+| common-gate device | 1984 sg13_hv_nmos fingers of 5 um at 0.45 um (Ron fraction 0.08 at ss) |
+| VBC, gate capacitor | 1.5 V through 3.38 ohm of rhigh, 362.1 pF (20 C_GG) |
+| drive | VB1 0.35 V, peak 1.45 V |
+| padding, C1 | 10.83 pF (1.0 of C_DS), 3.91 pF (0.9 of eq. (3)) |
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Pout (dBm) | 16.93 | 16.12 | 17.62 |
+| PAE (%) | 41.04 | 37.34 | 44.20 |
+| drain efficiency (%) | 44.45 | 41.06 | 47.43 |
+| gate drive power (mW) | 3.78 | 3.70 | 3.94 |
+| V_DS at turn-on (V) | 0.86 | 0.97 | 0.77 |
+| AM-AM error (dB) | 0.418 | 0.593 | 0.699 |
+| Pout at VDD1 = 0 (dBm) | -10.2 | -10.2 | -10.1 |
+| peak V_DS at 1.1 V (V) | 2.23 | 2.08 | 2.38 |
+| thick-oxide V_GD at 1.1 V (V) | 1.34 | 1.30 | 1.36 |
+| thin-oxide stress at 1.1 V (V) | 1.45 | 1.45 | 1.45 |
+| common-gate settling, main at 1.0 / 1.1 V (mV) | 0.90 / 0.96 | 0.76 / 0.76 | 0.44 / 0.47 |
+| common-gate settling, AM-AM (mV) | 1.41 | 1.29 | 0.61 |
+
+The thick-oxide V_DS and V_GS at 1.1 V are at most 1.59 and 1.43 V, the idle decay at most 5.1e-7, and the stack holds 10.822 pF against 10.823 pF of C_DS. Two bounds hold by a hair on the schematic: AM-AM at fast_cold (0.699 dB against 0.7) and the stack against C_DS (1 fF). Both will move on the extracted cell, where the drain wiring adds to the stack and the padding is trimmed (`talload:step:device` in `signoff/pending`).
+
+| Reported, gates nothing | Value |
+|---|---|
+| Pout at slow_hot with every wire of the set 10 % longer | 16.00 dBm (16.12 as drawn) |
+| AM-AM at slow_hot and fast_cold with every wire 10 % longer | 0.567 and 0.566 dB (0.593 and 0.699 as drawn) |
+| gate capacitor's MIM area | 0.2405 mm2, above the macro's 0.15 mm2 stretch row on its own |
+
+The longer wires move R_E off the network's, so Pout falls by 0.11 dB and the AM-AM error falls at both corners. The gate capacitor alone is 1.6 times the macro's stretch area row. Of the 22 finalists that meet every bound (the four listed points among them), seven have the capacitor at 15 C_GG and two at 10 C_GG, with worst-corner PAE from 37.0 to 37.4 % against 37.34 % for the chosen point. The best of them below the thin-oxide bound is 4.2226 (15 C_GG, 271.7 pF, 37.2 %, about 0.18 mm2 of MIM). The rule of the sweep weighs PAE and not the stretch row, so the area stays a figure for the cell's layout.
+
+The CI still builds and signs off the drawn switch cell of attempt 1, so the main rows stay in `signoff/pending` with the switch cell's extracted figures beside the chosen point's schematic figures until the cascode cell is drawn (`talload:cell:cascode_stack`).
