@@ -57,7 +57,7 @@ ideal: netlist $(PYTHON_READY)
 # main-stage sweep outside CI, its run budget by count; writes the committed
 # point and doc/main_stage_sweep.md
 SWEEP_WORKERS ?= 6
-SWEEP_RUNS ?= 15500
+SWEEP_RUNS ?= 19500
 
 sweep: $(BUILD)/device.tcl
 	$(TALLOAD) sweep $(DESIGN_FILE) -build $(BUILD) -workers $(SWEEP_WORKERS) -runs $(SWEEP_RUNS)

@@ -58,5 +58,8 @@ dict create \
                  {wire_order apart wire_gap 1.0 feed_count 4 downbond_count 4 downbond_length 0.3}
                  {wire_order side feed_count 3 downbond_count 4 downbond_length 0.3}
                  {wire_order interleaved feed_count 2 downbond_count 3 downbond_length 0.4}
+                 {wire_order side feed_count 6 downbond_count 6 downbond_length 0.5}
+                 {wire_order side feed_count 8 downbond_count 8 downbond_length 0.5}
+                 {wire_order apart wire_gap 0.3 feed_count 8 downbond_count 8 downbond_length 0.5}
              }}}
     }
