@@ -46,7 +46,7 @@ if cascode > 0.5
   let inner_nodes = 0
   let inner_nodes = length(v(xdut.mid)) * length(v(xdut.cg_gate))
   if inner_nodes eq 0
-    echo "error: the cascode cell has no node xdut.mid or xdut.cg_gate"
+    echo "error: no data of xdut.mid or xdut.cg_gate, the cell lacks a node or the transient stopped"
     quit 1
   end
   let mid = v(xdut.mid) - v(vss)

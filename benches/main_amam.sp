@@ -54,7 +54,7 @@ while k < 5
     let inner_nodes = 0
     let inner_nodes = length(v(xdut.cg_gate))
     if inner_nodes eq 0
-      echo "error: the cascode cell has no node xdut.cg_gate"
+      echo "error: no data of xdut.cg_gate, the cell lacks the node or the transient stopped"
       quit 1
     end
     let cg_gate = v(xdut.cg_gate) - v(vss)

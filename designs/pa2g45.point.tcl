@@ -3,8 +3,8 @@ dict create \
     design designs/pa2g45.tcl \
     topology cascode \
     attempt 4 \
-    point 4.2262 \
-    re 4.11152115 \
+    point 4.3398 \
+    re 4.588775855 \
     hv_fraction 0.08 \
     lv_fraction 0.06 \
     gate_peak 1.45 \
@@ -14,56 +14,56 @@ dict create \
     padding_ratio 1.0 \
     c1_ratio 0.9 \
     wire_order apart \
-    feed_count 4 \
-    downbond_count 5 \
-    downbond_length 0.3 \
-    wire_gap 1.0 \
-    pout_design 0.331994 \
-    lv_fingers 1664 \
-    hv_fingers 1984 \
-    cgate_pf 362.143 \
-    cgate_feed_r 3.38124 \
-    cgate_area_mm2 0.2405 \
-    feed_length_mm 0.3 \
-    loop_nh 0.195509 \
-    loop_r_ohm 0.0266059 \
-    padding_pf 10.8285 \
-    c1_pf 3.9064 \
-    cds_pf 10.8229 \
-    pout_dbm_tt 16.926 \
-    pae_pct_tt 41.0391 \
-    de_pct_tt 44.4511 \
-    pgate_mw_tt 3.78208 \
+    feed_count 8 \
+    downbond_count 8 \
+    downbond_length 0.5 \
+    wire_gap 0.3 \
+    pout_design 0.297465 \
+    lv_fingers 1488 \
+    hv_fingers 1776 \
+    cgate_pf 324.23 \
+    cgate_feed_r 3.77661 \
+    cgate_area_mm2 0.2154 \
+    feed_length_mm 0.499999 \
+    loop_nh 0.218203 \
+    loop_r_ohm 0.0256618 \
+    padding_pf 9.7024 \
+    c1_pf 3.67841 \
+    cds_pf 9.69723 \
+    pout_dbm_tt 16.553 \
+    pae_pct_tt 41.7445 \
+    de_pct_tt 45.0976 \
+    pgate_mw_tt 3.36204 \
     duty_pct_tt 38.6083 \
-    vds_turnon_v_tt 0.863903 \
-    vds_peak_v_tt 2.01804 \
-    pout_dbm_slow_hot 16.1151 \
-    pae_pct_slow_hot 37.341 \
-    de_pct_slow_hot 41.0568 \
-    pgate_mw_slow_hot 3.69978 \
+    vds_turnon_v_tt 0.853533 \
+    vds_peak_v_tt 2.01698 \
+    pout_dbm_slow_hot 15.7273 \
+    pae_pct_slow_hot 37.9435 \
+    de_pct_slow_hot 41.6019 \
+    pgate_mw_slow_hot 3.28785 \
     duty_pct_slow_hot 38.6083 \
-    vds_turnon_v_slow_hot 0.968924 \
-    vds_peak_v_slow_hot 1.89175 \
-    pout_dbm_fast_cold 17.6189 \
-    pae_pct_fast_cold 44.1957 \
-    de_pct_fast_cold 47.4325 \
-    pgate_mw_fast_cold 3.94397 \
+    vds_turnon_v_slow_hot 0.957698 \
+    vds_peak_v_slow_hot 1.88938 \
+    pout_dbm_fast_cold 17.2559 \
+    pae_pct_fast_cold 44.9938 \
+    de_pct_fast_cold 48.169 \
+    pgate_mw_fast_cold 3.50427 \
     duty_pct_fast_cold 38.6083 \
-    vds_turnon_v_fast_cold 0.766441 \
-    vds_peak_v_fast_cold 2.1499 \
-    amam_db_tt 0.418392 \
-    amam_db_slow_hot 0.592717 \
-    amam_db_fast_cold 0.698951 \
-    idle_decay 5.12524e-7 \
-    vds_peak_1v1_v 2.3817 \
-    hv_vds_v 1.58789 \
-    hv_vgs_v 1.4303 \
-    hv_vgd_v 1.36152 \
+    vds_turnon_v_fast_cold 0.758595 \
+    vds_peak_v_fast_cold 2.14991 \
+    amam_db_tt 0.397301 \
+    amam_db_slow_hot 0.625321 \
+    amam_db_fast_cold 0.683627 \
+    idle_decay 2.49718e-7 \
+    vds_peak_1v1_v 2.38149 \
+    hv_vds_v 1.5881 \
+    hv_vgs_v 1.429 \
+    hv_vgd_v 1.35841 \
     lv_stress_v 1.45 \
     cg_settle_mv 1.409 \
-    stack_cap_pf 10.8217 \
+    stack_cap_pf 9.6866 \
     on_stress_bound 0 \
-    pout_dbm_long_slow_hot 16.0045 \
-    amam_db_long_slow_hot 0.567356 \
-    amam_db_long_fast_cold 0.566173 \
+    pout_dbm_long_slow_hot 15.6182 \
+    amam_db_long_slow_hot 0.600061 \
+    amam_db_long_fast_cold 0.551139 \
     fails {}

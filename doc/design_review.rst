@@ -181,7 +181,7 @@ After the first sweep the plan moved to feed and downbond arrays of up to eight 
      - The feed and downbond arrays carry the same current in opposite directions, but the plan added their inductances as if they were apart. Side by side at 0.1 mm pitch, four 0.311 mm feed wires and five 0.3 mm downbonds make a loop of 0.163 nH, not 0.214 nH. The plan's earlier R_E 4.5 ohm point on that loop fell to 29.2 % PAE at slow_hot, with a peak V_DS of 3.66 V at fast_cold and 1.1 V. (plan review)
      - high
      - The feed and the downbonds are one coupled set. The design file states their order along the macro edge (side, apart by a gap, interleaved), the pad pitch, the counts and the pad edge, and a placement longer than the edge is refused. The benches and the sweep use the loop of that placement, and ``talload netlist`` writes the chosen point's pads to ``build/pa2g45/placement.tcl`` for the layout.
-     - ``tests/bondwire.test``: a hand inverse-matrix figure, the review's loops (0.16279 nH side by side, 0.21522 nH at 0.4 mm, 0.17901 and 0.19551 nH at 0.3 and 1.0 mm apart), a patched copy with the coupling sign reversed that gives 0.2611 nH and fails the hand figure, unequal lengths, counts 0 and 9 refused. ``tests/models.test``: ngspice AC of the per-wire set within 0.01 % for the three orders, and of the two-branch form that the benches use against it. The sweep's attempt 4 (``doc/main_stage.md``, run on commit f273c34) reproduces the study's four points within 0.02 dB at slow_hot, and its chosen point 4.2262 (four feed and five downbond wires of 0.3 mm, 1.0 mm apart, 0.1955 nH) meets every bound on the schematic, 16.12 dBm and 37.34 % at slow_hot. The drawn switch cell's own feed now stands 1.0 mm from its downbonds, because side by side it gave 34.71 % PAE at slow_hot on the extracted cell. The cascode is not drawn yet (``talload:cell:cascode_stack``).
+     - ``tests/bondwire.test``: a hand inverse-matrix figure, the review's loops (0.16279 nH side by side, 0.21522 nH at 0.4 mm, 0.17901 and 0.19551 nH at 0.3 and 1.0 mm apart), a patched copy with the coupling sign reversed that gives 0.2611 nH and fails the hand figure, unequal lengths, counts 0 and 9 refused. ``tests/models.test``: ngspice AC of the per-wire set within 0.01 % for the three orders, and of the two-branch form that the benches use against it. The sweep's attempt 4 (``doc/main_stage.md``, run on commit 8b60242) reproduces the study's four points within 0.02 dB at slow_hot, and its chosen point 4.3398 (eight feed and eight downbond wires of 0.5 mm, 0.3 mm apart, 0.2182 nH) meets every bound on the schematic, 15.73 dBm and 37.94 % at slow_hot. The drawn switch cell's own feed now stands 1.0 mm from its downbonds, because side by side it gave 34.71 % PAE at slow_hot on the extracted cell. The cascode is not drawn yet (``talload:cell:cascode_stack``).
    * - 22
      - The downbonds carry the feed's AC current, so vss moves 0.42 V at f0 against the board at slow_hot and 0.89 V peak at fast_cold and 1.1 V. With the L4 branch returned to the board the gate power rose from 5.7 to 13.5 mW and PAE at slow_hot fell from 33.5 to 26.1 %. The benches hid it by holding the drive and the biases on vss. (plan review)
      - high
@@ -191,9 +191,9 @@ After the first sweep the plan moved to feed and downbond arrays of up to eight 
      - The common-gate node sits behind 10 kohm with a time constant of thousands of periods, while the benches settle 15. At 1 C_GG its mean sat 90 to 130 mV under VBC, and AM-AM at fast_cold read 0.870 dB against 0.697 dB once settled through 100 ohm, which flips the bound. (plan review)
      - medium
      - The benches start the node at VBC and print its mean over the measured periods less VBC, held within 10 mV by a bound of the sweep and by the rows main_cg_settle and main_amam_cg_settle. The feed resistor gives a time constant of three periods at every capacitor ratio, about 19 times the capacitor's impedance at f0.
-     - ``tests/test_benches.py`` (stand-in cells with a known offset of +23 and -23 mV, the AM-AM step of largest magnitude in both orders) and ``tests/test_sweep_benches.py``: on the committed point 1 C_GG behind 10 kohm reads -98.1 mV and fails, 1 C_GG on the three-period feed reads 7.0 mV, the point itself 0.9 mV, and the point behind 10 kohm -8.4 mV (a listed miss, since point 2.1181 read -13.5 mV). The sweep's cg_settle bound fails every point of attempts 2 and 3, whose feed is 10 kohm, and the chosen point's largest figure is 1.41 mV. The two signoff rows stay pending until the cascode cell is drawn, because the drawn switch cell has no common-gate node.
+     - ``tests/test_benches.py`` (stand-in cells with a known offset of +23 and -23 mV, the AM-AM step of largest magnitude in both orders) and ``tests/test_sweep_benches.py``: on the committed point 1 C_GG behind 10 kohm reads -98.2 mV and fails, 1 C_GG on the three-period feed reads 6.8 mV, the point itself 0.9 mV, and the point behind 10 kohm -8.4 mV (a listed miss, since point 2.1181 read -13.5 mV). The sweep's cg_settle bound fails every point of attempts 2 and 3, whose feed is 10 kohm, and the chosen point's largest figure is 1.41 mV. The two signoff rows stay pending until the cascode cell is drawn, because the drawn switch cell has no common-gate node.
    * - 24
      - The plan priced a candidate at about 9 core-minutes, while the first sweep measured 0.42 core-seconds a run. The sweep reruns every attempt, and attempts 1 to 3 took 6619 of the Makefile's 8000 runs, so attempt 4 could hold only about 400 grid points before the limit stopped it. (plan review)
      - low
      - The run limit is set with each grid, as a count.
-     - The sweep's record gives its count: 15315 runs of the Makefile's limit of 15500, 2.25 core-hours on 7 workers, 0.53 core-seconds a run (``doc/main_stage_sweep.md``, ``doc/runtime.md``). Attempt 4 took 8643 of them.
+     - The sweep's record gives its count: 19203 runs of the Makefile's limit of 19500, 2.43 core-hours on 6 workers, 0.46 core-seconds a run (``doc/main_stage_sweep.md``, ``doc/runtime.md``). Attempt 4 took 12531 of them.

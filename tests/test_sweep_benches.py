@@ -135,9 +135,9 @@ def test_thick_oxide_figures(stack):
 # point on its three-period feed, and the committed point behind 10 kohm (point 2.1181
 # read -13.47 mV so)
 SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False, "point_feed_10k": True}
-# listed miss: on point 4.2262 the 10 kohm feed leaves the node 8.42 mV under VBC at tt,
+# listed miss: on point 4.3398 the 10 kohm feed leaves the node 8.38 mV under VBC at tt,
 # inside 10 mV, so the case does not show the unsettled node there
-SETTLE_MISSES = {"point_feed_10k": "point 4.2262 behind 10 kohm reads main_cg_settle_mv -8.42 at main_tt_1.0"}
+SETTLE_MISSES = {"point_feed_10k": "point 4.3398 behind 10 kohm reads main_cg_settle_mv -8.38 at main_tt_1.0"}
 
 
 @pytest.fixture(scope="module", params=list(SETTLING))

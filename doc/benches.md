@@ -39,7 +39,7 @@ The main bench starts from the operating point, runs 15 settling periods and mea
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
-The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid.
+The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid. A transient that stops before its window leaves no data of those nodes either, and the benches stop the same way.
 
 The sweep's schematic of point 2.1181 at main_tt_1.0 read (run at commit 169f549, about 0.6 s of ngspice each):
 
@@ -49,16 +49,16 @@ The sweep's schematic of point 2.1181 at main_tt_1.0 read (run at commit 169f549
 | 1 C_GG (11.39 pF), cgate_feed_r 10e3 | 10 kohm | 279 periods | -107.4 |
 | 1 C_GG (11.39 pF) | 107.5 ohm | 3 periods | 2.886 |
 
-The AM-AM bench on point 2.1181 at fast_cold read main_amam_cg_settle_mv -16.34 mV, at the full supply. The sweep therefore feeds the capacitor for a time constant of three periods at every ratio (`doc/main_stage.md`). On the committed point 4.2262 at main_tt_1.0 (`pytest tests/test_sweep_benches.py` on the tree of the commit that carries this table):
+The AM-AM bench on point 2.1181 at fast_cold read main_amam_cg_settle_mv -16.34 mV, at the full supply. The sweep therefore feeds the capacitor for a time constant of three periods at every ratio (`doc/main_stage.md`). On the committed point 4.3398 at main_tt_1.0 (`pytest tests/test_sweep_benches.py` on the tree of the commit that carries this table):
 
 | Gate capacitor | Feed | Feed time constant | main_cg_settle_mv |
 |---|---|---|---|
-| 20 C_GG (362.1 pF), the committed point | 3.381 ohm | 3 periods | 0.90 |
-| 20 C_GG (362.1 pF) | 10 kohm | 8872 periods | -8.42 |
-| 1 C_GG (18.1 pF), cgate_feed_r 10e3 | 10 kohm | 444 periods | -98.1 |
-| 1 C_GG (18.1 pF) | 67.65 ohm | 3 periods | 7.02 |
+| 20 C_GG (324.2 pF), the committed point | 3.777 ohm | 3 periods | 0.89 |
+| 20 C_GG (324.2 pF) | 10 kohm | 7944 periods | -8.38 |
+| 1 C_GG (16.2 pF), cgate_feed_r 10e3 | 10 kohm | 397 periods | -98.2 |
+| 1 C_GG (16.2 pF) | 75.53 ohm | 3 periods | 6.78 |
 
-`tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it, and the two points on the three-period feed must stay within it. The committed point behind 10 kohm is expected to exceed it, as point 2.1181 did, but reads -8.42 mV at tt, so that case is kept as a listed miss.
+`tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it, and the two points on the three-period feed must stay within it. The committed point behind 10 kohm is expected to exceed it, as point 2.1181 did, but reads -8.38 mV at tt, so that case is kept as a listed miss.
 
 The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off, from an operating point at time zero in which main_bias already holds VBC (the 10 kohm feed would need microseconds to charge the common-gate device's gate capacitor), and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
 

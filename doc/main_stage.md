@@ -21,9 +21,9 @@ The main stage is chosen from a record of four attempts: the single thick-oxide 
 
 Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the placement of its feed and downbond wires, the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold and at fast_cold and 1.1 V, and the finalists through the other 1.1 V runs, AM-AM at every corner and idle at every corner at 1.0 and 1.1 V. Each bound is that of its main row above and is judged at every corner at which signoff judges the row: Pout, PAE and AM-AM at every corner at 1.0 V, the peak V_DS and the stress figures at every corner at 1.1 V, and idle at every corner at both supplies, the common-gate node within 10 mV of VBC in every main and AM-AM run of a cascode, plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). A point is judged over every run of the stages it reached, so a failure at tt in the first stage still counts at the last. The point with the highest worst-corner PAE that meets every bound is chosen, unless its thin-oxide stress sits on the 1.5 V bound (within 5 mV). Such a point is chosen only where no point below the bound meets every bound, and the record says which. When no point meets every bound, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE. The chosen point is then run once more at slow_hot, and through the AM-AM bench at slow_hot and fast_cold, with every wire of its set 10 % longer. Those figures are reported and gate nothing.
 
-The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.4 ohm for the 362 pF of the chosen point, 19 times the capacitor's impedance at f0), so that the node settles within the benches' 15 periods. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
+The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.78 ohm for the 324 pF of the chosen point, 19 times the capacitor's impedance at f0), so that the node settles within the benches' 15 periods. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
 
-The committed run (`make sweep SWEEP_WORKERS=7` on a clean clone of commit f273c34) made 15315 ngspice runs of the 15500 allowed in the Makefile, on 7 workers, in 21.6 minutes and 2.25 core-hours. It reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in this run, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
+The committed run (`make sweep SWEEP_WORKERS=6` on a clean clone of commit 8b60242) made 19203 ngspice runs of the 19500 allowed in the Makefile, on 6 workers, in 33.8 minutes and 2.43 core-hours. It reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in this run, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
 
 The DC feed sets a floor on R_E that the plan's search did not have. In attempts 1 to 3 the feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, with no coupling between the two arrays, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep refuses R_E below that with the feed wire named. In attempt 4 the feed and the downbonds are one coupled set (`doc/benches.md`), and R_E follows the loop of its placement (R_E loop, every wire of the downbonds' length).
 
@@ -137,45 +137,45 @@ With the feed and the downbonds coupled, four feed and five downbond wires of 0.
 
 All four meet every bound at every corner. A fifth listed point, eight feed and eight downbond pads 1.0 mm apart, is refused because the set spans 2.5 mm of the 2.0 mm pad edge of the design file.
 
-The grid crosses six placements (four feed and five downbonds 1.0 and 0.3 mm apart and four and five side by side at 0.4 mm, four and four 1.0 mm apart, three and four side by side, and two feed interleaved with three downbonds at 0.4 mm, R_E 3.77 to 4.86 ohm), thin-oxide Ron fractions 0.05 and 0.06, thick-oxide fractions 0.08, 0.088 and 0.095, peaks of 1.4, 1.45 and 1.5 V, VBC 1.5 and 1.6 V, the gate capacitor at 10, 15 and 20 C_GG, padding at 0.8 to 1.0 of C_DS and C1 at 0.9 and 1.0 of eq. (3) (3888 points). A first run of this attempt had C1 at 0.8 and 0.9 and padding at 0.75 and 0.9 (`make sweep` on a clean clone of commit ef22a5f, not committed). Its first stage ranks by PAE at tt, where C1 at 0.8 is better, so all 40 grid finalists had C1 at 0.8 and every one missed AM-AM at fast_cold (0.76 to 1.03 dB). The committed grid therefore holds C1 at 0.9 and above. Of its 40 grid finalists, 18 meet every bound, all at C1 0.9, and 22 miss AM-AM. Of the 18, 13 have a 1.5 V peak and sit on the thin-oxide bound.
+The grid crosses nine placements (four feed and five downbonds 1.0 and 0.3 mm apart and four and five side by side at 0.4 mm, four and four 1.0 mm apart, three and four side by side, two feed interleaved with three downbonds at 0.4 mm, six and six and eight and eight side by side at 0.5 mm, and eight and eight 0.3 mm apart at 0.5 mm, R_E 3.77 to 4.86 ohm), thin-oxide Ron fractions 0.05 and 0.06, thick-oxide fractions 0.08, 0.088 and 0.095, peaks of 1.4, 1.45 and 1.5 V, VBC 1.5 and 1.6 V, the gate capacitor at 10, 15 and 20 C_GG, padding at 0.8 to 1.0 of C_DS and C1 at 0.9 and 1.0 of eq. (3) (5832 points). A first run of this attempt had the first six placements, C1 at 0.8 and 0.9 and padding at 0.75 and 0.9 (`make sweep` on a clean clone of commit ef22a5f, not committed). Its first stage ranks by PAE at tt, where C1 at 0.8 is better, so all 40 grid finalists had C1 at 0.8 and every one missed AM-AM at fast_cold (0.76 to 1.03 dB). The committed grid therefore holds C1 at 0.9 and above, and it does not run C1 at 0.7 or padding at 0.6. A second run with the first six placements and C1 at 0.9 and 1.0 (a clean clone of f273c34, not committed) chose point 4.2262, four feed and five downbond wires of 0.3 mm 1.0 mm apart (16.12 dBm and 37.34 % at slow_hot, 0.699 dB of AM-AM at fast_cold). The committed run adds the six- and eight-wire placements at 0.5 mm. Of its 40 grid finalists, 16 meet every bound, all at C1 0.9, 23 miss AM-AM and one (4.3002) failed its AM-AM run at fast_cold, where the transient stopped at its first step ("Timestep too small" at xdut.mid). Of the 16, 11 have a 1.5 V peak and sit on the thin-oxide bound.
 
 ## The design
 
-Point 4.2262 of attempt 4 is the design. It meets every bound at every corner with its thin-oxide stress at 1.45 V, below the bound. The point with the highest worst-corner PAE, 4.2442 (37.39 %), has a 1.5 V peak and sits on the thin-oxide bound, so the choice passes over it to the best point below the bound (37.34 %). `talload netlist` writes the point as `build/pa2g45/pa2g45_main.spice` and its pads as `build/pa2g45/placement.tcl`.
+Point 4.3398 of attempt 4 is the design. It meets every bound at every corner with its thin-oxide stress at 1.45 V, below the bound. The point with the highest worst-corner PAE, 4.3722 (38.13 %), is the same point at a 1.5 V peak and sits on the thin-oxide bound, so the choice passes over it to the best point below the bound (37.94 %). `talload netlist` writes the point as `build/pa2g45/pa2g45_main.spice` and its pads as `build/pa2g45/placement.tcl`.
 
 | Variable | Value |
 |---|---|
-| feed and downbond set | four feed and five downbond wires of 0.3 mm, the two groups 1.0 mm apart at 0.1 mm pitch, 1.8 mm of the 2.0 mm pad edge, loop 0.1955 nH and 0.027 ohm at f0 |
-| R_E, Pout_design | 4.112 ohm, 332 mW |
-| thin-oxide switch | 1664 sg13_lv_nmos fingers of 2 um at 0.13 um (Ron fraction 0.06 at ss) |
-| common-gate device | 1984 sg13_hv_nmos fingers of 5 um at 0.45 um (Ron fraction 0.08 at ss) |
-| VBC, gate capacitor | 1.5 V through 3.38 ohm of rhigh, 362.1 pF (20 C_GG) |
+| feed and downbond set | eight feed and eight downbond wires of 0.5 mm, the two groups 0.3 mm apart at 0.1 mm pitch, 1.8 mm of the 2.0 mm pad edge, loop 0.2182 nH and 0.026 ohm at f0 |
+| R_E, Pout_design | 4.589 ohm, 297 mW |
+| thin-oxide switch | 1488 sg13_lv_nmos fingers of 2 um at 0.13 um (Ron fraction 0.06 at ss) |
+| common-gate device | 1776 sg13_hv_nmos fingers of 5 um at 0.45 um (Ron fraction 0.08 at ss) |
+| VBC, gate capacitor | 1.5 V through 3.78 ohm of rhigh, 324.2 pF (20 C_GG) |
 | drive | VB1 0.35 V, peak 1.45 V |
-| padding, C1 | 10.83 pF (1.0 of C_DS), 3.91 pF (0.9 of eq. (3)) |
+| padding, C1 | 9.70 pF (1.0 of C_DS), 3.68 pF (0.9 of eq. (3)) |
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Pout (dBm) | 16.93 | 16.12 | 17.62 |
-| PAE (%) | 41.04 | 37.34 | 44.20 |
-| drain efficiency (%) | 44.45 | 41.06 | 47.43 |
-| gate drive power (mW) | 3.78 | 3.70 | 3.94 |
-| V_DS at turn-on (V) | 0.86 | 0.97 | 0.77 |
-| AM-AM error (dB) | 0.418 | 0.593 | 0.699 |
-| Pout at VDD1 = 0 (dBm) | -10.2 | -10.2 | -10.1 |
-| peak V_DS at 1.1 V (V) | 2.23 | 2.08 | 2.38 |
+| Pout (dBm) | 16.55 | 15.73 | 17.26 |
+| PAE (%) | 41.74 | 37.94 | 44.99 |
+| drain efficiency (%) | 45.10 | 41.60 | 48.17 |
+| gate drive power (mW) | 3.36 | 3.29 | 3.50 |
+| V_DS at turn-on (V) | 0.85 | 0.96 | 0.76 |
+| AM-AM error (dB) | 0.397 | 0.625 | 0.684 |
+| Pout at VDD1 = 0 (dBm) | -10.6 | -10.5 | -10.5 |
+| peak V_DS at 1.1 V (V) | 2.22 | 2.07 | 2.38 |
 | thick-oxide V_GD at 1.1 V (V) | 1.34 | 1.30 | 1.36 |
 | thin-oxide stress at 1.1 V (V) | 1.45 | 1.45 | 1.45 |
-| common-gate settling, main at 1.0 / 1.1 V (mV) | 0.90 / 0.96 | 0.76 / 0.76 | 0.44 / 0.47 |
-| common-gate settling, AM-AM (mV) | 1.41 | 1.29 | 0.61 |
+| common-gate settling, main at 1.0 / 1.1 V (mV) | 0.89 / 0.96 | 0.74 / 0.74 | 0.46 / 0.43 |
+| common-gate settling, AM-AM (mV) | 1.41 | 1.26 | 0.74 |
 
-The thick-oxide V_DS and V_GS at 1.1 V are at most 1.59 and 1.43 V, the idle decay at most 5.1e-7, and the stack holds 10.822 pF against 10.823 pF of C_DS. Two bounds hold by a hair on the schematic: AM-AM at fast_cold (0.699 dB against 0.7) and the stack against C_DS (1 fF). Both will move on the extracted cell, where the drain wiring adds to the stack and the padding is trimmed (`talload:step:device` in `signoff/pending`).
+The thick-oxide V_DS and V_GS at 1.1 V are at most 1.59 and 1.43 V, the idle decay at most 2.5e-7, and the stack holds 9.687 pF against 9.697 pF of C_DS. The narrow bounds on the schematic are Pout at slow_hot (0.23 dB over 15.5 dBm), AM-AM at fast_cold (0.016 dB under 0.7 dB) and the stack against C_DS (10 fF). All three will move on the extracted cell, where the drain wiring adds to the stack and the padding is trimmed (`talload:step:device` in `signoff/pending`).
 
 | Reported, gates nothing | Value |
 |---|---|
-| Pout at slow_hot with every wire of the set 10 % longer | 16.00 dBm (16.12 as drawn) |
-| AM-AM at slow_hot and fast_cold with every wire 10 % longer | 0.567 and 0.566 dB (0.593 and 0.699 as drawn) |
-| gate capacitor's MIM area | 0.2405 mm2, above the macro's 0.15 mm2 stretch row on its own |
+| Pout at slow_hot with every wire of the set 10 % longer | 15.62 dBm (15.73 as drawn) |
+| AM-AM at slow_hot and fast_cold with every wire 10 % longer | 0.600 and 0.551 dB (0.625 and 0.684 as drawn) |
+| gate capacitor's MIM area | 0.2154 mm2, above the macro's 0.15 mm2 stretch row on its own |
 
-The longer wires move R_E off the network's, so Pout falls by 0.11 dB and the AM-AM error falls at both corners. The gate capacitor alone is 1.6 times the macro's stretch area row. Of the 22 finalists that meet every bound (the four listed points among them), seven have the capacitor at 15 C_GG and two at 10 C_GG, with worst-corner PAE from 37.0 to 37.4 % against 37.34 % for the chosen point. The best of them below the thin-oxide bound is 4.2226 (15 C_GG, 271.7 pF, 37.2 %, about 0.18 mm2 of MIM). The rule of the sweep weighs PAE and not the stretch row, so the area stays a figure for the cell's layout.
+The longer wires move the loop off the network's L, so Pout at slow_hot falls by 0.11 dB and stays above 15.5 dBm, and the AM-AM error falls at both corners. The gate capacitor alone is 1.4 times the macro's stretch area row. Of the 20 finalists that meet every bound (the four listed points among them), six have the capacitor at 15 C_GG, with worst-corner PAE from 37.4 to 38.0 % against 37.94 % for the chosen point. The best of them below the thin-oxide bound is 4.3344 (15 C_GG, 243.2 pF, about 0.16 mm2 of MIM, 37.8 %). The rule of the sweep weighs PAE and not the stretch row, so the area stays a figure for the cell's layout.
 
 The CI still builds and signs off the drawn switch cell of attempt 1, so the main rows stay in `signoff/pending` with the switch cell's extracted figures beside the chosen point's schematic figures until the cascode cell is drawn (`talload:cell:cascode_stack`).
