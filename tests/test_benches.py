@@ -348,7 +348,7 @@ def test_missing_cg_gate_fails(deck):
     name = Path(deck).stem
     status, log = cascode_run(f"{name}_no_cg_gate", deck, "cascode_no_cg_gate.spice", [23.0] * 5)
     assert status != 0
-    assert "error: the cascode cell has no node" in log
+    assert "error: no data of xdut." in log
     assert "cg_settle_mv =" not in log
     assert "_dbm =" not in log
 
