@@ -12,6 +12,7 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 | `.ci/run` at 6b421f0, in a clean clone under /work | 9 min 13 s | 52.1 min |
 | `.ci/run` at cf0fe0f, in a clean clone under /work, with `make venv`, while `make test` ran in a second clean clone beside it | 13 min 3 s | 47.1 min |
 | `make test` at cf0fe0f, in a clean clone with no venv, beside the run above | 12 min 47 s | 46.2 min |
+| `.ci/run` at 140b6b2, in a clean clone under /work, with the coupled feed set and the settling rows | 6 min 37 s | 37.0 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
