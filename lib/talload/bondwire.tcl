@@ -403,13 +403,15 @@ proc talload::bondwire::loop {set} {
     set inductance [expr {$feed_voltage + $downbond_voltage}]
 
     set shares {}
-    set resistance 0.0
+    set group_r [dict create feed 0.0 downbond 0.0]
     foreach pad $pads first $from_feeds second $from_downbonds {
         set share [expr {$feed_voltage * $first + $downbond_voltage * $second}]
         lappend shares $share
-        set each [expr {[lindex $pad 0] eq "feed" ? $feed_r : $downbond_r}]
-        set resistance [expr {$resistance + $each * $share * $share}]
+        set role [lindex $pad 0]
+        set each [expr {$role eq "feed" ? $feed_r : $downbond_r}]
+        dict set group_r $role [expr {[dict get $group_r $role] + $each * $share * $share}]
     }
+    set resistance [expr {[dict get $group_r feed] + [dict get $group_r downbond]}]
 
     dict create order $order feed_count [dict get $place feed_count] feed_length $feed_length \
         downbond_count [dict get $place downbond_count] downbond_length $downbond_length \
@@ -418,8 +420,7 @@ proc talload::bondwire::loop {set} {
         resistance $resistance q [expr {2.0 * acos(-1) * $f0 * $inductance / $resistance}] \
         feed_r $feed_r downbond_r $downbond_r shares $shares \
         feed_inductance $feed_voltage downbond_inductance $downbond_voltage \
-        feed_resistance [group_resistance $pads $shares feed $feed_r] \
-        downbond_resistance [group_resistance $pads $shares downbond $downbond_r]
+        feed_resistance [dict get $group_r feed] downbond_resistance [dict get $group_r downbond]
 }
 
 # The set as one branch for the feed and one for the downbonds, each with its group's own
@@ -445,16 +446,6 @@ proc talload::bondwire::loop_branches {loop} {
         [format "Rfeed feed main_drain %.8g" $feed_resistance] \
         [format "Ldown vss down %.8g" $downbond_inductance] \
         [format "Rdown down ground %.8g" $downbond_resistance]] \n
-}
-
-proc talload::bondwire::group_resistance {pads shares role each} {
-    set sum 0.0
-    foreach pad $pads share $shares {
-        if {[lindex $pad 0] eq $role} {
-            set sum [expr {$sum + $each * $share * $share}]
-        }
-    }
-    return $sum
 }
 
 # bisection on the feed length, the loop inductance rises with it
