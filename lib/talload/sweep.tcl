@@ -257,9 +257,15 @@ proc talload::sweep::candidate {design device values} {
             set padding_drawn [expr {$units * $unit}]
             dict set cell main_padding_lines \
                 "XC2 main_drain vss cap_cmim w=${side}u l=${side}u m=$units"
+            dict set cell main_padding_side $side
+            dict set cell main_padding_units $units
         } else {
             dict set cell main_padding_lines ""
+            dict set cell main_padding_side 0
+            dict set cell main_padding_units 0
         }
+        dict set cell lv_group_fingers $lv_group_fingers
+        dict set cell group_fingers $group_fingers
         set stage [dict create cascode 1 \
             cgg [expr {[talload::core::value device $device lv_cgg_per_um_tt] * $lv_width}] \
             vth [talload::core::value device $device lv_vth_tt]]
