@@ -1,7 +1,9 @@
 pa2g45 main stage, switch cell with the driver's stand-in
 .lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include build/pa2g45/pa2g45_switch.spice
+.include build/pa2g45/pa2g45_main.spice
 .include models/inductor.spice
 .include models/bondwire.spice
 .include build/pa2g45/pa2g45_parts.spice

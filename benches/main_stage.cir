@@ -1,8 +1,8 @@
-* main stage on the switch cell: cell, bond wires and the output network
+* main stage on the cascode cell: cell, bond wires and the output network
 * the C2, C1 and DC block banks are not on a cell yet, so ideal stand-ins hold their places
-Xdut main_gate main_drain vss pa2g45_switch
+Xdut main_gate main_bias main_drain vss pa2g45_main
 
-* common-gate bias of the cascode stage, unused by the single switch
+* common-gate bias
 Vbias main_bias vss dc {vbc}
 
 * feed and ground return, one coupled set

@@ -3,7 +3,7 @@ pa2g45 main stage output capacitance, charge over a drain ramp with the switch g
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include build/pa2g45/pa2g45_switch.spice
+.include build/pa2g45/pa2g45_main.spice
 .include models/inductor.spice
 .include models/bondwire.spice
 .include build/pa2g45/pa2g45_parts.spice
@@ -13,7 +13,7 @@ pa2g45 main stage output capacitance, charge over a drain ramp with the switch g
 .param vds_peak_ratio=3.56 tramp=2n
 .csparam vpeak={vds_peak_ratio*vdd} tramp={tramp}
 
-Xdut main_gate main_drain vss pa2g45_switch
+Xdut main_gate main_bias main_drain vss pa2g45_main
 Vss vss 0 dc 0
 Vbias main_bias vss dc {vbc}
 Vgate main_gate vss dc 0

@@ -516,7 +516,7 @@ proc talload::sweep::tolerance {design device point folder workers kit count lim
 }
 
 # a bench deck for one run: corner models first, the point's cell in place of the
-# switch cell, cell and parts from the run folder
+# drawn cell, cell and parts from the run folder
 proc talload::sweep::deck {bench corner vdd kit {dut ""}} {
     global env
     variable root
@@ -532,7 +532,7 @@ proc talload::sweep::deck {bench corner vdd kit {dut ""}} {
     set models [file join $env(PDK_ROOT) $kit libs.tech ngspice models]
     set lines [lines $path $dut]
     if {$dut ne "" && $dut ni $lines} {
-        error "bench $path has no instance of the switch cell (Xdut main_gate main_drain vss pa2g45_switch) for the point's cell"
+        error "bench $path has no instance of the main-stage cell (Xdut ... pa2g45_main or pa2g45_switch) for the point's cell"
     }
 
     dict with corners $corner {}
@@ -549,7 +549,8 @@ proc talload::sweep::deck {bench corner vdd kit {dut ""}} {
         }
         if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file]} {
             switch -glob -- $file {
-                build/*/pa2g45_switch.spice {set file cell.spice}
+                build/*/pa2g45_switch.spice -
+                build/*/pa2g45_main.spice {set file cell.spice}
                 build/*/pa2g45_parts.spice {set file parts.spice}
                 /* {}
                 default {set file [file join $root $file]}
@@ -570,7 +571,7 @@ proc talload::sweep::deck {bench corner vdd kit {dut ""}} {
     join $out \n
 }
 
-# a bench's lines with its own .cir parts inlined and the switch cell's instance
+# a bench's lines with its own .cir parts inlined and the drawn cell's instance
 # swapped for the point's
 proc talload::sweep::lines {path dut} {
     variable root
@@ -588,7 +589,7 @@ proc talload::sweep::lines {path dut} {
             lappend out "* $file" {*}[lines $part $dut]
             continue
         }
-        if {$dut ne "" && [regexp {^Xdut\s+main_gate\s+main_drain\s+vss\s+pa2g45_switch\s*$} $line]} {
+        if {$dut ne "" && [regexp {^Xdut\s+main_gate\s+(main_bias\s+)?main_drain\s+vss\s+pa2g45_(switch|main)\s*$} $line]} {
             set line $dut
         }
         lappend out $line
