@@ -1,4 +1,4 @@
-pa2g45 main stage idle with the rf off, gate kick after the supply ramp
+pa2g45 main stage idle with the rf off, gate kick from the operating point
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -9,15 +9,14 @@ pa2g45 main stage idle with the rf off, gate kick after the supply ramp
 .include build/pa2g45/pa2g45_parts.spice
 .include benches/main_stage.cir
 .param vdd=1.0
-.param tramp=20n tkick=30n tstop=55n
-* klu needs about 17 times the newton iterations of the default solver on the
-* extracted cell while the supplies ramp from zero, so this bench keeps the default
+.param tkick=4n tstop=29n
+.options klu
 .csparam tkick={tkick} tstop={tstop}
 
-* vdd1 and vb1 ramped from zero; main_bias holds vbc from the operating point at
-* time zero, because its 10 kohm feed would take microseconds to charge the gate capacitor
-Vdd1 vdd1 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-Vb1 bias 0 dc {vb1} pwl(0 0 {tramp} {vb1})
+* supplies and bias at full value from the operating point, so the kick is the
+* only disturbance
+Vdd1 vdd1 0 dc {vdd}
+Vb1 bias 0 dc {vb1}
 
 * gate bias path through L4
 Xgate bias main_gate gate_branch
@@ -27,7 +26,7 @@ Ikick vss main_gate dc 0 pulse(0 1m {tkick} 10p 10p 50p 1)
 
 .control
 set num_threads=1
-tran 5p $&tstop 0 5p
+tran 20p $&tstop 0 20p
 write idle.raw v(main_gate) v(vss) v(main_drain) i(vdd1)
 
 let gate = v(main_gate) - v(vss)

@@ -1,4 +1,4 @@
-pa2g45 main stage, switch cell with the driver's stand-in
+pa2g45 main stage, cascode cell with the driver's stand-in
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -9,9 +9,11 @@ pa2g45 main stage, switch cell with the driver's stand-in
 .include build/pa2g45/pa2g45_parts.spice
 .include benches/main_stage.cir
 .param vdd=1.0
-.param settle_periods=15 measure_periods=10
+* 5 settling periods from the operating point and a 4 ps step keep the extracted
+* cell within the ci budget (doc/runtime.md)
+.param settle_periods=5 measure_periods=10 tstep=4p
 .options klu
-.csparam f0={f0} rl={rl} vth={vth} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods}
+.csparam f0={f0} rl={rl} vth={vth} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods} tstep={tstep}
 
 Vdd1 vdd1 0 dc {vdd}
 
@@ -34,7 +36,7 @@ let period = 1/f0
 let tstart = settle_periods*period
 let tstop = (settle_periods + measure_periods)*period
 let span = tstop - tstart
-tran 1p $&tstop $&tstart 1p
+tran $&tstep $&tstop $&tstart $&tstep
 let vds = v(main_drain) - v(vss)
 let vgs = v(main_gate) - v(vss)
 let vgd = v(main_gate) - v(main_drain)

@@ -9,9 +9,11 @@ pa2g45 main stage am-am, supply stepped with the drive unchanged
 .include build/pa2g45/pa2g45_parts.spice
 .include benches/main_stage.cir
 .param vdd=1.0
-.param settle_periods=15 measure_periods=10
+* 5 settling periods from the operating point and a 4 ps step keep the extracted
+* cell within the ci budget (doc/runtime.md)
+.param settle_periods=5 measure_periods=10 tstep=4p
 .options klu
-.csparam f0={f0} rl={rl} vdd={vdd} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods}
+.csparam f0={f0} rl={rl} vdd={vdd} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods} tstep={tstep}
 
 Vdd1 vdd1 0 dc {vdd}
 
@@ -45,7 +47,7 @@ let k = 0
 while k < 5
   let supply = vdd*levels[k]
   alter vdd1 dc = $&supply
-  tran 1p $&tstop $&tstart 1p
+  tran $&tstep $&tstop $&tstart $&tstep
   write main_amam.raw v(rf_out) v(vss) v(main_drain) v(main_gate) i(vdd1)
   meas tran load_c integ v(load_cos) from=$&tstart to=$&tstop
   meas tran load_s integ v(load_sin) from=$&tstart to=$&tstop
