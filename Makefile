@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-ron study-sizings study-settling study-ideal-settling study-convergence clean
+.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-cell study-sizings study-settling study-ideal-settling study-convergence study-runtime clean
 
 all: table netlist layout
 
@@ -100,20 +100,26 @@ study-ideal-settling: netlist
 
 # main bench by solver and step on signoff's rc netlist, after signoff run
 study-convergence: netlist
-	bash decks/study/main_convergence.sh build/signoff/$(DESIGN)/netlists/pa2g45_switch.spice
+	bash decks/study/main_convergence.sh build/signoff/$(DESIGN)/netlists/pa2g45_main.spice
 
-# on-resistance of the schematic and of signoff's rc netlist, after signoff run
-study-ron:
+# committed and changed benches at tt on signoff's rc netlist, after signoff run
+study-runtime: netlist $(PYTHON_READY)
+	bash decks/study/bench_runtime.sh build/signoff/$(DESIGN)/spec
+
+# gate impedance, drain capacitance and on-resistance of the schematic and of
+# signoff's rc netlist, after signoff run
+study-cell:
 	@for view in schematic extracted; do \
-	    folder=build/study/ron/$$view; mkdir -p $$folder; \
+	    folder=build/study/cell/$$view; mkdir -p $$folder; \
 	    case $$view in \
-	        schematic) netlist=$(CURDIR)/$(BUILD)/pa2g45_switch.spice ;; \
-	        extracted) netlist=$(CURDIR)/build/signoff/$(DESIGN)/netlists/pa2g45_switch.spice ;; \
+	        schematic) netlist=$(CURDIR)/$(BUILD)/pa2g45_main.spice ;; \
+	        extracted) netlist=$(CURDIR)/build/signoff/$(DESIGN)/netlists/pa2g45_main.spice ;; \
 	    esac; \
-	    test -f $$netlist || { echo "study-ron: $$netlist is missing"; exit 1; }; \
+	    test -f $$netlist || { echo "study-cell: $$netlist is missing"; exit 1; }; \
 	    cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $$folder/; \
-	    sed "s|%NETLIST%|$$netlist|" decks/study/ron_extracted.sp > $$folder/ron.sp; \
-	    (cd $$folder && OMP_NUM_THREADS=1 ngspice -b ron.sp > ron.log 2>&1) || { cat $$folder/ron.log; exit 1; }; \
-	    printf '%s ' $$view; grep -E '^ron(_vgs_1v2)? = ' $$folder/ron.log | tr '\n' ' '; echo; \
-	    test $$(grep -cE '^ron(_vgs_1v2)? = ' $$folder/ron.log) -eq 2 || { echo "study-ron: figures missing"; exit 1; }; \
+	    sed "s|%NETLIST%|$$netlist|" decks/study/cell_extracted.sp > $$folder/cell.sp; \
+	    (cd $$folder && OMP_NUM_THREADS=1 ngspice -b cell.sp > cell.log 2>&1) || { cat $$folder/cell.log; exit 1; }; \
+	    printf '%s ' $$view; grep -E '^(gate_|drain_c|ron)' $$folder/cell.log | tr '\n' ' '; echo; \
+	    test $$(grep -cE '^(gate_r_off|gate_c_off_pf|gate_r_on|gate_c_on_pf|drain_c_pf|ron) = ' $$folder/cell.log) -eq 6 \
+	        || { echo "study-cell: figures missing"; exit 1; }; \
 	done

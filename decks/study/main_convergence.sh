@@ -33,10 +33,9 @@ run_variant() {
     local dir=$out/$name
     mkdir -p "$dir"
     cp "$spiceinit" "$dir/.spiceinit"
-    sed -e "s|^\.include build/pa2g45/pa2g45_switch.spice|.include $netlist|" \
+    sed -e "s|^\.include build/pa2g45/pa2g45_main.spice|.include $netlist|" \
         -e "s|^\.include \([a-z]\)|.include $root/\1|" \
-        -e "s|^\.param settle_periods=.*|.param settle_periods=$settle measure_periods=10|" \
-        -e "s|^tran 1p \(.*\) 1p$|tran $step \1 $step|" \
+        -e "s|^\.param settle_periods=.*|.param settle_periods=$settle measure_periods=10 tstep=$step|" \
         "$deck" > "$dir/main.sp"
     [[ $solver == klu ]] || sed -i 's|^\.options klu|* default solver|' "$dir/main.sp"
     local start=$SECONDS

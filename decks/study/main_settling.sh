@@ -15,7 +15,7 @@ export OMP_NUM_THREADS=1
 spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
 
 command -v ngspice >/dev/null || { echo "main_settling: ngspice not found" >&2; exit 1; }
-for file in "$spiceinit" "$deck" "$root/build/pa2g45/pa2g45_switch.spice" "$root/build/pa2g45/pa2g45_parts.spice"; do
+for file in "$spiceinit" "$deck" "$root/build/pa2g45/pa2g45_main.spice" "$root/build/pa2g45/pa2g45_parts.spice"; do
     [[ -f $file ]] || { echo "main_settling: missing $file, run make first" >&2; exit 1; }
 done
 
@@ -37,7 +37,7 @@ run_window() {
         -e "s|^\.lib cornerCAP.lib .*|.lib cornerCAP.lib $cap|" \
         -e "s|^\.include \([a-z]\)|.include $root/\1|" \
         -e "s|^\.param vdd=.*|.param vdd=$vdd|" \
-        -e "s|^\.param settle_periods=.*|.param settle_periods=$((window * window_periods)) measure_periods=$window_periods|" \
+        -e "s|^\.param settle_periods=.*|.param settle_periods=$((window * window_periods)) measure_periods=$window_periods tstep=4p|" \
         "$deck" > "$dir/main.sp"
     (cd "$dir" && ngspice -b main.sp > run.log 2>&1) || { echo "main_settling: $dir failed" >&2; return 1; }
     local pout

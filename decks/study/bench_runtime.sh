@@ -1,0 +1,79 @@
+#!/usr/bin/env bash
+# Usage: decks/study/bench_runtime.sh RUNS [jobs]
+# RUNS is a spec folder that signoff left, for example build/signoff/pa2g45/spec
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+runs=$(realpath "${1:?usage: bench_runtime.sh RUNS [jobs]}")
+jobs=${2:-4}
+out=$root/build/study/runtime
+
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
+python=$root/build/venv/bin/python
+
+command -v ngspice >/dev/null || { echo "bench_runtime: ngspice not found" >&2; exit 1; }
+[[ -x $python ]] || { echo "bench_runtime: $python missing, run make venv" >&2; exit 1; }
+for folder in main/tt_vdd_1.0 main_amam/tt idle/tt_vdd_1.0; do
+    for file in run.sp cells.spice; do
+        [[ -f $runs/$folder/$file ]] || { echo "bench_runtime: missing $runs/$folder/$file" >&2; exit 1; }
+    done
+done
+
+rm -rf "$out"
+mkdir -p "$out"
+
+# the benches as committed before the runtime changes: 1 ps and 15 settling periods,
+# idle ramped over 20 ns with the kick at 30 ns, 5 ps and the default solver
+cat > "$out/rf.sed" <<'SED'
+s|^\.param settle_periods=5 measure_periods=10 tstep=4p$|.param settle_periods=15 measure_periods=10 tstep=1p|
+SED
+cat > "$out/idle.sed" <<'SED'
+s|^\.param tkick=4n tstop=29n$|.param tramp=20n tkick=30n tstop=55n|
+s|^\.options klu$|* default solver|
+s|^Vdd1 vdd1 0 dc {vdd}$|Vdd1 vdd1 0 dc {vdd} pwl(0 0 {tramp} {vdd})|
+s|^Vb1 bias 0 dc {vb1}$|Vb1 bias 0 dc {vb1} pwl(0 0 {tramp} {vb1})|
+s|^tran 20p \$&tstop 0 20p$|tran 5p $\&tstop 0 5p|
+SED
+
+# name, bench folder, edits
+variants="main_changed main/tt_vdd_1.0 none
+main_committed main/tt_vdd_1.0 rf
+main_amam_changed main_amam/tt none
+main_amam_committed main_amam/tt rf
+idle_changed idle/tt_vdd_1.0 none
+idle_committed idle/tt_vdd_1.0 idle"
+
+run_variant() {
+    local name=$1 source=$2 edits=$3
+    local dir=$out/$name
+    mkdir -p "$dir"
+    cp "$runs/$source/cells.spice" "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$dir/"
+    if [[ $edits == none ]]; then
+        cp "$runs/$source/run.sp" "$dir/run.sp"
+    else
+        sed -f "$out/$edits.sed" "$runs/$source/run.sp" > "$dir/run.sp"
+        local expected
+        expected=$(grep -c '^s|' "$out/$edits.sed")
+        [[ $(diff "$runs/$source/run.sp" "$dir/run.sp" | grep -c '^>') -eq $expected ]] \
+            || { echo "bench_runtime: not every edit of $edits.sed applies to $source" >&2; return 1; }
+    fi
+    (cd "$dir" && /usr/bin/time -f %U -o core.txt ngspice -b run.sp > run.log 2>&1) \
+        || { echo "bench_runtime: $dir failed" >&2; return 1; }
+    if [[ $source == main/* ]]; then
+        (cd "$dir" && SIGNOFF_DIR=$dir "$python" "$root/benches/main_post.py" "$dir" >> run.log 2>&1) \
+            || { echo "bench_runtime: post of $dir failed" >&2; return 1; }
+    fi
+    { echo "$name core_s = $(cat "$dir/core.txt")"; grep -E '^(main|idle)_[a-z0-9_]+ = ' "$dir/run.log"; } \
+        | tr -s ' ' > "$dir/result.txt"
+}
+export -f run_variant
+export out runs root python
+
+echo "$variants" | xargs -P "$jobs" -L 1 bash -c 'run_variant "$@"' _
+for name in $(echo "$variants" | cut -d' ' -f1); do
+    [[ -s $out/$name/result.txt ]] || { echo "bench_runtime: no result for $name" >&2; exit 1; }
+    tr '\n' ' ' < "$out/$name/result.txt"
+    echo
+done
