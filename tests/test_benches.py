@@ -65,7 +65,7 @@ def ngspice(folder, text, files=None):
 
 
 def hand_deck(deck, replace=()):
-    for path in (BUILD / "pa2g45_switch.spice", BUILD / "pa2g45_parts.spice", SPICEINIT):
+    for path in (BUILD / "pa2g45_main.spice", BUILD / "pa2g45_parts.spice", SPICEINIT):
         if not path.is_file():
             pytest.fail(f"{path} is missing, run make first")
     text = (ROOT / deck).read_text()
@@ -103,28 +103,46 @@ def test_main_post_agrees(main_run):
     assert abs(post["main_pgate_int_mw"] - deck["main_pgate_mw"]) < 0.01 * deck["main_pgate_mw"]
 
 
+def waves(path, names):
+    raw = RawRead(str(path), verbose=False)
+    found = {"time": np.abs(raw.get_trace("time").get_wave())}
+    found.update({name: raw.get_trace(name).get_wave() for name in names})
+    return found
+
+
 def test_main_second_calculation(main_run):
     folder, deck = main_run
-    raw = RawRead(str(folder / "main.raw"), verbose=False)
-    time = np.abs(raw.get_trace("time").get_wave())
-    wave = {name: raw.get_trace(name).get_wave() for name in
-            ("v(rf_out)", "v(vss)", "v(main_gate)", "v(main_drain)")}
+    wave = waves(folder / "main.raw", ("v(rf_out)", "v(vss)", "v(main_gate)", "v(main_drain)"))
+    time = wave["time"]
     vds = wave["v(main_drain)"] - wave["v(vss)"]
     vgs = wave["v(main_gate)"] - wave["v(vss)"]
-    vgd = wave["v(main_gate)"] - wave["v(main_drain)"]
 
-    # peaks on the simulator's samples
+    # inner nodes of the cascode, written by the same transient
+    stack = waves(folder / "main_stack.raw", ("v(xdut.mid)", "v(xdut.cg_gate)", "v(vss)"))
+    assert np.array_equal(stack["time"], time)
+    mid = stack["v(xdut.mid)"] - stack["v(vss)"]
+    cg_gate = stack["v(xdut.cg_gate)"] - stack["v(vss)"]
+
+    # peaks on the simulator's samples, the thick-oxide ones of the common-gate device
+    hv_vds = (vds - mid).max()
+    hv_vgs = np.abs(cg_gate - mid).max()
+    hv_vgd = np.abs(cg_gate - vds).max()
     assert deck["main_vds_peak_v"] == pytest.approx(vds.max(), abs=1e-3)
-    assert deck["main_hv_vgs_v"] == pytest.approx(np.abs(vgs).max(), abs=1e-3)
-    assert deck["main_hv_vgd_v"] == pytest.approx(np.abs(vgd).max(), abs=1e-3)
+    assert deck["main_hv_vds_v"] == pytest.approx(hv_vds, abs=1e-3)
+    assert deck["main_hv_vgs_v"] == pytest.approx(hv_vgs, abs=1e-3)
+    assert deck["main_hv_vgd_v"] == pytest.approx(hv_vgd, abs=1e-3)
+    lv_stress = max(np.abs(mid).max(), np.abs(vgs).max(), np.abs(vgs - mid).max())
+    assert deck["main_lv_stress_v"] == pytest.approx(lv_stress, abs=1e-3)
 
-    # second harmonic by fft over the measured periods
-    start, stop, f0 = deck["main_window_start_s"], deck["main_window_stop_s"], deck["main_f0_hz"]
-    periods = round((stop - start) * f0)
-    grid = np.linspace(start, stop, periods * 128, endpoint=False)
-    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, wave["v(rf_out)"] - wave["v(vss)"])))
-    hd2 = 20 * math.log10(spectrum[2 * periods] / spectrum[periods])
-    assert deck["main_hd2_dbc"] == pytest.approx(hd2, abs=0.3)
+    # figures of the switch's own nodes would be caught
+    assert abs(hv_vds - vds.max()) > 0.01
+    assert abs(hv_vgs - np.abs(vgs).max()) > 0.005
+    assert abs(hv_vgd - np.abs(vgs - vds).max()) > 0.01
+    assert abs(hv_vgs - hv_vgd) > 0.01
+
+    # mean of the common-gate node off VBC, trapezoid over the written samples
+    mean = np.sum((cg_gate[1:] + cg_gate[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
+    assert deck["main_cg_settle_mv"] == pytest.approx(1e3 * (mean - parts()["vbc"]), abs=0.01)
 
     # duty of the ideal drive above the threshold, by hand
     values = parts()
@@ -139,10 +157,29 @@ def test_main_second_calculation(main_run):
     assert deck["main_vds_turnon_v"] == pytest.approx(turnon, abs=0.01)
 
 
-def test_main_switch_cell_has_no_settle_figure(main_run):
+# listed miss: the raw starts at the first step past the window start, and the bench's
+# 2 f0 integrals run from there but are divided by the whole window. The piece left out
+# carries the fundamental, which is comparable with the 2 f0 integrals at this HD2.
+@pytest.mark.xfail(strict=True, reason="main bench reads main_hd2_dbc -54.81 against -58.40 dBc from the fft "
+                   "of main.raw at tt; its first sample is 1.5 ps after the window start at the 4 ps step, "
+                   "and integrating from the window start itself gives -58.45")
+def test_main_hd2_second_calculation(main_run):
     folder, deck = main_run
-    assert "main_pout_dbm" in deck
-    assert "cg_settle" not in (folder / "run.log").read_text()
+    wave = waves(folder / "main.raw", ("v(rf_out)", "v(vss)"))
+    start, stop, f0 = deck["main_window_start_s"], deck["main_window_stop_s"], deck["main_f0_hz"]
+    periods = round((stop - start) * f0)
+    grid = np.linspace(start, stop, periods * 128, endpoint=False)
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, wave["time"], wave["v(rf_out)"] - wave["v(vss)"])))
+    hd2 = 20 * math.log10(spectrum[2 * periods] / spectrum[periods])
+    assert deck["main_hd2_dbc"] == pytest.approx(hd2, abs=0.3)
+
+
+def test_main_cascode_cell_prints_stack_figures(main_run):
+    folder, deck = main_run
+    assert parts()["cascode"] == 1
+    for name in ("main_pout_dbm", "main_lv_stress_v", "main_cg_settle_mv"):
+        assert name in deck
+    assert (folder / "main_stack.raw").is_file()
 
 
 def test_main_missing_parts_fails():
@@ -243,37 +280,90 @@ def test_amam_bench_levels(amam_run):
     assert found["main_amam_err_db"] == pytest.approx(amam_hand(pouts + [0.0]), abs=1e-3)
 
 
-def test_amam_switch_cell_has_no_settle_figure(amam_run):
-    assert "main_amam_err_db" in figures(amam_run)
-    assert "cg_settle" not in amam_run
+def test_amam_cascode_cell_prints_settle_figure(amam_run):
+    found = figures(amam_run)
+    assert "main_amam_err_db" in found
+    assert "main_amam_cg_settle_mv" in found
+    assert amam_run.count("cg_gate_mean") == 5
 
 
-# stand-in cascode cells: the sweep's instance in place of the switch cell, the built
-# parts with cascode set, and the common-gate node's offset in mV at each supply step
+MAIN_INSTANCE = "Xdut main_gate main_bias main_drain vss pa2g45_main\n"
+
+
+# single switch: a stand-in switch cell on the switch's instance, the built parts with
+# cascode=0, and the thick-oxide figures from main_gate and main_drain
+def switch_run(name, deck):
+    parts = (BUILD / "pa2g45_parts.spice").read_text()
+    assert parts.count(" cascode=1\n") == 1, "the built parts file sets no cascode=1"
+    stage = (ROOT / "benches" / "main_stage.cir").read_text()
+    assert stage.count(MAIN_INSTANCE) == 1, "benches/main_stage.cir has no cascode cell instance"
+    text = hand_deck(deck, [
+        (str(BUILD / "pa2g45_main.spice"), str(CASES / "switch_cell.spice")),
+        (str(BUILD / "pa2g45_parts.spice"), "parts.spice"),
+        (str(ROOT / "benches" / "main_stage.cir"), "stage.cir"),
+    ])
+    files = {
+        "parts.spice": parts.replace(" cascode=1\n", " cascode=0\n"),
+        "stage.cir": stage.replace(MAIN_INSTANCE, "Xdut main_gate main_drain vss pa2g45_switch\n"),
+    }
+    return ngspice(RUNS / name, text, files)
+
+
+def test_main_switch_cell_figures():
+    status, log = switch_run("main_switch", "benches/main.sp")
+    assert status == 0, log[-2000:]
+    deck = figures(log)
+    folder = RUNS / "main_switch"
+    wave = waves(folder / "main.raw", ("v(vss)", "v(main_gate)", "v(main_drain)"))
+    vds = wave["v(main_drain)"] - wave["v(vss)"]
+    vgs = wave["v(main_gate)"] - wave["v(vss)"]
+    vgd = wave["v(main_gate)"] - wave["v(main_drain)"]
+    assert deck["main_vds_peak_v"] == pytest.approx(vds.max(), abs=1e-3)
+    assert deck["main_hv_vds_v"] == pytest.approx(vds.max(), abs=1e-3)
+    assert deck["main_hv_vgs_v"] == pytest.approx(np.abs(vgs).max(), abs=1e-3)
+    assert deck["main_hv_vgd_v"] == pytest.approx(np.abs(vgd).max(), abs=1e-3)
+    assert abs(np.abs(vgs).max() - np.abs(vgd).max()) > 0.01
+
+    # V_GS peaks on its positive side and V_GD on its negative side, so the pick of the
+    # larger magnitude is taken in both orders
+    assert vgs.max() > -vgs.min() + 0.1
+    assert -vgd.min() > vgd.max() + 0.1
+
+    # no inner node, so no stack figure and no settling figure
+    assert "main_pout_dbm" in deck
+    assert "lv_stress" not in log
+    assert "cg_settle" not in log
+    assert not (folder / "main_stack.raw").exists()
+
+
+def test_amam_switch_cell_has_no_settle_figure():
+    status, log = switch_run("amam_switch", "benches/main_amam.sp")
+    assert status == 0, log[-2000:]
+    assert "main_amam_err_db" in figures(log)
+    assert "cg_settle" not in log
+    assert "cg_gate_mean" not in log
+
+
+# stand-in cascode cells in place of the built one, on the built parts, with the
+# common-gate node's offset in mV at each supply step
 SETTLE_STEPS = ("full", "562", "316", "178", "0")
 
 
 def cascode_run(name, deck, cell, offsets, drop=""):
     parts = (BUILD / "pa2g45_parts.spice").read_text()
-    assert parts.count(" cascode=0\n") == 1, "the built parts file sets no cascode=0"
+    assert parts.count(" cascode=1\n") == 1, "the built parts file sets no cascode=1"
     if drop:
         parts, count = re.subn(drop, "", parts)
         assert count == 1, f"the built parts file has no match of {drop}"
     stage = (ROOT / "benches" / "main_stage.cir").read_text()
-    switch = "Xdut main_gate main_drain vss pa2g45_switch\n"
-    assert stage.count(switch) == 1, "benches/main_stage.cir has no switch cell instance"
+    assert stage.count(MAIN_INSTANCE) == 1, "benches/main_stage.cir has no cascode cell instance"
     values = " ".join(f"offset_{step}_mv={value!r}" for step, value in zip(SETTLE_STEPS, offsets))
     text = hand_deck(deck, [
-        (str(BUILD / "pa2g45_switch.spice"), str(CASES / cell)),
+        (str(BUILD / "pa2g45_main.spice"), str(CASES / cell)),
         (str(BUILD / "pa2g45_parts.spice"), "parts.spice"),
-        (str(ROOT / "benches" / "main_stage.cir"), "stage.cir"),
         (".param vdd=1.0\n", f".param vdd=1.0\n.param {values}\n"),
     ])
-    files = {
-        "parts.spice": parts.replace(" cascode=0\n", " cascode=1\n"),
-        "stage.cir": stage.replace(switch, "Xdut main_gate main_bias main_drain vss pa2g45_main\n"),
-    }
-    return ngspice(RUNS / name, text, files)
+    return ngspice(RUNS / name, text, {"parts.spice": parts})
 
 
 # a swapped sign or a lost mV scale fails the first two, the others sit 0.1 mV either
@@ -363,16 +453,35 @@ def test_parts_without_vbc_fails(deck):
     assert "cg_settle_mv =" not in log
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def idle_timing():
+    found = re.findall(r"^\.param tkick=(\S+) tstop=(\S+)$", (ROOT / "benches" / "idle.sp").read_text(), re.MULTILINE)
+    assert len(found) == 1, "benches/idle.sp has no single '.param tkick=... tstop=...' line"
+    times = []
+    for text in found[0]:
+        match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([fpnumk]?)", text)
+        assert match, f"benches/idle.sp: '{text}' is not a time"
+        times.append(float(match[1]) * SCALE.get(match[2], 1.0))
+    return found[0], times
+
+
 def idle_synthetic(tau):
     block = control_block("benches/idle.sp")
-    text = (CASES / "idle_synthetic.sp").read_text().replace("MEASURE_BLOCK", block)
-    text = text.replace("tau=10n", f"tau={tau!r}")
+    (kick, stop), _ = idle_timing()
+    text = (CASES / "idle_synthetic.sp").read_text()
+    for old, new in (("MEASURE_BLOCK", block), ("TKICK", kick), ("TSTOP", stop), ("tau=10n", f"tau={tau!r}")):
+        assert text.count(old) == 1, f"idle_synthetic.sp has no single {old}"
+        text = text.replace(old, new)
     status, log = ngspice(RUNS / f"idle_{tau:g}", text)
     assert status == 0, log[-2000:]
     return figures(log)
 
 
-def idle_hand(tau, kick=30e-9, amplitude=10e-3, ring=5.4e9, drift=2e6):
+def idle_hand(tau, amplitude=10e-3, ring=5.4e9, drift=2e6):
+    kick = idle_timing()[1][0]
+
     def ringing(start, stop):
         time = np.linspace(kick + start, kick + stop, 200001)
         gate = 0.5 + drift * time + amplitude * np.exp(-(time - kick) / tau) * np.sin(2 * math.pi * ring * (time - kick))

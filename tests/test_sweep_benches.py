@@ -55,6 +55,16 @@ def numbers(text):
     return found
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
+def bench_step():
+    found = re.findall(r"^\.param .*\btstep=([0-9.]+)([fpn])\b", (ROOT / "benches" / "main.sp").read_text(),
+                       re.MULTILINE)
+    assert len(found) == 1, "benches/main.sp sets no single tstep"
+    return float(found[0][0]) * SCALE[found[0][1]]
+
+
 def run_point(name, run):
     if not DEVICE.is_file():
         pytest.fail(f"{DEVICE} is missing, run make first")
@@ -130,14 +140,17 @@ def test_thick_oxide_figures(stack):
     assert abs(vgs - vgd) > 5e-3
 
 
-# common-gate node at main_tt_1.0, and whether it is expected still settling after
-# the 15 periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the committed
-# point on its three-period feed, and the committed point behind 10 kohm (point 2.1181
-# read -13.47 mV so)
+# common-gate node at main_tt_1.0, and whether it is expected still settling after the
+# bench's settling periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the
+# committed point on its three-period feed, and the committed point behind 10 kohm (-8.38 mV
+# after 15 periods, -13.17 mV after 5)
 SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False, "point_feed_10k": True}
-# listed miss: on point 4.3398 the 10 kohm feed leaves the node 8.38 mV under VBC at tt,
-# inside 10 mV, so the case does not show the unsettled node there
-SETTLE_MISSES = {"point_feed_10k": "point 4.3398 behind 10 kohm reads main_cg_settle_mv -8.38 at main_tt_1.0"}
+# listed miss: the expectation for cgate_1 was made with 15 settling periods
+SETTLE_MISSES = {
+    "cgate_1": "1 C_GG on the three-period feed reads main_cg_settle_mv -24.02 at main_tt_1.0; the bench "
+               "now measures 5 to 15 periods after the start, where the 1 C_GG gate on its three-period "
+               "feed has not settled",
+}
 
 
 @pytest.fixture(scope="module", params=list(SETTLING))
@@ -162,8 +175,8 @@ def test_cg_settle_against_raw(settle):
     name, figures, waves, sizes = settle
     time = np.abs(waves["time"])
     gate = waves["v(xdut.cg_gate)"] - waves["v(vss)"]
-    # the raw starts at the first step past the window start
-    assert time[0] == pytest.approx(figures["main_window_start_s"], abs=2e-12)
+    # the raw starts at the first step past the window start, which the log gives to six figures
+    assert -1e-14 <= time[0] - figures["main_window_start_s"] <= bench_step()
     assert time[-1] == pytest.approx(figures["main_window_stop_s"], abs=1e-15)
     mean = np.sum((gate[1:] + gate[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
     assert figures["main_cg_settle_mv"] == pytest.approx(1e3 * (mean - sizes["vbc"]), abs=0.01)

@@ -1,6 +1,6 @@
 synthetic gate ringing for the idle measurement
 * vss is grounded and the gate is a damped sine on a linear drift, kicked at tkick
-.param tkick=30n tstop=55n tau=10n amplitude=10m ring=5.4e9 drift=2e6
+.param tkick=TKICK tstop=TSTOP tau=10n amplitude=10m ring=5.4e9 drift=2e6
 .csparam tkick={tkick} tstop={tstop}
 
 Vdd1 vdd1 0 dc 1.0

@@ -1,4 +1,4 @@
-pa2g45 bench without the switch cell's instance
+pa2g45 bench without the main-stage cell's instance
 .lib cornerMOShv.lib mos_tt
 .include build/pa2g45/pa2g45_switch.spice
 .param vdd=1.0
