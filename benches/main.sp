@@ -36,7 +36,9 @@ let period = 1/f0
 let tstart = settle_periods*period
 let tstop = (settle_periods + measure_periods)*period
 let span = tstop - tstart
-tran $&tstep $&tstop $&tstart $&tstep
+* output from two steps early, so that every measure interpolates at the window start
+let tsave = tstart - 2*tstep
+tran $&tstep $&tstop $&tsave $&tstep
 let vds = v(main_drain) - v(vss)
 let vgs = v(main_gate) - v(vss)
 let vgd = v(main_gate) - v(main_drain)

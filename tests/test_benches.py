@@ -140,8 +140,12 @@ def test_main_second_calculation(main_run):
     assert abs(hv_vgd - np.abs(vgs - vds).max()) > 0.01
     assert abs(hv_vgs - hv_vgd) > 0.01
 
-    # mean of the common-gate node off VBC, trapezoid over the written samples
-    mean = np.sum((cg_gate[1:] + cg_gate[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
+    # mean of the common-gate node off VBC
+    start, stop = deck["main_window_start_s"], deck["main_window_stop_s"]
+    # meas avg takes the samples inside the window over their own span, with no end interpolated
+    inside = (time >= start) & (time <= stop)
+    window, node = time[inside], cg_gate[inside]
+    mean = np.sum((node[1:] + node[:-1]) * np.diff(window)) / 2 / (window[-1] - window[0])
     assert deck["main_cg_settle_mv"] == pytest.approx(1e3 * (mean - parts()["vbc"]), abs=0.01)
 
     # duty of the ideal drive above the threshold, by hand
@@ -157,12 +161,8 @@ def test_main_second_calculation(main_run):
     assert deck["main_vds_turnon_v"] == pytest.approx(turnon, abs=0.01)
 
 
-# listed miss: the raw starts at the first step past the window start, and the bench's
-# 2 f0 integrals run from there but are divided by the whole window. The piece left out
-# carries the fundamental, which is comparable with the 2 f0 integrals at this HD2.
-@pytest.mark.xfail(strict=True, reason="main bench reads main_hd2_dbc -54.81 against -58.40 dBc from the fft "
-                   "of main.raw at tt; its first sample is 1.5 ps after the window start at the 4 ps step, "
-                   "and integrating from the window start itself gives -58.45")
+# the raw starts two steps before the window, so the bench's 2 f0 integrals begin
+# at the window start and not at the first sample after it
 def test_main_hd2_second_calculation(main_run):
     folder, deck = main_run
     wave = waves(folder / "main.raw", ("v(rf_out)", "v(vss)"))

@@ -175,10 +175,14 @@ def test_cg_settle_against_raw(settle):
     name, figures, waves, sizes = settle
     time = np.abs(waves["time"])
     gate = waves["v(xdut.cg_gate)"] - waves["v(vss)"]
-    # the raw starts at the first step past the window start, which the log gives to six figures
-    assert -1e-14 <= time[0] - figures["main_window_start_s"] <= bench_step()
-    assert time[-1] == pytest.approx(figures["main_window_stop_s"], abs=1e-15)
-    mean = np.sum((gate[1:] + gate[:-1]) * np.diff(time)) / 2 / (time[-1] - time[0])
+    # the raw starts two steps before the window, which the log gives to six figures
+    start, stop = figures["main_window_start_s"], figures["main_window_stop_s"]
+    assert bench_step() <= start - time[0] <= 2 * bench_step() + 1e-14
+    assert time[-1] == pytest.approx(stop, abs=1e-15)
+    # meas avg takes the samples inside the window over their own span, with no end interpolated
+    inside = (time >= start) & (time <= stop)
+    window, node = time[inside], gate[inside]
+    mean = np.sum((node[1:] + node[:-1]) * np.diff(window)) / 2 / (window[-1] - window[0])
     assert figures["main_cg_settle_mv"] == pytest.approx(1e3 * (mean - sizes["vbc"]), abs=0.01)
 
 
