@@ -41,9 +41,15 @@ namespace eval talload::sweep {
     variable rhigh_sheet 1360.0
     variable cgate_side 28.8
 
-    # The feed's time constant is held to three periods, so that the node settles
-    # within the benches' 15 periods; it must stay ten times the capacitor's impedance
-    # at f0. 10 kohm left the node of point 2.1181 (20 C_GG) 13.5 mV low at tt.
+    # MIM.gR of the SG13G2 layout rules (section 6.11) recommends at most 0.1748 mm2
+    # of MIM on a chip. The main-stage cell keeps 0.12 mm2 of it, which leaves room
+    # for the macro's other banks (18 pF coupling, 20 pF DC block, the L4 series cap,
+    # C1, C2, the input match and the bias decoupling).
+    variable mim_area_max 0.12
+
+    # The feed's time constant is held to three periods, which settled the node within
+    # the 15 settling periods that the benches had when it was chosen; it must stay ten
+    # times the capacitor's impedance at f0. 10 kohm left the node of point 2.1181 (20 C_GG) 13.5 mV low at tt.
     variable feed_periods 3.0
     variable feed_impedance_ratio 10.0
     variable feed_r_range {1.0 1e5}
@@ -320,13 +326,33 @@ proc talload::sweep::gate_feed {values cgate f0} {
     list $resistance [format %.3f $width] [format %.3f [expr {$resistance * $width / $rhigh_sheet}]]
 }
 
-# bounds that a point fails before any run
+# MIM area of a point's cell in mm2, gate capacitor and padding as drawn
+proc talload::sweep::mim_area {candidate} {
+    set cell [dict get $candidate cell]
+    if {[dict exists $cell main_cgate_units]} {
+        set pairs [list main_cgate_side main_cgate_units main_padding_side main_padding_units]
+    } else {
+        set pairs [list mim_side mim_units]
+    }
+    set area 0.0
+    foreach {side units} $pairs {
+        set area [expr {$area + [dict get $cell $units] * [dict get $cell $side] ** 2}]
+    }
+    expr {$area * 1e-6}
+}
+
+# bounds that a point fails before any run, as bound and text
 proc talload::sweep::static {candidate} {
+    variable mim_area_max
     set fails {}
     set vb1 [dict get $candidate values vb1]
     set vth [dict get $candidate vth]
     if {$vb1 >= $vth} {
-        lappend fails [format "vb1 %.3g V not below the tt threshold %.3f V" $vb1 $vth]
+        lappend fails vb1 [format "vb1 %.3g V not below the tt threshold %.3f V" $vb1 $vth]
+    }
+    set area [mim_area $candidate]
+    if {$area > $mim_area_max} {
+        lappend fails mim_area [format "MIM %.4f mm2 over the cell's %g mm2" $area $mim_area_max]
     }
     return $fails
 }
@@ -954,9 +980,7 @@ proc talload::sweep::score {point stage} {
     }
     set candidate [dict get $point candidate]
     set result {}
-    foreach text [static $candidate] {
-        lappend result vb1 $text
-    }
+    lappend result {*}[static $candidate]
     set done [concat {*}[lrange $stages 0 $stage]]
     lappend result {*}[judge [dict get $point topology] [dict get $point figures] [dict get $candidate cds] $done]
     return $result
