@@ -68,7 +68,7 @@ table: $(BUILD)/device.tcl
 -include layout/Makefile.inc
 
 ringcheck: layout $(PYTHON_READY)
-	$(PYTHON) rules/guard_ring.py $(BUILD)/gds/pa2g45_switch.gds --top pa2g45_switch
+	$(PYTHON) rules/guard_ring.py $(BUILD)/gds/pa2g45_main.gds --top pa2g45_main
 
 tcltest:
 	tclsh tests/all.tcl

@@ -1,15 +1,18 @@
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-SWITCH_GDS := $(BUILD)/gds/pa2g45_switch.gds
+MAIN_GDS := $(BUILD)/gds/pa2g45_main.gds
 
 .PHONY: layout
 
-layout: $(SWITCH_GDS)
+layout: $(MAIN_GDS)
 
-$(SWITCH_GDS): $(BUILD)/device.tcl layout/switch.tcl layout/switch_cell.tcl layout/draw.tcl \
-    lib/talload/core.tcl lib/talload/finger.tcl
+# main_cell.tcl is written by the netlist step together with pa2g45_main.spice
+$(MAIN_GDS): $(BUILD)/pa2g45_main.spice layout/main.tcl layout/main_cell.tcl layout/array.tcl \
+    layout/rules.tcl layout/draw.tcl layout/rhigh_layers.py lib/talload/core.tcl lib/talload/finger.tcl \
+    $(PYTHON_READY)
 	@mkdir -p $(BUILD)
-	SWITCH_DEVICE=$(BUILD)/device.tcl SWITCH_BUILD=$(BUILD) \
-	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/switch.tcl \
-	    </dev/null >$(BUILD)/switch.magic.log 2>&1 \
-	    || { tail -n 20 $(BUILD)/switch.magic.log; exit 1; }
+	MAIN_CELL=$(BUILD)/main_cell.tcl MAIN_BUILD=$(BUILD) \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/main.tcl \
+	    </dev/null >$(BUILD)/main.magic.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/main.magic.log; rm -f $@; exit 1; }
+	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; exit 1; }
