@@ -9,12 +9,14 @@ except ImportError as error:
     print(f"guard ring: FAIL klayout.db not importable ({error})")
     sys.exit(2)
 
-# IHP SG13G2 GDS layers (sg13g2.lyp)
+# SG13G2 GDS layers as the kit's layer table gives them. Magic writes the
+# taps of both oxides (psd and hvpsd) as Activ under pSD.
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+THICK_GATE_OX = (44, 0)
 
 # metal stack from Metal1 up: drawing layer, via to the metal above
 METALS = [
@@ -168,6 +170,12 @@ def check(layout, cell):
     if gates.is_empty():
         raise CheckError(f"no transistors (GatPoly over Activ) in {cell.name}")
     total = gates.count()
+    thick_oxide = flat.region(THICK_GATE_OX)
+
+    def oxides(region):
+        thick = region.overlapping(thick_oxide).count()
+        counts = [(region.count() - thick, "thin-oxide"), (thick, "thick-oxide")]
+        return ", ".join(f"{count} {kind}" for count, kind in counts if count)
 
     # p+ ring candidates. GatPoly is cut out because poly across the ring
     # forms a channel there and breaks the loop electrically.
@@ -196,14 +204,15 @@ def check(layout, cell):
     if not open_gates.is_empty():
         failures.append(
             f"{open_gates.count()} of {total} transistor regions not enclosed "
-            f"by a closed p+ ring, first at {where(flat, open_gates)}")
+            f"by a closed p+ ring ({oxides(open_gates)}), first at "
+            f"{where(flat, open_gates)}")
 
     narrow_gates = inside_any - inside_wide
     if not narrow_gates.is_empty():
         failures.append(
             f"p+ ring around {narrow_gates.count()} transistor regions "
-            f"narrower than {MIN_RING_WIDTH:.2f} um, first at "
-            f"{where(flat, narrow_gates)}")
+            f"({oxides(narrow_gates)}) narrower than {MIN_RING_WIDTH:.2f} um, "
+            f"first at {where(flat, narrow_gates)}")
 
     loose_gates = inside_wide - inside_tied
     if not loose_gates.is_empty():
@@ -214,11 +223,13 @@ def check(layout, cell):
                 reason = status
                 break
         failures.append(
-            f"p+ ring around {loose_gates.count()} transistor regions not "
-            f"tied to {GROUND_NAME} ({reason}), first at "
-            f"{where(flat, loose_gates)}")
+            f"p+ ring around {loose_gates.count()} transistor regions "
+            f"({oxides(loose_gates)}) not tied to {GROUND_NAME} ({reason}), "
+            f"first at {where(flat, loose_gates)}")
 
-    return total, failures
+    rings = sum(1 for ring in tied.merged().each()
+                if not gates.inside(enclosed_area(db.Region(ring))).is_empty())
+    return f"{total} transistor regions in {cell.name} ({oxides(gates)})", rings, failures
 
 
 def first_polygon(region):
@@ -245,7 +256,7 @@ def main(argv=None):
     try:
         layout = read_layout(args.gds)
         cell = find_top(layout, args.top)
-        total, failures = check(layout, cell)
+        counted, rings, failures = check(layout, cell)
     except CheckError as error:
         print(f"guard ring: FAIL {error}")
         return 2
@@ -256,9 +267,9 @@ def main(argv=None):
     if failures:
         print("guard ring: FAIL " + "; ".join(failures))
         return 1
-    print(f"guard ring: pass {total} transistor regions in {cell.name} inside "
-          f"a closed p+ ring at least {MIN_RING_WIDTH:.2f} um wide tied to "
-          f"{GROUND_NAME}")
+    print(f"guard ring: pass {counted} inside {rings} closed p+ "
+          f"ring{'' if rings == 1 else 's'} at least {MIN_RING_WIDTH:.2f} um wide "
+          f"tied to {GROUND_NAME}")
     return 0
 
 

@@ -8,6 +8,7 @@ NWELL = (31, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
+THICK_GATE_OX = (44, 0)
 
 TOP = "ring_test"
 
@@ -55,6 +56,11 @@ def ring_boxes(x1, y1, x2, y2, width, gap, left_width=None):
     return sides
 
 
+def make_layers(layout):
+    return {spec: layout.layer(*spec)
+            for spec in (ACTIV, GATPOLY, CONT, PSD, NWELL, METAL1, VIA1, METAL2, THICK_GATE_OX)}
+
+
 def build(path, ring=True, ring_width=0.5, left_width=None, gap=0.0,
           groups=("left", "right"), ring_around=("left", "right"),
           transistors=True, contacts=True, metal=True, label="vss",
@@ -63,8 +69,7 @@ def build(path, ring=True, ring_width=0.5, left_width=None, gap=0.0,
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
-    layers = {spec: layout.layer(*spec)
-              for spec in (ACTIV, GATPOLY, CONT, PSD, NWELL, METAL1, VIA1, METAL2)}
+    layers = make_layers(layout)
 
     # transistors
     device_cell = top
@@ -114,6 +119,53 @@ def build(path, ring=True, ring_width=0.5, left_width=None, gap=0.0,
 
     if extra_top:
         layout.create_cell("spare")
+
+    layout.write(str(path))
+    return path
+
+
+# thin-oxide group left and thick-oxide group right, each in its own ring as in
+# pa2g45_main; only the thin-oxide ring carries the vss label, and the
+# thick-oxide ring reaches it over a Metal1 bridge along the bottom
+def build_pair(path, thin_ring=True, thick_ring=True, bridge=True,
+               thick_oxide_x0=13.5, ring_width=0.5):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    layers = make_layers(layout)
+
+    for name in ("left", "right"):
+        draw_group(top, layers, GROUPS[name])
+    x1, y1, x2, y2 = GROUPS["right"]
+    top.shapes(layers[THICK_GATE_OX]).insert(box(thick_oxide_x0, y1 - 0.5, x2 + 0.5, y2 + 0.5))
+
+    rings = {}
+    for name, drawn in (("left", thin_ring), ("right", thick_ring)):
+        x1, y1, x2, y2 = GROUPS[name]
+        extent = (x1 - MARGIN - ring_width, y1 - MARGIN - ring_width,
+                  x2 + MARGIN + ring_width, y2 + MARGIN + ring_width)
+        rings[name] = extent
+        if not drawn:
+            continue
+        x1, y1, x2, y2 = extent
+        for side in ring_boxes(x1, y1, x2, y2, ring_width, 0.0):
+            top.shapes(layers[ACTIV]).insert(box(*side))
+        for side in ring_boxes(x1 - PSD_ENCLOSURE, y1 - PSD_ENCLOSURE, x2 + PSD_ENCLOSURE,
+                               y2 + PSD_ENCLOSURE, ring_width + 2 * PSD_ENCLOSURE, 0.0):
+            top.shapes(layers[PSD]).insert(box(*side))
+        x = x1 + 1.0
+        while x + CONT_SIZE < x2 - 1.0:
+            top.shapes(layers[CONT]).insert(
+                box(x, y1 + CONT_ENCLOSURE, x + CONT_SIZE, y1 + CONT_ENCLOSURE + CONT_SIZE))
+            x += 0.5
+        top.shapes(layers[METAL1]).insert(box(x1, y1, x2, y1 + ring_width))
+
+    left_x1, left_y1 = rings["left"][0], rings["left"][1]
+    top.shapes(layout.layer(METAL1[0], 25)).insert(
+        db.Text("vss", db.Trans(db.Vector(nm(left_x1 + 0.5), nm(left_y1 + CONT_ENCLOSURE)))))
+    if bridge:
+        top.shapes(layers[METAL1]).insert(
+            box(rings["left"][2] - ring_width, left_y1, rings["right"][0] + ring_width, left_y1 + ring_width))
 
     layout.write(str(path))
     return path
