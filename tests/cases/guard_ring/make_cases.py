@@ -125,8 +125,8 @@ def build(path, ring=True, ring_width=0.5, left_width=None, gap=0.0,
 
 
 # thin-oxide group left and thick-oxide group right, each in its own ring as in
-# pa2g45_main; only the thin-oxide ring carries the vss label, and the
-# thick-oxide ring reaches it over a Metal1 bridge along the bottom
+# pa2g45_main. Only the thin-oxide ring carries the vss label, and the
+# thick-oxide ring reaches it over a Metal1 bridge along the bottom.
 def build_pair(path, thin_ring=True, thick_ring=True, bridge=True,
                thick_oxide_x0=13.5, ring_width=0.5):
     layout = db.Layout()
