@@ -3,14 +3,14 @@ dict create \
     design designs/pa2g45.tcl \
     topology cascode \
     attempt 4 \
-    point 4.3398 \
+    point 4.3614 \
     re 4.588775855 \
     hv_fraction 0.08 \
     lv_fraction 0.06 \
-    gate_peak 1.45 \
+    gate_peak 1.5 \
     vb1 0.35 \
     vbc 1.5 \
-    cgate_ratio 20 \
+    cgate_ratio 10 \
     padding_ratio 1.0 \
     c1_ratio 0.9 \
     wire_order apart \
@@ -21,49 +21,49 @@ dict create \
     pout_design 0.297465 \
     lv_fingers 1488 \
     hv_fingers 1776 \
-    cgate_pf 324.23 \
-    cgate_feed_r 3.77661 \
-    cgate_area_mm2 0.2154 \
+    cgate_pf 162.115 \
+    cgate_feed_r 7.55322 \
+    cgate_area_mm2 0.1077 \
     feed_length_mm 0.499999 \
     loop_nh 0.218203 \
     loop_r_ohm 0.0256618 \
     padding_pf 9.7024 \
     c1_pf 3.67841 \
     cds_pf 9.69723 \
-    pout_dbm_tt 16.553 \
-    pae_pct_tt 41.7445 \
-    de_pct_tt 45.0976 \
-    pgate_mw_tt 3.36204 \
-    duty_pct_tt 38.6083 \
-    vds_turnon_v_tt 0.853533 \
-    vds_peak_v_tt 2.01698 \
-    pout_dbm_slow_hot 15.7273 \
-    pae_pct_slow_hot 37.9435 \
-    de_pct_slow_hot 41.6019 \
-    pgate_mw_slow_hot 3.28785 \
-    duty_pct_slow_hot 38.6083 \
-    vds_turnon_v_slow_hot 0.957698 \
-    vds_peak_v_slow_hot 1.88938 \
-    pout_dbm_fast_cold 17.2559 \
-    pae_pct_fast_cold 44.9938 \
-    de_pct_fast_cold 48.169 \
-    pgate_mw_fast_cold 3.50427 \
-    duty_pct_fast_cold 38.6083 \
-    vds_turnon_v_fast_cold 0.758595 \
-    vds_peak_v_fast_cold 2.14991 \
-    amam_db_tt 0.397301 \
-    amam_db_slow_hot 0.625321 \
-    amam_db_fast_cold 0.683627 \
-    idle_decay 2.49718e-7 \
-    vds_peak_1v1_v 2.38149 \
-    hv_vds_v 1.5881 \
-    hv_vgs_v 1.429 \
-    hv_vgd_v 1.35841 \
-    lv_stress_v 1.45 \
-    cg_settle_mv 1.409 \
-    stack_cap_pf 9.6866 \
-    on_stress_bound 0 \
-    pout_dbm_long_slow_hot 15.6182 \
-    amam_db_long_slow_hot 0.600061 \
-    amam_db_long_fast_cold 0.551139 \
-    fails {}
+    pout_dbm_tt 16.5597 \
+    pae_pct_tt 41.6317 \
+    de_pct_tt 45.1217 \
+    pgate_mw_tt 3.50281 \
+    duty_pct_tt 38.6412 \
+    vds_turnon_v_tt 0.843786 \
+    vds_peak_v_tt 2.01941 \
+    pout_dbm_slow_hot 15.7253 \
+    pae_pct_slow_hot 37.7621 \
+    de_pct_slow_hot 41.5837 \
+    pgate_mw_slow_hot 3.43442 \
+    duty_pct_slow_hot 38.6421 \
+    vds_turnon_v_slow_hot 0.953794 \
+    vds_peak_v_slow_hot 1.89031 \
+    pout_dbm_fast_cold 17.2739 \
+    pae_pct_fast_cold 45.0407 \
+    de_pct_fast_cold 48.329 \
+    pgate_mw_fast_cold 3.63214 \
+    duty_pct_fast_cold 38.6426 \
+    vds_turnon_v_fast_cold 0.746483 \
+    vds_peak_v_fast_cold 2.15383 \
+    amam_db_tt 0.3169 \
+    amam_db_slow_hot 0.735804 \
+    amam_db_fast_cold 0.613394 \
+    idle_decay 6.12509e-7 \
+    vds_peak_1v1_v 2.38545 \
+    hv_vds_v 1.57513 \
+    hv_vgs_v 1.40677 \
+    hv_vgd_v 1.32162 \
+    lv_stress_v 1.49988 \
+    cg_settle_mv -2.737 \
+    stack_cap_pf 9.68261 \
+    on_stress_bound 1 \
+    pout_dbm_long_slow_hot 15.6147 \
+    amam_db_long_slow_hot 0.722131 \
+    amam_db_long_fast_cold 0.475327 \
+    fails amam
