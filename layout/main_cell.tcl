@@ -46,24 +46,19 @@ set thick [dict merge [rules_nm [device_rules thick]] {drain_half lower tie_taps
 # both guard rings start at y 0, above the mid band
 set y_origin [array_y_origin $rules 0]
 
-# thick-oxide array about square; the thin-oxide column count that gives the
-# smallest box around the pair
+# thick-oxide array about square
 set trial [plan_array $thick $finger_w $length $group_fingers $hv_groups 1 0 $y_origin]
 set spine_width [expr {($even_spine_width + $odd_spine_width) / 2}]
 set hv_columns [expr {round(sqrt(double($hv_groups) * [dict get $trial group_pitch] \
     / ([dict get $trial column_width] + $spine_width)))}]
 set hv_columns [expr {max(1, min($hv_groups, $hv_columns))}]
 set hv [plan_array $thick $finger_w $length $group_fingers $hv_groups $hv_columns 0 $y_origin]
-set best_area {}
-for {set columns 1} {$columns <= $lv_groups} {incr columns} {
-    set trial [plan_array $thin $lv_finger_w $lv_length $lv_group_fingers $lv_groups $columns 0 $y_origin]
-    set width [expr {[dict get $trial x_max] + $block_gap + [dict get $hv x_max]}]
-    set height [expr {max([dict get $trial ring_y1], [dict get $hv ring_y1])}]
-    if {$best_area eq {} || $width * $height < $best_area} {
-        set best_area [expr {$width * $height}]
-        set lv_columns [dict get $trial columns]
-    }
-}
+# thin-oxide array about square too, because its vss spines carry the switch
+# current to the header
+set trial [plan_array $thin $lv_finger_w $lv_length $lv_group_fingers $lv_groups 1 0 $y_origin]
+set lv_columns [expr {round(sqrt(double($lv_groups) * [dict get $trial group_pitch] \
+    / ([dict get $trial column_width] + $spine_width)))}]
+set lv_columns [expr {max(1, min($lv_groups, $lv_columns))}]
 set lv [plan_array $thin $lv_finger_w $lv_length $lv_group_fingers $lv_groups $lv_columns 0 $y_origin]
 set hv_x0 [expr {[dict get $lv x_max] + $block_gap}]
 set hv [plan_array $thick $finger_w $length $group_fingers $hv_groups $hv_columns $hv_x0 $y_origin]
