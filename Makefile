@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-cell study-sizings study-settling study-ideal-settling study-convergence study-runtime clean
+.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-cell study-settling study-ideal-settling study-convergence study-runtime clean
 
 all: table netlist layout
 
@@ -88,9 +88,6 @@ clean:
 
 study-idle:
 	bash decks/study/run_idle.sh all
-
-study-sizings:
-	bash decks/study/other_sizings.sh
 
 study-settling: netlist
 	bash decks/study/main_settling.sh

@@ -37,11 +37,23 @@ s|^Vb1 bias 0 dc {vb1}$|Vb1 bias 0 dc {vb1} pwl(0 0 {tramp} {vb1})|
 s|^tran 20p \$&tstop 0 20p$|tran 5p $\&tstop 0 5p|
 SED
 
+# the committed AM-AM bench one supply step a run, so that its five steps run side by side
+for level in 0 1 2 3 4; do
+    { cat "$out/rf.sed"
+      echo "0,/^let k = 0\$/s//let k = 0 + $level/"
+      echo "0,/^while k < 5\$/s//while k < 1 + $level/"
+    } > "$out/amam_$level.sed"
+done
+
 # name, bench folder, edits
 variants="main_changed main/tt_vdd_1.0 none
 main_committed main/tt_vdd_1.0 rf
 main_amam_changed main_amam/tt none
-main_amam_committed main_amam/tt rf
+main_amam_committed_0 main_amam/tt amam_0
+main_amam_committed_1 main_amam/tt amam_1
+main_amam_committed_2 main_amam/tt amam_2
+main_amam_committed_3 main_amam/tt amam_3
+main_amam_committed_4 main_amam/tt amam_4
 idle_changed idle/tt_vdd_1.0 none
 idle_committed idle/tt_vdd_1.0 idle"
 
@@ -55,7 +67,7 @@ run_variant() {
     else
         sed -f "$out/$edits.sed" "$runs/$source/run.sp" > "$dir/run.sp"
         local expected
-        expected=$(grep -c '^s|' "$out/$edits.sed")
+        expected=$(grep -c '^s|\|^0,' "$out/$edits.sed")
         [[ $(diff "$runs/$source/run.sp" "$dir/run.sp" | grep -c '^>') -eq $expected ]] \
             || { echo "bench_runtime: not every edit of $edits.sed applies to $source" >&2; return 1; }
     fi
@@ -77,3 +89,22 @@ for name in $(echo "$variants" | cut -d' ' -f1); do
     tr '\n' ' ' < "$out/$name/result.txt"
     echo
 done
+
+# the committed AM-AM figure from the step of each run
+steps=(full 562 316 178)
+pouts=()
+for level in 0 1 2 3; do
+    value=$(awk -v name="main_amam_pout_${steps[$level]}_dbm" '$1 == name {print $3}' "$out/main_amam_committed_$level/result.txt")
+    [[ -n $value ]] || { echo "bench_runtime: no step $level in the committed AM-AM runs" >&2; exit 1; }
+    pouts+=("$value")
+done
+awk -v p0="${pouts[0]}" -v p1="${pouts[1]}" -v p2="${pouts[2]}" -v p3="${pouts[3]}" 'BEGIN {
+    split("0.562 0.316 0.178", level, " "); split(p1 " " p2 " " p3, pout, " ")
+    worst = 0
+    for (k = 1; k <= 3; k++) {
+        error = pout[k] - p0 - 20 * log(level[k]) / log(10)
+        if (error < 0) error = -error
+        if (error > worst) worst = error
+    }
+    printf "main_amam_committed main_amam_err_db = %.6g\n", worst
+}'

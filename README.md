@@ -2,13 +2,13 @@
 
 talload-sizer sizes two-stage class-E power amplifiers whose main stage uses a finite DC-feed inductance, and builds the result as a macro on IHP SG13G2. The sizing is a Tcl package run from tclsh. It reads a design file, checks its keys against the kit's, the generator's and the models' ranges, applies the load-network equations (1) to (5) of "Two-stage Wideband Class-E Power Amplifier in a 130 nm CMOS Process" (section II), characterises the kit's thick-oxide and thin-oxide nmos devices in ngspice, sizes the off-macro bond wires and writes the netlists and layout parameters from templates. Magic draws the layout from those parameters.
 
-The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step, the main switch cell `pa2g45_switch`, the part models of the bond wires and of L2, and the main-stage, AM-AM and idle testbenches that signoff runs on the extracted switch cell (`doc/benches.md`). The switch cell is the first recorded attempt at the main stage and misses several of its rows (`doc/main_stage.md`). The main-stage sweep (`make sweep`, outside CI) runs the benches on the schematic of each candidate point and commits its choice as `designs/pa2g45.point.tcl`, from which `talload netlist` writes the cascode cell `pa2g45_main` beside the switch cell (`doc/main_stage_sweep.md`). The cascode's layout, the driver, the other capacitor banks and the whole macro are not built yet, and `signoff/pending` lists them.
+The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V and VDD2 = 1.2 V into 50 ohm, for a short-range transmitter. Its design file `designs/pa2g45.tcl` is the embedded default. This landing builds the load network, the first part of the device step, the part models of the bond wires and of L2, the main-stage sweep (`make sweep`, outside CI), which runs the benches on the schematic of each candidate point and commits its choice as `designs/pa2g45.point.tcl` (`doc/main_stage_sweep.md`), the cascode main-stage cell `pa2g45_main` that `talload netlist` and `make layout` draw from that point (`doc/main_cell.md`), and the main-stage, AM-AM and idle testbenches that signoff runs on the extracted cascode cell (`doc/benches.md`). The cell misses several of its rows on the extracted netlist (`doc/main_stage.md`). The single switch cell of attempt 1 is kept only as a record (`doc/switch_cell.md`). The driver, the other capacitor banks and the whole macro are not built yet, and `signoff/pending` lists them.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the switch cell and prints the sizing table |
+| `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the cascode cell and prints the sizing table |
 | `bin/talload check [DESIGN]` | checks the keys of the sizing core, the device step, the bond wires and the benches in that order and names the first missing or bad key, without running ngspice. `make` runs it before `talload size`, which reads only the load-network keys |
 | `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (19500) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and `doc/main_stage_sweep.md` |
 | `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
@@ -17,7 +17,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 
 Results go to `build/pa2g45/`. `bin/talload check|size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice` and `placement.tcl`, the feed and downbond pads of the point along the macro edge for its layout. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
-Studies outside CI: `make study-idle`, `make study-ron` (after a signoff run), `make study-sizings`, `make study-settling`, `make study-ideal-settling` and `make study-convergence` (after a signoff run).
+Studies outside CI: `make study-idle`, `make study-cell`, `make study-runtime` (both after a signoff run), `make study-settling`, `make study-ideal-settling` `make study-convergence` (after a signoff run) and `decks/study/wiring_nets.sh NETLIST`.
 
 ## Tools
 
