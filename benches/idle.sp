@@ -10,7 +10,8 @@ pa2g45 main stage idle with the rf off, gate kick from the operating point
 .include benches/main_stage.cir
 .param vdd=1.0
 .param tkick=4n tstop=29n
-.options klu
+* default solver: on the extracted cascode at tt a KLU run took 13 minutes of wall
+* time beside other runs, and the default solver 235 s of core time (doc/runtime.md)
 .csparam tkick={tkick} tstop={tstop}
 
 * supplies and bias at full value from the operating point, so the kick is the

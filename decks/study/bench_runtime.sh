@@ -25,13 +25,12 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # the benches as committed before the runtime changes: 1 ps and 15 settling periods,
-# idle ramped over 20 ns with the kick at 30 ns, 5 ps and the default solver
+# idle ramped over 20 ns with the kick at 30 ns and a 5 ps step
 cat > "$out/rf.sed" <<'SED'
 s|^\.param settle_periods=5 measure_periods=10 tstep=4p$|.param settle_periods=15 measure_periods=10 tstep=1p|
 SED
 cat > "$out/idle.sed" <<'SED'
 s|^\.param tkick=4n tstop=29n$|.param tramp=20n tkick=30n tstop=55n|
-s|^\.options klu$|* default solver|
 s|^Vdd1 vdd1 0 dc {vdd}$|Vdd1 vdd1 0 dc {vdd} pwl(0 0 {tramp} {vdd})|
 s|^Vb1 bias 0 dc {vb1}$|Vb1 bias 0 dc {vb1} pwl(0 0 {tramp} {vb1})|
 s|^tran 20p \$&tstop 0 20p$|tran 5p $\&tstop 0 5p|
