@@ -142,8 +142,8 @@ def test_thick_oxide_figures(stack):
 
 # common-gate node at main_tt_1.0, and whether it is expected still settling after the
 # bench's settling periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the
-# committed point on its three-period feed, and the committed point behind 10 kohm (-8.38 mV
-# after 15 periods, -13.17 mV after 5)
+# committed point on its three-period feed, and the committed point behind 10 kohm (point
+# 4.3614 reads -24.9 mV after 5 settling periods)
 SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False, "point_feed_10k": True}
 # listed miss: the expectation for cgate_1 was made with 15 settling periods
 SETTLE_MISSES = {
@@ -164,7 +164,9 @@ def test_cg_settle_feed(settle):
     print(f"{name}: {sizes['cgate_ratio']:g} C_GG, {1e12 * sizes['cgate_f']:.4g} pF behind "
           f"{sizes['cgate_feed_r']:.4g} ohm ({periods:.4g} periods), "
           f"main_cg_settle_mv {figures['main_cg_settle_mv']:.4g}, ngspice {figures['run_s']:.1f} s")
-    assert sizes["cgate_ratio"] == (1 if name.startswith("cgate_1") else 20)
+    committed = re.search(r"^\s+cgate_ratio (\S+) \\$", (ROOT / "designs" / "pa2g45.point.tcl").read_text(), re.MULTILINE)
+    assert committed, "designs/pa2g45.point.tcl has no cgate_ratio"
+    assert sizes["cgate_ratio"] == (1 if name.startswith("cgate_1") else float(committed.group(1)))
     if name in ("cgate_1", "point"):
         assert periods == pytest.approx(3.0, rel=1e-3)
     else:

@@ -15,15 +15,15 @@ The main stage switches the class-E drain of `pa2g45` at 2.45 GHz from VDD1 = 1.
 | idle_decay | idle.idle_decay | at most 0.1 | every corner, VDD1 = 1.0 and 1.1 V |
 | main_pout_fft_err, main_pae_int_err | from `benches/main_post.py` | at most 0.2 dB, 1 % point | every corner |
 
-The main stage is chosen from a record of four attempts: the single thick-oxide switch, the cascode with R_E, widths, drive and biases swept, the cascode with a finite gate capacitor on its common-gate device, and the cascode with the DC feed and the downbonds as one coupled set of up to eight wires each. `make sweep` runs all four on the schematic (`doc/main_stage_sweep.md`, written by the sweep) and commits the chosen point as `designs/pa2g45.point.tcl`. Until the cascode is laid out, CI keeps building the drawn switch cell of attempt 1, so the rows above measure that cell. A row that the built cell misses stays in `signoff/pending` with the figure seen.
+The main stage is chosen from a record of four attempts: the single thick-oxide switch, the cascode with R_E, widths, drive and biases swept, the cascode with a finite gate capacitor on its common-gate device, and the cascode with the DC feed and the downbonds as one coupled set of up to eight wires each. `make sweep` runs all four on the schematic (`doc/main_stage_sweep.md`, written by the sweep) and commits the chosen point as `designs/pa2g45.point.tcl`. CI draws the chosen cascode as `pa2g45_main` (`doc/main_cell.md`), and the rows above measure its rc netlist. A row that the cell misses stays in `signoff/pending` with the figure seen. The switch cell of attempt 1 is no longer drawn, and its figures below are the record.
 
 ## The sweep
 
 Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the placement of its feed and downbond wires, the Ron of each device as a fraction of R_E at ss (whole groups of 16 fingers), the drive peak, VB1, VBC, the common-gate device's gate capacitor as a multiple of its C_GG, the padding as a share of C_DS and C1 as a share of eq. (3). The Ron fractions use the device step's Ron x W at ss, for the thick-oxide device at the design file's VBC of 1.8 V, so they set the widths and not the Ron at a point's own VBC. The benches are those of signoff, run on the point's schematic at the kit's corner sections, one thread a run, in stages: every point at tt, the best at slow_hot and fast_cold and at fast_cold and 1.1 V, and the finalists through the other 1.1 V runs, AM-AM at every corner and idle at every corner at 1.0 and 1.1 V. Each bound is that of its main row above and is judged at every corner at which signoff judges the row: Pout, PAE and AM-AM at every corner at 1.0 V, the peak V_DS and the stress figures at every corner at 1.1 V, and idle at every corner at both supplies, the common-gate node within 10 mV of VBC in every main and AM-AM run of a cascode, plus VB1 below the tt threshold and a stack capacitance below C_DS (`doc/benches.md`). A point is judged over every run of the stages it reached, so a failure at tt in the first stage still counts at the last. The point with the highest worst-corner PAE that meets every bound is chosen, unless its thin-oxide stress sits on the 1.5 V bound (within 5 mV). Such a point is chosen only where no point below the bound meets every bound, and the record says which. When no point meets every bound, the point with the fewest failed bounds is chosen, ties broken by worst-corner PAE. The chosen point is then run once more at slow_hot, and through the AM-AM bench at slow_hot and fast_cold, with every wire of its set 10 % longer. Those figures are reported and gate nothing.
 
-The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.78 ohm for the 324 pF of the chosen point, 19 times the capacitor's impedance at f0), so that the node settles within the benches' 15 periods. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
+The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.78 ohm for the 324 pF of the chosen point, 19 times the capacitor's impedance at f0), which settled the node within the 15 settling periods that the benches had then. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
 
-The committed run (`make sweep SWEEP_WORKERS=6` on a clean clone of commit 8b60242) made 19203 ngspice runs of the 19500 allowed in the Makefile, on 6 workers, in 33.8 minutes and 2.43 core-hours. It reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in this run, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
+The committed run (`make sweep SWEEP_WORKERS=6` on a clean clone of commit 5e602fb) made 19203 ngspice runs of the 19500 allowed in the Makefile, on 6 workers, in 19.4 minutes and 1.28 core-hours, with two other ngspice runs on the machine. It is the first run with the MIM bound (the cell's gate capacitor and padding within 0.12 mm2, `doc/main_cell.md`) and with the benches at a 4 ps step and 5 settling periods (`doc/benches.md`), so its figures differ a little from the run before it (`make sweep SWEEP_WORKERS=6` on a clean clone of 8b60242, 1 ps and 15 periods, 2.43 core-hours), which chose point 4.3398. The run on 8b60242 reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in the run on 8b60242, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
 
 The DC feed sets a floor on R_E that the plan's search did not have. In attempts 1 to 3 the feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, with no coupling between the two arrays, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep refuses R_E below that with the feed wire named. In attempt 4 the feed and the downbonds are one coupled set (`doc/benches.md`), and R_E follows the loop of its placement (R_E loop, every wire of the downbonds' length).
 
@@ -141,41 +141,32 @@ The grid crosses nine placements (four feed and five downbonds 1.0 and 0.3 mm ap
 
 ## The design
 
-Point 4.3398 of attempt 4 is the design. It meets every bound at every corner with its thin-oxide stress at 1.45 V, below the bound. The point with the highest worst-corner PAE, 4.3722 (38.13 %), is the same point at a 1.5 V peak and sits on the thin-oxide bound, so the choice passes over it to the best point below the bound (37.94 %). `talload netlist` writes the point as `build/pa2g45/pa2g45_main.spice` and its pads as `build/pa2g45/placement.tcl`.
+Point 4.3614 of attempt 4 is the design. Point 4.3398 (324.2 pF at 20 C_GG), the choice of the run on 8b60242, met every bound on the schematic, but its drawn cell held 0.2218 mm2 of MIM and failed the kit's MIM.gR (at most 0.1748 mm2 of MIM on a chip). Under the MIM bound only the 10 C_GG capacitors fit with eight and eight wires, and no such point meets the AM-AM bound, so the sweep chose the point with the fewest failed bounds and the best worst-corner PAE. It sits on the thin-oxide bound (1.5 V peak), which the choice allows because no point below the bound meets more bounds.
 
 | Variable | Value |
 |---|---|
-| feed and downbond set | eight feed and eight downbond wires of 0.5 mm, the two groups 0.3 mm apart at 0.1 mm pitch, 1.8 mm of the 2.0 mm pad edge, loop 0.2182 nH and 0.026 ohm at f0 |
+| feed and downbond set | eight feed and eight downbond wires of 0.5 mm, 0.3 mm apart at 0.1 mm pitch, loop 0.2182 nH |
 | R_E, Pout_design | 4.589 ohm, 297 mW |
-| thin-oxide switch | 1488 sg13_lv_nmos fingers of 2 um at 0.13 um (Ron fraction 0.06 at ss) |
-| common-gate device | 1776 sg13_hv_nmos fingers of 5 um at 0.45 um (Ron fraction 0.08 at ss) |
-| VBC, gate capacitor | 1.5 V through 3.78 ohm of rhigh, 324.2 pF (20 C_GG) |
-| drive | VB1 0.35 V, peak 1.45 V |
+| thin-oxide switch | 1488 sg13_lv_nmos fingers of 2 um at 0.13 um |
+| common-gate device | 1776 sg13_hv_nmos fingers of 5 um at 0.45 um |
+| VBC, gate capacitor | 1.5 V through 7.55 ohm of rhigh, 162.1 pF (10 C_GG), 0.1077 mm2 of MIM |
+| drive | VB1 0.35 V, peak 1.5 V |
 | padding, C1 | 9.70 pF (1.0 of C_DS), 3.68 pF (0.9 of eq. (3)) |
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Pout (dBm) | 16.55 | 15.73 | 17.26 |
-| PAE (%) | 41.74 | 37.94 | 44.99 |
-| drain efficiency (%) | 45.10 | 41.60 | 48.17 |
-| gate drive power (mW) | 3.36 | 3.29 | 3.50 |
-| V_DS at turn-on (V) | 0.85 | 0.96 | 0.76 |
-| AM-AM error (dB) | 0.397 | 0.625 | 0.684 |
-| Pout at VDD1 = 0 (dBm) | -10.6 | -10.5 | -10.5 |
-| peak V_DS at 1.1 V (V) | 2.22 | 2.07 | 2.38 |
-| thick-oxide V_GD at 1.1 V (V) | 1.34 | 1.30 | 1.36 |
-| thin-oxide stress at 1.1 V (V) | 1.45 | 1.45 | 1.45 |
-| common-gate settling, main at 1.0 / 1.1 V (mV) | 0.89 / 0.96 | 0.74 / 0.74 | 0.46 / 0.43 |
-| common-gate settling, AM-AM (mV) | 1.41 | 1.26 | 0.74 |
+| Pout on the schematic (dBm) | 16.56 | 15.73 | 17.27 |
+| Pout on the rc netlist (dBm) | 13.00 | 11.67 | 14.03 |
+| PAE on the schematic (%) | 41.63 | 37.76 | 45.04 |
+| PAE on the rc netlist (%) | 20.10 | 16.02 | 23.30 |
+| gate drive power, schematic / rc netlist (mW) | 3.50 / 2.90 | 3.43 / 2.89 | 3.63 / 3.00 |
+| AM-AM error, schematic / rc netlist (dB) | 0.317 / 1.025 | 0.736 / 1.714 | 0.613 / 0.739 |
+| peak V_DS at 1.1 V, rc netlist (V) | 1.78 | 1.66 | 1.91 |
+| thick-oxide V_GD at 1.1 V, rc netlist (V) | 1.10 | 1.03 | 1.15 |
+| thin-oxide stress at 1.1 V, rc netlist (V) | 1.50 | 1.50 | 1.50 |
+| common-gate settling, main at 1.0 / 1.1 V, rc netlist (mV) | -1.61 / -1.54 | -1.77 / -1.73 | -1.38 / -1.30 |
+| common-gate settling, AM-AM, rc netlist (mV) | -1.26 | -1.19 | 1.76 |
 
-The thick-oxide V_DS and V_GS at 1.1 V are at most 1.59 and 1.43 V, the idle decay at most 2.5e-7, and the stack holds 9.687 pF against 9.697 pF of C_DS. The narrow bounds on the schematic are Pout at slow_hot (0.23 dB over 15.5 dBm), AM-AM at fast_cold (0.016 dB under 0.7 dB) and the stack against C_DS (10 fF). All three will move on the extracted cell, where the drain wiring adds to the stack and the padding is trimmed (`talload:step:device` in `signoff/pending`).
+The schematic figures are the sweep's run on 5e602fb (benches at 4 ps and 5 settling periods). The rc netlist figures come from `signoff run signoff/pa2g45.toml` on commit 866b4d6. The rc netlist loses 3.6 dB of Pout and half of the PAE to wire resistance, most of it in vss, the cg_gate rail and mid (`doc/main_cell.md`), so main_pout, main_pae and main_amam stay in `signoff/pending`. main_pae was met by the switch cell of attempt 1 (35.12 % at slow_hot) and is missed by the cascode as drawn. The peak V_DS, the thick-oxide stress, the settling rows and idle are met. The thin-oxide stress reads the drive's 1.5 V peak, on its bound.
 
-| Reported, gates nothing | Value |
-|---|---|
-| Pout at slow_hot with every wire of the set 10 % longer | 15.62 dBm (15.73 as drawn) |
-| AM-AM at slow_hot and fast_cold with every wire 10 % longer | 0.600 and 0.551 dB (0.625 and 0.684 as drawn) |
-| gate capacitor's MIM area | 0.2154 mm2, above the macro's 0.15 mm2 stretch row on its own |
-
-The longer wires move the loop off the network's L, so Pout at slow_hot falls by 0.11 dB and stays above 15.5 dBm, and the AM-AM error falls at both corners. The gate capacitor alone is 1.4 times the macro's stretch area row. Of the 20 finalists that meet every bound (the four listed points among them), six have the capacitor at 15 C_GG, with worst-corner PAE from 37.4 to 38.0 % against 37.94 % for the chosen point. The best of them below the thin-oxide bound is 4.3344 (15 C_GG, 243.2 pF, about 0.16 mm2 of MIM, 37.8 %). The rule of the sweep weighs PAE and not the stretch row, so the area stays a figure for the cell's layout.
-
-The CI still builds and signs off the drawn switch cell of attempt 1, so the main rows stay in `signoff/pending` with the switch cell's extracted figures beside the chosen point's schematic figures until the cascode cell is drawn (`talload:cell:cascode_stack`).
+The run on 8b60242 also gave, for point 4.3398, every wire 10 % longer: 15.62 dBm at slow_hot and AM-AM 0.600 and 0.551 dB at slow_hot and fast_cold. For point 4.3614 the run on 5e602fb gives 15.61 dBm and 0.722 and 0.475 dB.
