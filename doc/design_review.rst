@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work. Each finding below is a failing case, the fix that the plan took, and what covers the case now. "Not run yet" means that the part is not built, and its row stays in ``signoff/pending``.
 
-The figures in the failing cases of findings 1 to 11, 15 to 19 and 21 to 24 come from the plan's reviews (ngspice 45, the kit's models, ideal gate sources, no extraction). They were not run in this repository, and each is marked "(plan review)" until a bench of the project reproduces it. The figures of findings 12 to 14 come from this repository, from the run or the hand calculation that the row names.
+The figures in the failing cases of findings 1 to 11, 15 to 19 and 21 to 24 come from the plan's reviews (ngspice 45, the kit's models, ideal gate sources, no extraction). They were not run in this repository, and each is marked "(plan review)" until a bench of the project reproduces it. The figures of findings 12 to 14 come from this repository, from the run or the hand calculation that the row names, and those of findings 25 and 26 from the runs that they name.
 
 Plan review
 -----------
@@ -181,7 +181,7 @@ After the first sweep the plan moved to feed and downbond arrays of up to eight 
      - The feed and downbond arrays carry the same current in opposite directions, but the plan added their inductances as if they were apart. Side by side at 0.1 mm pitch, four 0.311 mm feed wires and five 0.3 mm downbonds make a loop of 0.163 nH, not 0.214 nH. The plan's earlier R_E 4.5 ohm point on that loop fell to 29.2 % PAE at slow_hot, with a peak V_DS of 3.66 V at fast_cold and 1.1 V. (plan review)
      - high
      - The feed and the downbonds are one coupled set. The design file states their order along the macro edge (side, apart by a gap, interleaved), the pad pitch, the counts and the pad edge, and a placement longer than the edge is refused. The benches and the sweep use the loop of that placement, and ``talload netlist`` writes the chosen point's pads to ``build/pa2g45/placement.tcl`` for the layout.
-     - ``tests/bondwire.test``: a hand inverse-matrix figure, the review's loops (0.16279 nH side by side, 0.21522 nH at 0.4 mm, 0.17901 and 0.19551 nH at 0.3 and 1.0 mm apart), a patched copy with the coupling sign reversed that gives 0.2611 nH and fails the hand figure, unequal lengths, counts 0 and 9 refused. ``tests/models.test``: ngspice AC of the per-wire set within 0.01 % for the three orders, and of the two-branch form that the benches use against it. The sweep's attempt 4 (``doc/main_stage.md``, run on commit 8b60242) reproduces the study's four points within 0.02 dB at slow_hot, and its chosen point 4.3398 (eight feed and eight downbond wires of 0.5 mm, 0.3 mm apart, 0.2182 nH) meets every bound on the schematic, 15.73 dBm and 37.94 % at slow_hot. The drawn switch cell's own feed now stands 1.0 mm from its downbonds, because side by side it gave 34.71 % PAE at slow_hot on the extracted cell. The cascode is not drawn yet (``talload:cell:cascode_stack``).
+     - ``tests/bondwire.test``: a hand inverse-matrix figure, the review's loops (0.16279 nH side by side, 0.21522 nH at 0.4 mm, 0.17901 and 0.19551 nH at 0.3 and 1.0 mm apart), a patched copy with the coupling sign reversed that gives 0.2611 nH and fails the hand figure, unequal lengths, counts 0 and 9 refused. ``tests/models.test``: ngspice AC of the per-wire set within 0.01 % for the three orders, and of the two-branch form that the benches use against it. The sweep's attempt 4 (``doc/main_stage.md``, run on commit 8b60242) reproduces the study's four points within 0.02 dB at slow_hot, and its chosen point 4.3398 (eight feed and eight downbond wires of 0.5 mm, 0.3 mm apart, 0.2182 nH) meets every bound on the schematic, 15.73 dBm and 37.94 % at slow_hot. The drawn switch cell's own feed now stands 1.0 mm from its downbonds, because side by side it gave 34.71 % PAE at slow_hot on the extracted cell. The cascode is drawn as pa2g45_main (``doc/main_cell.md``), and point 4.3398 was later passed over for the MIM bound (finding 25).
    * - 22
      - The downbonds carry the feed's AC current, so vss moves 0.42 V at f0 against the board at slow_hot and 0.89 V peak at fast_cold and 1.1 V. With the L4 branch returned to the board the gate power rose from 5.7 to 13.5 mW and PAE at slow_hot fell from 33.5 to 26.1 %. The benches hid it by holding the drive and the biases on vss. (plan review)
      - high
@@ -191,9 +191,32 @@ After the first sweep the plan moved to feed and downbond arrays of up to eight 
      - The common-gate node sits behind 10 kohm with a time constant of thousands of periods, while the benches settle 15. At 1 C_GG its mean sat 90 to 130 mV under VBC, and AM-AM at fast_cold read 0.870 dB against 0.697 dB once settled through 100 ohm, which flips the bound. (plan review)
      - medium
      - The benches start the node at VBC and print its mean over the measured periods less VBC, held within 10 mV by a bound of the sweep and by the rows main_cg_settle and main_amam_cg_settle. The feed resistor gives a time constant of three periods at every capacitor ratio, about 19 times the capacitor's impedance at f0.
-     - ``tests/test_benches.py`` (stand-in cells with a known offset of +23 and -23 mV, the AM-AM step of largest magnitude in both orders) and ``tests/test_sweep_benches.py``: on the committed point 1 C_GG behind 10 kohm reads -98.2 mV and fails, 1 C_GG on the three-period feed reads 6.8 mV, the point itself 0.9 mV, and the point behind 10 kohm -8.4 mV (a listed miss, since point 2.1181 read -13.5 mV). The sweep's cg_settle bound fails every point of attempts 2 and 3, whose feed is 10 kohm, and the chosen point's largest figure is 1.41 mV. The two signoff rows stay pending until the cascode cell is drawn, because the drawn switch cell has no common-gate node.
+     - ``tests/test_benches.py`` (stand-in cells with a known offset of +23 and -23 mV, the AM-AM step of largest magnitude in both orders) and ``tests/test_sweep_benches.py``: on the committed point 1 C_GG behind 10 kohm reads -98.2 mV and fails, 1 C_GG on the three-period feed reads 6.8 mV, the point itself 0.9 mV, and the point behind 10 kohm -8.4 mV (a listed miss, since point 2.1181 read -13.5 mV). The sweep's cg_settle bound fails every point of attempts 2 and 3, whose feed is 10 kohm, and the chosen point's largest figure is 1.41 mV. On the rc netlist of the drawn cascode (point 4.3614, 5 settling periods) both rows are met, at most 1.77 mV (``doc/main_stage.md``).
    * - 24
      - The plan priced a candidate at about 9 core-minutes, while the first sweep measured 0.42 core-seconds a run. The sweep reruns every attempt, and attempts 1 to 3 took 6619 of the Makefile's 8000 runs, so attempt 4 could hold only about 400 grid points before the limit stopped it. (plan review)
      - low
      - The run limit is set with each grid, as a count.
      - The sweep's record gives its count: 19203 runs of the Makefile's limit of 19500, 2.43 core-hours on 6 workers, 0.46 core-seconds a run (``doc/main_stage_sweep.md``, ``doc/runtime.md``). Attempt 4 took 12531 of them.
+
+Findings of the cascode layout
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The chosen point's gate capacitor (324.2 pF at 20 C_GG) and padding drew 221755 um2 of MIM, and the kit's deck failed the cell on MIM.gR (at most 174800 um2 of MIM on a chip, section 6.11 of the SG13G2 layout rules). The sweep had reported the area and not bounded it. (signoff run on commit d5b2701)
+     - high
+     - The sweep holds the cell's MIM to 0.12 mm2 before any run, which leaves about 55000 um2 for the macro's other banks. Point 4.3614 (10 C_GG, 0.114 mm2) misses AM-AM on the schematic (0.736 dB at slow_hot) and sits on the thin-oxide bound. A MOS capacitor for the common-gate gate would hold more capacitance outside the MIM budget; it is not built.
+     - ``tests/sweep.test`` (the MIM area by hand, a cell just under and just over its share). drc on every signoff run. ``pa2g45:spec:main_amam`` in ``signoff/pending``.
+   * - 26
+     - On the rc netlist of the drawn cascode the stack's on-resistance is 0.897 ohm against 0.529 ohm on the schematic, and Pout falls by 3.6 dB and PAE from 41.6 to 20.1 % at tt. With every wire resistance scaled by 0.01 the cell gives 16.60 dBm and 44.2 %. (``decks/study/wiring_nets.sh`` on the rc netlist of commit 866b4d6)
+     - high
+     - Not fixed yet. The vss wiring costs most (PAE 31.7 % with it scaled alone), then the cg_gate rail (24.0 %) and mid (22.1 %). The floorplan must put the common-gate array over the switch array with short mid spines, vss on TopMetal2 over the whole switch array and the capacitor bank at the common-gate gate header, with the study run on every redraw.
+     - ``pa2g45:spec:main_pout`` and ``pa2g45:spec:main_pae`` in ``signoff/pending`` with the extracted figures (``doc/main_cell.md``).

@@ -11,7 +11,7 @@ The main-stage cell is judged by transient testbenches before the driver exists.
 | idle | `benches/idle.sp` | idle_decay, idle_current_ma, idle_ringing_early_mv, idle_ringing_late_mv |
 | stack_cap (sweep only) | `benches/stack_cap.sp` | stack_cap_pf |
 
-The benches instantiate the drawn switch cell as `Xdut main_gate main_drain vss pa2g45_switch`. The sweep (`doc/main_stage_sweep.md`) runs the same decks on the schematic of each point and puts the point's cell in that line's place, `Xdut main_gate main_bias main_drain vss pa2g45_main` for the cascode. main_bias is held at VBC by `Vbias` in `benches/main_stage.cir`, which the single switch leaves unconnected. For the cascode the main bench also prints main_lv_stress_v, and its thick-oxide figures are those of the common-gate device (V_DS from main_drain to the inner node, V_GS and V_GD from its gate). The thin-oxide figure is the largest of |V_DS|, |V_GS| and |V_GD| of the switch. The drawn switch cell has neither a thin-oxide device nor a common-gate node, so signoff sees no main_lv_stress_v, main_cg_settle_mv or main_amam_cg_settle_mv yet. Each run writes its waveforms into its own run folder: `main.raw`, `main_stack.raw` (cascode only, the inner nodes), `main_amam.raw` (one plot per supply step) and `idle.raw`.
+The benches instantiate the drawn cascode cell as `Xdut main_gate main_bias main_drain vss pa2g45_main`, with the parts of the committed point. The sweep (`doc/main_stage_sweep.md`) runs the same decks on the schematic of each point and puts the point's cell in that line's place, `Xdut main_gate main_drain vss pa2g45_switch` for a single switch. main_bias is held at VBC by `Vbias` in `benches/main_stage.cir`, which a single switch leaves unconnected. For the cascode the main bench also prints main_lv_stress_v, and its thick-oxide figures are those of the common-gate device (V_DS from main_drain to the inner node, V_GS and V_GD from its gate). The thin-oxide figure is the largest of |V_DS|, |V_GS| and |V_GD| of the switch. Each run writes its waveforms into its own run folder: `main.raw`, `main_stack.raw` (cascode only, the inner nodes), `main_amam.raw` (one plot per supply step) and `idle.raw`.
 
 ## Circuit
 
@@ -20,22 +20,22 @@ Node 0 is the board. The cell's vss reaches it through the downbond array, so th
 | Part | Between | Model | pa2g45 value |
 |---|---|---|---|
 | VDD1 | vdd1, 0 | ideal source at `{vdd}` | 1.0 V, 1.1 V for the stress rows |
-| DC feed and downbonds | vdd1, main_drain and vss, 0 | `supply_loop`, one coupled set in the design's placement, the feed length fit to L | one feed wire of 0.991 mm 1.0 mm apart from three downbonds of 0.3 mm at 0.1 mm pitch, loop 1.078 nH and 0.213 ohm, 0.965 nH in the feed branch and 0.113 nH in the downbond branch |
-| L2 | main_drain, tank | `inductor_q`, Q 12 at f0, self-resonance 4 f0 | 1.213 nH, 0.217 pF of its own |
-| C2 bank | main_drain, tank | stand-in, C2 of eq. (5) less the L2 self-capacitance | 0.652 pF |
-| C1 bank | tank, vss | stand-in, eq. (3) | 1.427 pF |
+| DC feed and downbonds | vdd1, main_drain and vss, 0 | `supply_loop`, one coupled set in the design's placement, the feed length fit to L | eight feed wires of 0.5 mm 0.3 mm apart from eight downbonds of 0.5 mm at 0.1 mm pitch, loop 0.2182 nH and 0.026 ohm (point 4.3614) |
+| L2 | main_drain, tank | `inductor_q`, Q 12 at f0, self-resonance 4 f0 | 0.703 nH |
+| C2 bank | main_drain, tank | stand-in, C2 of eq. (5) less the L2 self-capacitance | 1.125 pF |
+| C1 bank | tank, vss | stand-in, eq. (3) | 3.678 pF (0.9 of eq. (3)) |
 | DC block | tank, rf_out | stand-in | 20 pF (design key c_block) |
 | load | rf_out, vss | 50 ohm | |
-| drive (main, main_amam) | main_gate, vss | `Vdrive` and `Vdrive_h2` in series | VB1 0.5 V, peak 2.8 V |
-| L4 branch (idle) | bias, main_gate | `gate_branch`, resonant with C_GG at 2 f0 | two wires of 0.451 mm, 0.289 nH against C_GG 3.65 pF |
+| drive (main, main_amam) | main_gate, vss | `Vdrive` and `Vdrive_h2` in series | VB1 0.35 V, peak 1.5 V |
+| L4 branch (idle) | bias, main_gate | `gate_branch`, resonant with C_GG at 2 f0 | two wires of 0.369 mm, 0.231 nH against the thin-oxide C_GG |
 
-The drive is the driver's stand-in, VB1 + A (sin(w t)/2 - 2 cos(2 w t)/(3 pi)), the first two harmonics of a half-wave rectified sine with its mean at VB1, where L4 holds it. Its peak is VB1 + 0.7122 A, so a 2.8 V peak at VB1 = 0.5 V needs A = 3.229 V. The gate then reaches -0.66 V.
+The drive is the driver's stand-in, VB1 + A (sin(w t)/2 - 2 cos(2 w t)/(3 pi)), the first two harmonics of a half-wave rectified sine with its mean at VB1, where L4 holds it. Its peak is VB1 + 0.7122 A, so a 1.5 V peak at VB1 = 0.35 V needs A = 1.615 V.
 
-The L4 branch takes the fewest wires (one to three, 0.3 to 3 mm at the design's pitch) that resonate the device step's C_GG at 2 f0. Where the inductance needed is below three 0.3 mm wires, the branch is one 0.3 mm wire in series with a capacitor that keeps the resonance, and 300 ohm across that capacitor carries VB1. The 2000 um switch needs 0.289 nH, which two 0.451 mm wires give, so it has no series capacitor.
+The L4 branch takes the fewest wires (one to three, 0.3 to 3 mm at the design's pitch) that resonate the device step's C_GG at 2 f0. Where the inductance needed is below three 0.3 mm wires, the branch is one 0.3 mm wire in series with a capacitor that keeps the resonance, and 300 ohm across that capacitor carries VB1. The thin-oxide switch of point 4.3614 needs 0.231 nH, which two 0.369 mm wires give, so it has no series capacitor.
 
 ## Method
 
-The main bench starts from the operating point, runs 15 settling periods and measures the next 10, with `.options klu` and a 1 ps step. Pout is the fundamental of the load voltage, from the integrals of v cos(w t) and v sin(w t) over the measured periods. P_DC and the gate drive power are the means of -v i of VDD1 and of the drive. PAE is (Pout - P_gate) / P_DC and the drain efficiency Pout / P_DC. HD2 comes from the same integrals at 2 f0. Peaks are taken over the measured periods on the simulator's samples. The duty is the time per period that V_GS stays above the thick-oxide threshold of the device step at tt (0.589 V, I_D = 100 nA W/L at V_DS = VDD1), and main_vds_turnon_v is V_DS where V_GS first rises through that threshold.
+The main bench starts from the operating point, runs 5 settling periods and measures the next 10, with `.options klu` and a 4 ps step. The transient writes from two steps before the window, so that the integrals begin at the window start (`meas avg` takes the samples inside the window over their own span). Pout is the fundamental of the load voltage, from the integrals of v cos(w t) and v sin(w t) over the measured periods. P_DC and the gate drive power are the means of -v i of VDD1 and of the drive. PAE is (Pout - P_gate) / P_DC and the drain efficiency Pout / P_DC. HD2 comes from the same integrals at 2 f0. Peaks are taken over the measured periods on the simulator's samples. The duty is the time per period that V_GS stays above the thick-oxide threshold of the device step at tt (0.589 V, I_D = 100 nA W/L at V_DS = VDD1), and main_vds_turnon_v is V_DS where V_GS first rises through that threshold.
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
@@ -60,7 +60,7 @@ The AM-AM bench on point 2.1181 at fast_cold read main_amam_cg_settle_mv -16.34 
 
 `tests/test_sweep_benches.py` holds the figure to 10 mV. The 1 C_GG point behind 10 kohm must exceed it, and the two points on the three-period feed must stay within it. The committed point behind 10 kohm is expected to exceed it, as point 2.1181 did, but reads -8.38 mV at tt, so that case is kept as a listed miss.
 
-The idle bench ramps VDD1 and VB1 from zero over 20 ns with the RF off, from an operating point at time zero in which main_bias already holds VBC (the 10 kohm feed would need microseconds to charge the common-gate device's gate capacitor), and injects 1 mA for 50 ps into the gate at 30 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The idle bench runs on ngspice's default solver. While the supplies ramp from zero, KLU needed 41064 Newton iterations for the first 6 ns of the extracted cell against 2428 for the default solver (58 s against 13 s), and the whole run took 130 s on the default solver.
+The idle bench starts from the operating point with VDD1, VB1 and VBC at their full values and the RF off, and injects 1 mA for 50 ps into the gate at 4 ns. The gate voltage is fitted with a straight line in each window (1 to 3 ns and 20 to 25 ns after the kick) and idle_decay is the peak-to-peak of the late residual over the early one. Every mean of the fit comes from the same `meas avg`, because a fit that mixed `meas` means with exact window centres left a 1.5 mV false residual at 50 ns. idle_current_ma is the VDD1 current 1 to 3 ns before the kick. The step is held to 20 ps, and the bench runs on ngspice's default solver: on the rc netlist at tt a KLU run took 13 minutes of wall time beside nine other runs, the default solver 235 s of core time, with idle_decay 2.9e-7 and 1.1e-7 and the same early ringing (4.564 mV). Until commit 4924f54 the bench ramped the supplies over 20 ns, kicked at 30 ns and held 5 ps.
 
 The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, ramps the drain from 0 to 3.56 V (the design's vds_peak_ratio at VDD1 = 1.0 V) in 2 ns and prints the charge drawn over the ramp divided by 3.56 V. The ramp is slow against the devices and fast against the gate feed of the common-gate device, so its gate sits on its capacitor as it does at f0. The sweep runs it on the cell without its padding, and the point's stack capacitance must stay below C_DS. For the single switch the sweep takes the device step's charge-averaged Coss instead. `tests/sweep.test` runs the bench on ideal 5 pF and 10 pF capacitors in place of the cell and reads 5.00 and 10.00 pF.
 
@@ -70,11 +70,15 @@ The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, r
 
 `tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
 
-The settling figures are checked on stand-in cascode cells from `tests/cases/benches/`, which take the place of the switch cell as the sweep's cell does, with the built parts set to cascode. The stand-in's common-gate node is VBC plus a set offset and a 1 V sine at f0, and the offset follows VDD1 in steps, so each supply step of the AM-AM bench has its own. The main bench must read +23.0 and -23.0 mV within 0.05 mV, and offsets 0.1 mV either side of 10 mV must fall on their own sides. The AM-AM bench must print the step with the largest magnitude, with that step first, later, at VDD1 = 0 and negative against a positive runner-up. Copies of the pick block that compare signed values or keep only the last step must miss at least one case. A stand-in without the node and a parts file without vbc must make both benches fail, and the switch cell must print neither figure. `tests/test_sweep_benches.py` also compares main_cg_settle_mv with the mean of the node in `main_stack.raw`.
+The settling figures are checked on stand-in cascode cells from `tests/cases/benches/`, which take the place of the cascode cell, with the built parts. The stand-in's common-gate node is VBC plus a set offset and a 1 V sine at f0, and the offset follows VDD1 in steps, so each supply step of the AM-AM bench has its own. The main bench must read +23.0 and -23.0 mV within 0.05 mV, and offsets 0.1 mV either side of 10 mV must fall on their own sides. The AM-AM bench must print the step with the largest magnitude, with that step first, later, at VDD1 = 0 and negative against a positive runner-up. Copies of the pick block that compare signed values or keep only the last step must miss at least one case. A stand-in without the node and a parts file without vbc must make both benches fail, and a stand-in switch cell with the parts at cascode=0 must print neither figure. `tests/test_sweep_benches.py` also compares main_cg_settle_mv with the mean of the node in `main_stack.raw`.
 
 ## Settling and step
 
-`decks/study/main_settling.sh` runs the main bench on the schematic for ten consecutive 10-period windows at each corner and at VDD1 = 1.1, 1.0, 0.562, 0.316 and 0.178 V. Pout of the first window lies 0.27 dB or more under the second, and from the second window on no window moves more than 0.003 dB from the one before (run at commit ec80b31). Ten periods therefore settle the bench to well within the 0.02 dB criterion, and 15 are used.
+The benches on the rc netlist of the cascode would not fit the CI budget at the step and settling of the switch cell (1 ps, 15 settling periods, idle ramped over 20 ns). From commit 4924f54 the main and AM-AM benches use a 4 ps step and 5 settling periods from the operating point, and the idle bench starts at full bias with the kick at 4 ns and a 20 ps step. `decks/study/bench_runtime.sh` (`make study-runtime` after a signoff run) runs both forms at tt on signoff's decks and gives their figures and core time (`doc/runtime.md`). On the schematic of point 4.3398 the short form moved Pout by -0.008 dB, PAE by -0.05 point, the peak V_DS by 0.2 mV and AM-AM by -0.019 dB (0.3785 against 0.3973 dB).
+
+The settling figures move more. The common-gate node's feed has a time constant of three periods, so after 5 periods the node still carries part of its start. On point 4.3398 main_cg_settle_mv read -1.17 mV against 0.89 mV with 15 periods, and main_amam_cg_settle_mv -1.07 against 1.41 mV. The 1 C_GG case of `tests/test_sweep_benches.py`, settled within 10 mV after 15 periods, reads -24.0 mV after 5 and is kept as a listed miss. The settling rows therefore read the start of the node as well as its offset.
+
+`decks/study/main_settling.sh` runs the main bench on the schematic for ten consecutive 10-period windows at each corner and at VDD1 = 1.1, 1.0, 0.562, 0.316 and 0.178 V (run at commit ec80b31 on the switch cell at 1 ps): Pout of the first window lay 0.27 dB or more under the second, and from the second window on no window moved more than 0.003 dB. The script now runs at 4 ps and was not rerun on the cascode.
 
 `decks/study/main_convergence.sh` ran the main bench at tt on the rc-extracted switch cell of commit 46fb4c9, one thread each:
 
@@ -85,8 +89,6 @@ The settling figures are checked on stand-in cascode cells from `tests/cases/ben
 | KLU | 0.5 ps | 15 | 13.2552 | 5.293 | 146 |
 | KLU | 0.25 ps | 15 | 13.2580 | 5.412 | 271 |
 | Sparse 1.3 | 1 ps | 15 | 13.2540 | 5.296 | 174 |
-
-The 1 ps step stays within 0.004 dB and 0.12 % point of the 0.25 ps step, and KLU gives the same figures as the default solver in less than half the time. The benches use KLU at 1 ps. The times were taken with five runs sharing the machine.
 
 ## Ideal-switch check
 
