@@ -76,6 +76,6 @@ The benches were shortened for this cell (`doc/benches.md`): 4 ps and 5 settling
 | main_vds_peak_v | 1.6230 | 1.6227 | -0.3 mV |
 | main_pgate_mw | 2.893 | 2.902 | +0.3 % |
 | main_cg_settle_mv | 1.14 | -1.61 | -2.75 mV |
-| main_amam, core time | about 3500 s (five runs of 690 to 700 s) | 635 s | 5.5 times faster |
+| main_amam, core time | one step a run: 703 and 687 s for the first two of five | 635 s for all five | |
 
 Pout, PAE and the peak V_DS stay within 0.05 dB, 0.5 point and 10 mV. The settling figure moves by 2.75 mV, because after 5 periods the node still carries part of its start. The AM-AM error and the idle decay of the committed forms were still running when this file was committed, so they are not given here. An idle run in the short form took 235 s of core time on the default solver and 13 minutes of wall time on KLU beside nine other runs.
