@@ -49,7 +49,8 @@ namespace eval talload::sweep {
 
     # The feed's time constant is held to three periods, which settled the node within
     # the 15 settling periods that the benches had when it was chosen; it must stay ten
-    # times the capacitor's impedance at f0. 10 kohm left the node of point 2.1181 (20 C_GG) 13.5 mV low at tt.
+    # times the capacitor's impedance at f0. 10 kohm left the node of point 2.1181
+    # (20 C_GG) 13.5 mV low at tt.
     variable feed_periods 3.0
     variable feed_impedance_ratio 10.0
     variable feed_r_range {1.0 1e5}
