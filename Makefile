@@ -19,7 +19,7 @@ all: table netlist layout
 
 size: $(BUILD)/network.tcl
 device: $(BUILD)/device.tcl
-netlist: $(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice
+netlist: $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice
 
 # every design key is checked here, so a bad key stops make before the device step's ngspice
 $(BUILD)/network.tcl: $(DESIGN_FILE) lib/talload/core.tcl lib/talload/device.tcl lib/talload/finger.tcl lib/talload/bondwire.tcl lib/talload/bench.tcl bin/talload
@@ -29,7 +29,7 @@ $(BUILD)/network.tcl: $(DESIGN_FILE) lib/talload/core.tcl lib/talload/device.tcl
 $(BUILD)/device.tcl: $(BUILD)/network.tcl lib/talload/device.tcl lib/talload/finger.tcl $(wildcard decks/device/*)
 	$(TALLOAD) device $(DESIGN_FILE) -build $(BUILD)
 
-$(BUILD)/pa2g45_switch.spice $(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice &: $(BUILD)/device.tcl designs/$(DESIGN).point.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl lib/talload/sweep.tcl
+$(BUILD)/pa2g45_parts.spice $(BUILD)/ideal.spice $(BUILD)/pa2g45_main.spice &: $(BUILD)/device.tcl designs/$(DESIGN).point.tcl $(wildcard templates/*.spice) lib/talload/netlist.tcl lib/talload/bench.tcl lib/talload/bondwire.tcl lib/talload/sweep.tcl
 	$(TALLOAD) netlist $(DESIGN_FILE) -build $(BUILD)
 
 venv: $(PYTHON_READY)

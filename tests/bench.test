@@ -17,12 +17,11 @@ set network [talload::core::tank 22.66968934306771 50.0 2.45e9]
 dict set network q 12.0
 dict set network srf 9.8e9
 dict set network c2_bank [expr {0.75 * [dict get $network c2]}]
-set device [dict create cgg 3.65e-12 vth_tt 0.5886]
+set single [dict create cgg 3.65e-12 vth 0.5886 cascode 0]
 
 proc parts {args} {
-    global design network device
-    set values [dict merge $design $args]
-    talload::bench::parts $values $network $device
+    global design network single
+    talload::bench::build [dict merge $design $args] $network $single
 }
 
 proc refusal {args} {
@@ -81,11 +80,11 @@ test bench-gate-two-wires {2000 um switch, 3.65 pF: two wires at 2 f0, no series
 } -result {2 0.0 1 1}
 
 test bench-gate-series-cap {10 pF of gate: one short wire, series cap and its bias resistor} -body {
-    set device [dict replace $device cgg 10e-12]
+    set single [dict replace $single cgg 10e-12]
     set lines [split [dict get [parts] gate_branch_lines] \n]
     list [llength $lines] [lindex $lines 0 0] [lindex $lines 1 0] [lindex $lines 2 0] [lindex $lines 2 end]
 } -cleanup {
-    set device [dict replace $device cgg 3.65e-12]
+    set single [dict replace $single cgg 3.65e-12]
 } -result {3 Xwire Cseries_standin Rbias 300}
 
 # ranges, just past each end
@@ -120,18 +119,10 @@ test bench-peak-below-bias {a peak at or below vb1 is refused} -body {
     refusal vb1 1.0 gate_peak 1.0
 } -result {design gate_peak must lie above vb1}
 
-test bench-bias-at-threshold {vb1 at the threshold is refused, just under passes} -body {
-    catch {parts vb1 0.5886} message
-    list $message [dict get [parts vb1 0.5885] vb1]
-} -result {{design vb1 = 0.5886 V is not below the switch threshold 0.589 V at tt} 0.5885}
-
-test bench-device-missing {a device result without the threshold is refused} -body {
-    set device [dict remove $device vth_tt]
-    catch {parts} message
+test bench-stage-missing {a stage without its threshold is refused} -body {
+    catch {talload::bench::build $design $network [dict remove $single vth]} message
     set message
-} -cleanup {
-    dict set device vth_tt 0.5886
-} -result {device key vth_tt is missing}
+} -result {stage key vth is missing}
 
 test bench-long-downbonds {downbonds longer than L leave no feed wire and are refused} -body {
     catch {parts downbond_count 1 downbond_length 1.5} message
@@ -157,7 +148,7 @@ test bench-switch-stage {the drawn switch is a single stage at the thick-oxide t
 } -result {0 0.5886 1.8}
 
 test bench-vbc-missing {parts without vbc are refused by name} -body {
-    catch {talload::bench::parts [dict remove $design vbc] $network $device} message
+    catch {talload::bench::build [dict remove $design vbc] $network $single} message
     set message
 } -result {design key vbc is missing}
 

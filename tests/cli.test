@@ -117,12 +117,23 @@ test cli-check-bondwire-key {a design without a bond-wire key is refused naming 
 } -result {talload check: design key wire_pitch is missing}
 
 test cli-check-bench-key {a design without a bench key is refused naming it} -body {
-    refusal check [variant no_vb1.tcl vb1]
-} -result {talload check: design key vb1 is missing}
+    refusal check [variant no_c_block.tcl c_block]
+} -result {talload check: design key c_block is missing}
 
 test cli-check-word {a word where a bench number goes is refused naming the key} -body {
-    refusal check [variant word_vb1.tcl {} vb1 low]
-} -result {talload check: design vb1 is not a number (got 'low')}
+    refusal check [variant word_c_block.tcl {} c_block low]
+} -result {talload check: design c_block is not a number (got 'low')}
+
+# keys that the built cell does not read: the point sets the drive and bias
+foreach {key value} {vdd2 1.2 gate_peak 2.8 vb1 0.5 ron_fraction 0.05 nokey 1} {
+    test cli-check-unread-$key "a design key $key that no step reads is refused naming it" -body {
+        refusal check [variant unread_$key.tcl {} $key $value]
+    } -result "talload check: design key $key is read by no step"
+}
+
+test cli-check-unread-first {an unread key is refused before a missing one} -body {
+    refusal check [variant unread_first.tcl vgs_on vdd2 1.2]
+} -result {talload check: design key vdd2 is read by no step}
 
 test cli-check-core-word {a word where a core number goes is refused by check and by size} -body {
     set design [variant core_word.tcl {} f0 fast]
@@ -167,7 +178,7 @@ test cli-check-device-first {with a device key and a bond-wire key missing, chec
 } -result {talload check: design key vgs_on is missing}
 
 test cli-check-bondwire-first {with a bond-wire key and a bench key missing, check names the bond-wire key} -body {
-    set design [variant bondwire_first.tcl {vb1 wire_pitch}]
+    set design [variant bondwire_first.tcl {c_block wire_pitch}]
     refusal check $design
 } -cleanup {
     file delete $design
@@ -248,21 +259,46 @@ test cli-core-only-device {device refuses a core-only design naming the first de
     file delete -force $folder
 } -result {{talload device: design key finger_w is missing} 0}
 
-test cli-make-bench-key {make refuses a design without vb1 before any ngspice run} -setup {
+test cli-make-bench-key {make refuses a design without c_block before any ngspice run} -setup {
     set folder [file join [configure -tmpdir] cli_make]
     set bin [stand_in $folder]
-    set make_build [file join [configure -tmpdir] make_no_vb1]
+    set make_build [file join [configure -tmpdir] make_no_c_block]
     file delete -force $make_build
 } -body {
     set failed [catch {
         exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PATH=$bin:$env(PATH) make -C $root \
-            DESIGN_FILE=[variant make_no_vb1.tcl vb1] BUILD=$make_build 2>@1
+            DESIGN_FILE=[variant make_no_c_block.tcl c_block] BUILD=$make_build 2>@1
     } output]
-    list $failed [string match {*talload check: design key vb1 is missing*} $output] \
+    list $failed [string match {*talload check: design key c_block is missing*} $output] \
         [file exists [file join $folder ngspice_calls]] [file exists [file join $make_build network.tcl]]
 } -cleanup {
     file delete -force $folder $make_build
 } -result {1 1 0 0}
+
+# the table of the built cell against the committed point
+test cli-table-point {the table prints the point's R_E, finger counts and gate capacitor} -setup {
+    set table_build [file join [configure -tmpdir] cli_table]
+    file delete -force $table_build
+} -body {
+    talload size -build $table_build
+    talload device -build $table_build
+    set text [talload table -build $table_build]
+    set point [talload::core::read [file join $root designs pa2g45.point.tcl]]
+    regexp -line {^R_E +(\S+) +ohm$} $text -> re
+    regexp -line {^switch sg13_lv_nmos +(\d+) +fingers$} $text -> lv
+    regexp -line {^common gate sg13_hv_nmos +(\d+) +fingers$} $text -> hv
+    regexp -line {^gate capacitor +(\S+) +pF$} $text -> cgate
+    list [expr {abs($re / [dict get $point re] - 1.0) < 1e-3}] \
+        [expr {$lv == [dict get $point lv_fingers]}] [expr {$hv == [dict get $point hv_fingers]}] \
+        [expr {abs($cgate / [dict get $point cgate_pf] - 1.0) < 1e-3}] \
+        [string match "*point [dict get $point point] *" $text] [string match {*Pout_design*} $text]
+} -cleanup {
+    file delete -force $table_build
+} -result {1 1 1 1 1 0}
+
+test cli-table-no-device {the table without a device result is refused naming the file} -body {
+    refusal table -build [file join [configure -tmpdir] cli_table_none]
+} -match glob -result {talload table: *cli_table_none/device.tcl is missing}
 
 file delete -force $build [file join [configure -tmpdir] cli_designs]
 cleanupTests

@@ -327,4 +327,17 @@ test core-read-children {no child interpreter outlives a read} -body {
     interp children
 } -result {}
 
+# design keys that a step reads
+test core-known-design {every key of the committed design is read by a step} -body {
+    dict size [talload::core::known [talload::core::read [file join $root designs pa2g45.tcl]]]
+} -result 29
+
+test core-known-unread {a key that no step reads is refused naming it} -body {
+    talload::core::known [dict create name t kit ihp-sg13g2 loss_dB 2.8]
+} -returnCodes error -result {design key loss_dB is read by no step}
+
+test core-known-not-dict {a design that is no dict is refused} -body {
+    talload::core::known {name}
+} -returnCodes error -result {design is not a dict}
+
 cleanupTests

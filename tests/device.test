@@ -21,7 +21,7 @@ proc near {value expected tolerance} {
 }
 
 set design [dict create name t kit ihp-sg13g2 f0 2.45e9 vdd1 1.0 \
-    vds_peak_ratio 3.56 vgs_on 2.5 ron_fraction 0.05 finger_w 5.0 length 0.45 \
+    vds_peak_ratio 3.56 vgs_on 2.5 finger_w 5.0 length 0.45 \
     group_fingers 16 mim_side 10.0 lv_finger_w 2.0 lv_length 0.13 lv_group_fingers 16 \
     lv_vgs_on 1.2 vbc 1.8]
 set network [dict create f0 2.45e9 vdd1 1.0 re 22.67 cds 1.963e-12]
@@ -97,8 +97,9 @@ test device-ron-like {at the check deck's width and bias the unit and the fixed 
 test device-ron-other-width {a design with 1.2 um fingers passes the Ron check} -body {
     set narrow [dict replace $design finger_w 1.2]
     set result [talload::device::run $narrow $network [file join $scratch narrow]]
-    list [dict get $result finger_w] [expr {abs([dict get $result ron_check_deviation]) <= 0.02}]
-} -result {1.2 1}
+    list [expr {[dict get $result ron_w_tt] != [dict get $result ron_w_fixed_tt]}] \
+        [expr {abs([dict get $result ron_check_deviation]) <= 0.02}]
+} -result {1 1}
 
 test device-ron-compare-refused {a 2.5 % difference is refused} -body {
     talload::device::compare 1000.0 1025.0
@@ -302,13 +303,10 @@ proc default_run {} {
     return $::default_run
 }
 
-test device-run-keys {the result keeps every key of the thick-oxide switch and adds the thin-oxide check} -body {
+test device-run-keys {the result holds every unit figure at every corner and both Ron checks} -body {
     set result [default_run]
     set missing {}
-    foreach key {finger_w length group_fingers groups fingers width ron ron_tt ron_ss ron_ff ron_target
-            ron_corner coss coss_largest coss_corner padding mim_side mim_unit mim_units padding_drawn cgg
-            finger_as finger_ad finger_ps finger_pd ron_w_check ron_check_deviation
-            lv_ron_w_check lv_ron_check_deviation} {
+    foreach key {ron_w_check ron_check_deviation lv_ron_w_check lv_ron_check_deviation} {
         if {![dict exists $result $key]} {
             lappend missing $key
         }
@@ -320,16 +318,21 @@ test device-run-keys {the result keeps every key of the thick-oxide switch and a
             }
         }
     }
-    set missing
-} -result {}
+    list $missing [dict exists $result width] [dict exists $result fingers]
+} -result {{} 0 0}
 
-# written switch netlist against the padding figure
-test device-written-coss {the drain capacitance of the written switch is Coss plus the padding within 3 %} -body {
+# a 2000 um switch netlist of attempt 1's template against the group Coss and its padding
+test device-written-coss {the drain capacitance of a written switch is Coss plus the padding within 3 %} -body {
     set written [file join $scratch written]
     set device [default_run]
+    lassign [talload::device::bank 1.0e-12 10.0] side unit units
+    set sizes [dict create fingers 400 mim_side $side mim_units $units]
+    dict for {key value} [talload::finger::diffusion 5.0 16] {
+        dict set sizes finger_$key [format %.6g $value]
+    }
     set netlist [file join $written pa2g45_switch.spice]
     talload::netlist::write [file join $::root templates pa2g45_switch.spice] \
-        [dict merge $design $network $device] $netlist
+        [dict merge $design $sizes] $netlist
     set folder [file join $written drain_cap]
     talload::device::prepare $folder ihp-sg13g2
     set values [dict create netlist [file normalize $netlist] seed 1 points 32 f0 2.45e9 \
@@ -340,7 +343,7 @@ test device-written-coss {the drain capacitance of the written switch is Coss pl
     close $out
     set measured [dict get [talload::device::parse \
         [talload::device::simulate $folder $deck ihp-sg13g2] {drain_cap drain_cap_min}] drain_cap]
-    set sized [expr {[dict get $device coss] + [dict get $device padding_drawn]}]
+    set sized [expr {[dict get $device coss_per_um_group_tt] * 2000.0 + $units * $unit}]
     if {![near $measured $sized 0.03]} {
         error [format "written netlist %.4g pF, Coss plus padding %.4g pF" \
             [expr {$measured * 1e12}] [expr {$sized * 1e12}]]
@@ -348,123 +351,10 @@ test device-written-coss {the drain capacitance of the written switch is Coss pl
     return ok
 } -result ok
 
-# pick
-set figures [dict create]
-foreach corner {tt ss ff} {
-    dict set figures ron_w_$corner 1000.0
-    dict set figures coss_per_um_group_$corner 0.5e-15
-    dict set figures cgg_per_um_$corner 1.8e-15
-}
-# re 20 ohm and ron_fraction 0.05 give a 1 ohm target, one group is 80 um
-set pick_network [dict create re 20.0 cds 2.0e-12]
-
-test device-pick-exact {a width on a whole group is not rounded up} -body {
-    set result [talload::device::pick $design $pick_network [dict replace $figures ron_w_ss 1600.0]]
-    dict get $result groups
-} -result 20
-
-test device-pick-just-below {a width just below a group boundary rounds up to it} -body {
-    set result [talload::device::pick $design $pick_network [dict replace $figures ron_w_ss 1599.9]]
-    list [dict get $result groups] [dict get $result fingers] [dict get $result width]
-} -result {20 320 1600.0}
-
-test device-pick-just-above {a width just above a group boundary rounds up to the next} -body {
-    set result [talload::device::pick $design $pick_network [dict replace $figures ron_w_ss 1600.1]]
-    list [dict get $result groups] [dict get $result width]
-} -result {21 1680.0}
-
-test device-pick-worst-ss {the largest Ron x W sets the width, ss above tt} -body {
-    set result [talload::device::pick $design $pick_network \
-        [dict replace $figures ron_w_tt 1200.0 ron_w_ss 1600.0 ron_w_ff 800.0]]
-    list [dict get $result ron_corner] [dict get $result width] [format %.3f [dict get $result ron]]
-} -result {ss 1600.0 0.750}
-
-test device-pick-worst-tt {the largest Ron x W sets the width, tt above ss} -body {
-    set result [talload::device::pick $design $pick_network \
-        [dict replace $figures ron_w_tt 1600.0 ron_w_ss 1200.0 ron_w_ff 800.0]]
-    list [dict get $result ron_corner] [dict get $result width]
-} -result {tt 1600.0}
-
-test device-pick-worst-ff {the largest Ron x W sets the width, ff above both} -body {
-    set result [talload::device::pick $design $pick_network \
-        [dict replace $figures ron_w_tt 800.0 ron_w_ss 1200.0 ron_w_ff 1600.0]]
-    list [dict get $result ron_corner] [dict get $result width]
-} -result {ff 1600.0}
-
-test device-pick-padding-tiny {a tiny positive padding is accepted with one MIM unit} -body {
-    # 1600 um at 0.5 fF/um is 0.8 pF of Coss
-    set result [talload::device::pick $design [dict create re 20.0 cds [expr {0.8e-12 * (1 + 1e-9)}]] \
-        [dict replace $figures ron_w_ss 1600.0]]
-    list [expr {[dict get $result padding] > 0}] [dict get $result mim_units]
-} -result {1 1}
-
-test device-pick-coss-equal {Coss equal to C_DS is refused naming the width} -body {
-    talload::device::pick $design [dict create re 20.0 cds 0.8e-12] [dict replace $figures ron_w_ss 1600.0]
-} -returnCodes error -match glob -result {width 1600 um: Coss 0.8 pF at tt is not below C_DS 0.8 pF}
-
-test device-pick-coss-above {Coss just above C_DS is refused naming the width} -body {
-    talload::device::pick $design [dict create re 20.0 cds [expr {0.8e-12 * (1 - 1e-9)}]] \
-        [dict replace $figures ron_w_ss 1600.0]
-} -returnCodes error -match glob -result {width 1600 um: Coss * pF at tt is not below C_DS*}
-
-test device-pick-coss-ss {Coss above C_DS at ss alone is refused naming ss} -body {
-    talload::device::pick $design [dict create re 20.0 cds 0.85e-12] \
-        [dict replace $figures ron_w_ss 1600.0 coss_per_um_group_ss 0.55e-15]
-} -returnCodes error -match glob -result {width 1600 um: Coss 0.88 pF at ss is not below C_DS 0.85 pF}
-
-test device-pick-coss-ff {Coss above C_DS at ff alone is refused naming ff} -body {
-    talload::device::pick $design [dict create re 20.0 cds 0.85e-12] \
-        [dict replace $figures ron_w_ss 1600.0 coss_per_um_group_ff 0.55e-15]
-} -returnCodes error -match glob -result {width 1600 um: Coss 0.88 pF at ff is not below C_DS 0.85 pF}
-
-test device-pick-mim {padding of exactly three units takes three, a little more takes four} -body {
-    # 10 um side: 1.5 fF/um2 * 100 um2 + 40 aF/um * 40 um = 151.6 fF
-    set unit 151.6e-15
-    set exact [talload::device::pick $design [dict create re 20.0 cds [expr {0.8e-12 + 3 * $unit}]] \
-        [dict replace $figures ron_w_ss 1600.0]]
-    set more [talload::device::pick $design [dict create re 20.0 cds [expr {0.8e-12 + 3.001 * $unit}]] \
-        [dict replace $figures ron_w_ss 1600.0]]
-    list [format %.4g [dict get $exact mim_unit]] [dict get $exact mim_units] [dict get $more mim_units]
-} -result {1.516e-13 3 4}
-
-test device-pick-mim-side {a padding between unit counts shrinks the side so the bank matches it} -body {
-    set unit 151.6e-15
-    set result [talload::device::pick $design [dict create re 20.0 cds [expr {0.8e-12 + 3.5 * $unit}]] \
-        [dict replace $figures ron_w_ss 1600.0]]
-    list [dict get $result mim_units] [dict get $result mim_side] \
-        [expr {abs([dict get $result padding_drawn] / [dict get $result padding] - 1) < 0.005}]
-} -result {4 9.35 1}
-
-test device-pick-keys {the pick carries sizes, per-corner figures and the MIM count} -body {
-    set result [talload::device::pick $design $pick_network [dict replace $figures ron_w_ss 1600.0]]
-    set missing {}
-    foreach key {finger_w length group_fingers groups fingers width ron ron_tt ron_ss ron_ff
-            coss padding padding_drawn mim_side mim_unit mim_units ron_w_tt coss_per_um_group_tt
-            cgg_per_um_tt ron_w_ss coss_per_um_group_ss cgg_per_um_ss ron_w_ff coss_per_um_group_ff
-            cgg_per_um_ff} {
-        if {![dict exists $result $key]} {
-            lappend missing $key
-        }
-    }
-    set missing
-} -result {}
-
-test device-pick-missing-figure {a missing corner figure is refused naming it} -body {
-    talload::device::pick $design $pick_network [dict remove $figures ron_w_ff]
-} -returnCodes error -result {figures key ron_w_ff is missing}
-
-test device-pick-garbled {a garbled design value is refused naming it} -body {
-    talload::device::pick [dict replace $design ron_fraction 0.o5] $pick_network $figures
-} -returnCodes error -match glob -result {design ron_fraction is not a number*}
-
-test device-pick-fraction-groups {a fractional group_fingers is refused} -body {
-    talload::device::pick [dict replace $design group_fingers 16.5] $pick_network $figures
-} -returnCodes error -match glob -result {design group_fingers must be a whole number*}
-
 # design ranges
 set count 0
 foreach {key low high} {finger_w 1.2 10.0 length 0.45 10.0 vgs_on 1.0 3.3 vds_peak_ratio 3.0 4.0
-        ron_fraction 0.01 0.2 mim_side 2.0 28.8 lv_finger_w 1.2 10.0 lv_length 0.13 10.0
+        mim_side 2.0 28.8 lv_finger_w 1.2 10.0 lv_length 0.13 10.0
         lv_vgs_on 0.8 1.32 vbc 1.0 3.3} {
     foreach value [list [expr {$low * (1 - 1e-6)}] [expr {$high * (1 + 1e-6)}]] {
         test device-range-[incr count] "$key = $value is refused naming the key and the range" -body {
@@ -553,32 +443,15 @@ test device-range-before-run {an out-of-range design is refused before ngspice r
 
 # table
 test device-table-lv {the device table prints the threshold, the Ron x W at VBC and the thin-oxide unit} -body {
-    set device [dict create width 2000.0 ron_corner ss vth_tt 0.5886 ron_w_vbc_tt 2380.4 \
+    set device [dict create vth_tt 0.5886 ron_w_vbc_tt 2380.4 \
         lv_ron_w_tt 690.87 lv_coss_per_um_group_tt 7.566e-16 lv_cgg_per_um_tt 1.538e-15 lv_vth_tt 0.3732]
     set lines [split [talload::device::table $device] \n]
     lmap line $lines {regsub -all {\s+} $line { }}
-} -result {{quantity value unit} {width 2000 um} {Ron x W VBC tt 2380 ohm um} {Vth tt 0.5886 V} {width sized at the ss corner} {} {thin-oxide unit (sg13_lv_nmos)} {quantity value unit} {Ron x W tt 690.9 ohm um} {Coss/W group tt 0.7566 fF/um} {C_GG/W tt 1.538 fF/um} {Vth tt 0.3732 V}}
+} -result {{thick-oxide unit (sg13_hv_nmos)} {quantity value unit} {Ron x W VBC tt 2380 ohm um} {Vth tt 0.5886 V} {} {thin-oxide unit (sg13_lv_nmos)} {quantity value unit} {Ron x W tt 690.9 ohm um} {Coss/W group tt 0.7566 fF/um} {C_GG/W tt 1.538 fF/um} {Vth tt 0.3732 V}}
 
 test device-table-thick-only {a device result without thin-oxide figures prints no thin-oxide section} -body {
-    string match *thin-oxide* [talload::device::table [dict create width 2000.0 ron_corner ss]]
+    string match *thin-oxide* [talload::device::table [dict create vth_tt 0.5886]]
 } -result 0
-
-test device-pick-lv-keys {the pick carries the thin-oxide, VBC and threshold figures of every corner} -body {
-    set more $figures
-    foreach corner {tt ss ff} {
-        foreach name {lv_ron_w lv_coss_per_um_group lv_cgg_per_um lv_vth vth ron_w_vbc} {
-            dict set more ${name}_$corner 1.0
-        }
-    }
-    set result [talload::device::pick $design $pick_network [dict replace $more ron_w_ss 1600.0]]
-    set missing {}
-    dict for {key value} $more {
-        if {![dict exists $result $key]} {
-            lappend missing $key
-        }
-    }
-    list $missing [dict get $result width]
-} -result {{} 1600.0}
 
 # parser
 set full_log {ron_w = 1.703179e+03

@@ -10,14 +10,22 @@ namespace eval talload::bench {
     # dc path across the gate series cap to vb1
     variable gate_shunt_r 300.0
 
-    # design ranges: key, low, high, unit, reason
-    variable ranges {
-        vb1       {0.1 1.0 V "gate bias below the switch threshold"}
-        gate_peak {1.0 3.3 V "within the specification's hv_vgs_stress limit"}
+    # ranges: key, low, high, unit, reason; the drive and bias come from the point
+    variable design_ranges {
         c_block   {1e-12 1e-9 F "dc block stand-in of the benches"}
     }
+    variable ranges [concat {
+        vb1       {0.1 1.0 V "gate bias below the switch threshold"}
+        gate_peak {1.0 3.3 V "within the specification's hv_vgs_stress limit"}
+    } $design_ranges]
 }
 
+proc talload::bench::check_design {design} {
+    variable design_ranges
+    talload::core::ranges $design $design_ranges
+}
+
+# a design with the point's drive and bias
 proc talload::bench::check {design} {
     variable ranges
     talload::core::ranges $design $ranges
@@ -25,19 +33,6 @@ proc talload::bench::check {design} {
         error "design gate_peak must lie above vb1"
     }
     return $design
-}
-
-# off-macro parts and stand-ins of the benches, on the drawn switch cell
-proc talload::bench::parts {design network device} {
-    check $design
-    foreach key {cgg vth_tt} {
-        set $key [talload::core::value device $device $key]
-    }
-    set vb1 [talload::core::value design $design vb1]
-    if {$vb1 >= $vth_tt} {
-        error [format "design vb1 = %g V is not below the switch threshold %.3f V at tt" $vb1 $vth_tt]
-    }
-    build $design $network [dict create cgg $cgg vth $vth_tt cascode 0]
 }
 
 # parts for a stage: its gate capacitance, switch threshold and topology

@@ -13,6 +13,53 @@ namespace eval talload::core {
 
     # paper's values for the comparison column
     variable paper {re 21.5 f0 2.5e9 l 0.93e-9 cds 2.17e-12 l2 1.18e-9}
+
+    # every key a design file may hold, with the steps that read it
+    variable design_keys {
+        name             {size device netlist sweep}
+        kit              {size device netlist sweep}
+        pout             {size}
+        loss_db          {size}
+        f0               {size device netlist sweep}
+        vdd1             {size device netlist sweep}
+        rl               {size netlist sweep}
+        q                {size netlist sweep}
+        srf_ratio        {size netlist sweep}
+        vds_peak_ratio   {device}
+        vgs_on           {device}
+        finger_w         {device netlist sweep}
+        length           {device netlist sweep}
+        group_fingers    {device netlist sweep}
+        mim_side         {netlist sweep}
+        lv_finger_w      {device netlist sweep}
+        lv_length        {device netlist sweep}
+        lv_group_fingers {device netlist sweep}
+        lv_vgs_on        {device}
+        vbc              {device}
+        wire_diameter    {netlist sweep}
+        wire_pitch       {netlist sweep}
+        pad_edge         {netlist sweep}
+        wire_order       {netlist sweep}
+        wire_gap         {netlist sweep}
+        feed_count       {netlist sweep}
+        downbond_count   {netlist sweep}
+        downbond_length  {netlist sweep}
+        c_block          {netlist sweep}
+    }
+}
+
+# a design key that no step reads is refused by its name
+proc talload::core::known {design} {
+    variable design_keys
+    if {[catch {dict size $design}]} {
+        error "design is not a dict"
+    }
+    foreach key [dict keys $design] {
+        if {![dict exists $design_keys $key]} {
+            error "design key $key is read by no step"
+        }
+    }
+    return $design
 }
 
 proc talload::core::finite {key value} {

@@ -53,7 +53,6 @@ namespace eval talload::device {
         length         {0.45 10.0 um "the kit's sg13_hv_nmos"} \
         vgs_on         {1.0 3.3 V "above the thick-oxide threshold, and within the specification's hv_vgs_stress limit"} \
         vds_peak_ratio {3.0 4.0 "" "class-E peak over supply"} \
-        ron_fraction   {0.01 0.2 "" "switch Ron over R_E"} \
         mim_side       [list $mim_side_min 28.8 um "the sizing's smallest unit, and a bank row's metal5 plate under 30 um without slits"] \
         lv_finger_w    {1.2 10.0 um "the split straps of the layout need 1.2 um, the kit draws sg13_lv_nmos up to 10 um"} \
         lv_length      {0.13 10.0 um "the kit's sg13_lv_nmos"} \
@@ -375,77 +374,6 @@ proc talload::device::bank {value mim_side} {
     list $side [expr {$mim_area * $side * $side + $mim_edge * 4.0 * $side}] $units
 }
 
-proc talload::device::pick {design network figures} {
-
-    foreach key {finger_w length ron_fraction mim_side} {
-        set $key [get design $design $key]
-    }
-    set group_fingers [count design $design group_fingers]
-    foreach key {re cds} {
-        set $key [get network $network $key]
-    }
-    foreach corner {tt ss ff} {
-        foreach name {ron_w cgg_per_um} {
-            set ${name}($corner) [get figures $figures ${name}_$corner]
-        }
-        set coss_per_um($corner) [get figures $figures coss_per_um_group_$corner]
-    }
-
-    # width from the corner with the largest Ron x W
-    set worst tt
-    foreach corner {ss ff} {
-        if {$ron_w($corner) > $ron_w($worst)} {
-            set worst $corner
-        }
-    }
-    set target [expr {$ron_fraction * $re}]
-    set needed [expr {$ron_w($worst) / $target}]
-    set group_width [expr {$group_fingers * $finger_w}]
-
-    # a width within 1 ppb of a whole group stays on that group
-    set groups [expr {max(1, int(ceil($needed / $group_width - 1e-9)))}]
-    set fingers [expr {$groups * $group_fingers}]
-    set width [expr {$fingers * $finger_w}]
-
-    # shared-drain group figure, as the layout draws the fingers
-    set largest tt
-    foreach corner {ss ff} {
-        if {$coss_per_um($corner) > $coss_per_um($largest)} {
-            set largest $corner
-        }
-    }
-    set coss_largest [expr {$coss_per_um($largest) * $width}]
-    if {$coss_largest >= $cds} {
-        error [format "width %g um: Coss %.4g pF at %s is not below C_DS %.4g pF" \
-            $width [expr {$coss_largest * 1e12}] $largest [expr {$cds * 1e12}]]
-    }
-    set coss [expr {$coss_per_um(tt) * $width}]
-    set padding [expr {$cds - $coss}]
-
-    lassign [bank $padding $mim_side] side mim_unit mim_units
-
-    set result [dict create finger_w $finger_w length $length group_fingers $group_fingers \
-        groups $groups fingers $fingers width $width \
-        ron [expr {$ron_w(tt) / $width}] \
-        ron_tt [expr {$ron_w(tt) / $width}] \
-        ron_ss [expr {$ron_w(ss) / $width}] \
-        ron_ff [expr {$ron_w(ff) / $width}] \
-        ron_target $target ron_corner $worst \
-        coss $coss coss_largest $coss_largest coss_corner $largest \
-        padding $padding mim_side $side mim_unit $mim_unit mim_units $mim_units \
-        padding_drawn [expr {$mim_units * $mim_unit}] \
-        cgg [expr {$cgg_per_um(tt) * $width}]]
-    dict for {key value} [talload::finger::diffusion $finger_w $group_fingers] {
-        dict set result finger_$key [format %.6g $value]
-    }
-    dict for {key value} $figures {
-        if {[regexp {_(tt|ss|ff)$} $key]} {
-            dict set result $key $value
-        }
-    }
-    return $result
-}
-
 proc talload::device::run {design network build} {
     variable corners
 
@@ -463,7 +391,7 @@ proc talload::device::run {design network build} {
     set lv_ron_w_check [dict get [ron_check $design $build lv_] ron_w_check]
     set lv_deviation [compare [dict get $figures lv_ron_w_fixed_tt] $lv_ron_w_check sg13_lv_nmos]
 
-    set result [pick $design $network $figures]
+    set result $figures
     dict set result ron_w_check $ron_w_check
     dict set result ron_check_deviation $deviation
     dict set result lv_ron_w_check $lv_ron_w_check
@@ -473,21 +401,6 @@ proc talload::device::run {design network build} {
 
 proc talload::device::table {device} {
     set rows {
-        width           "width"               um      1
-        fingers         "fingers"             ""      1
-        groups          "groups"              ""      1
-        ron_tt          "Ron tt"              ohm     1
-        ron_ss          "Ron ss"              ohm     1
-        ron_ff          "Ron ff"              ohm     1
-        ron_target      "Ron target"          ohm     1
-        coss            "Coss tt"             pF      1e-12
-        coss_largest    "Coss largest"        pF      1e-12
-        padding         "padding"             pF      1e-12
-        padding_drawn   "padding drawn"       pF      1e-12
-        mim_side        "MIM side"            um      1
-        mim_unit        "MIM unit"            fF      1e-15
-        mim_units       "MIM units"           ""      1
-        cgg             "C_GG tt"             pF      1e-12
         ron_w_tt        "Ron x W tt"          "ohm um" 1
         ron_w_ss        "Ron x W ss"          "ohm um" 1
         ron_w_ff        "Ron x W ff"          "ohm um" 1
@@ -525,10 +438,7 @@ proc talload::device::table {device} {
         lv_vth_ss       "Vth ss"              V       1
         lv_vth_ff       "Vth ff"              V       1
     }
-    set lines [rows $device $rows]
-    if {[dict exists $device ron_corner]} {
-        lappend lines "width sized at the [dict get $device ron_corner] corner"
-    }
+    set lines [list "thick-oxide unit (sg13_hv_nmos)" {*}[rows $device $rows]]
     if {[dict exists $device lv_ron_w_tt]} {
         lappend lines "" "thin-oxide unit (sg13_lv_nmos)" {*}[rows $device $lv_rows]
     }

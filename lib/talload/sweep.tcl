@@ -1393,3 +1393,89 @@ proc talload::sweep::wall {result} {
 proc talload::sweep::lambda {arguments body} {
     list apply [list $arguments $body]
 }
+
+# the built main stage from the committed point and its candidate
+proc talload::sweep::build_table {point candidate} {
+    variable corners
+
+    set network [dict get $candidate network]
+    set cell [dict get $candidate cell]
+    set parts [dict get $candidate parts]
+    set sizes [dict get $candidate sizes]
+    set row [lambda {label value unit} {format "%-26s %12s  %s" $label $value $unit}]
+    set number [lambda {value} {format %.4g $value}]
+
+    set lines [list "main stage: point [dict get $point point] (attempt [dict get $point attempt], [dict get $point topology])" \
+        "" "load network, f0 [{*}$number [expr {[dict get $network f0] / 1e9}]] GHz" \
+        [{*}$row quantity value unit]]
+    foreach {label value unit} [list \
+        R_E [dict get $candidate re] ohm \
+        C_DS [expr {1e12 * [dict get $candidate cds]}] pF \
+        "L (feed and downbonds)" [expr {1e9 * [dict get $parts supply_inductance]}] nH \
+        "R of that loop at f0" [dict get $parts supply_resistance] ohm \
+        C1 [expr {1e12 * [dict get $network c1]}] pF \
+        L2 [expr {1e9 * [dict get $network l2]}] nH \
+        "R(L2)" [dict get $network r2] ohm \
+        "C2 bank" [expr {1e12 * [dict get $network c2_bank]}] pF \
+        RL [dict get $network rl] ohm] {
+        lappend lines [{*}$row $label [{*}$number $value] $unit]
+    }
+
+    lappend lines "" "devices" [{*}$row quantity value unit]
+    if {[dict get $point topology] eq "cascode"} {
+        set lv_w [dict get $cell lv_finger_w]
+        set hv_w [dict get $cell finger_w]
+        foreach {label value unit} [list \
+            "switch sg13_lv_nmos" [dict get $cell main_lv_fingers] fingers \
+            "  finger W, L" "$lv_w, [dict get $cell lv_length]" um \
+            "  width" [{*}$number [expr {[dict get $cell main_lv_fingers] * $lv_w}]] um \
+            "common gate sg13_hv_nmos" [dict get $cell main_hv_fingers] fingers \
+            "  finger W, L" "$hv_w, [dict get $cell length]" um \
+            "  width" [{*}$number [expr {[dict get $cell main_hv_fingers] * $hv_w}]] um \
+            "gate capacitor" [{*}$number [expr {1e12 * [dict get $sizes cgate]}]] pF \
+            "  cap_cmim units, side" "[dict get $cell main_cgate_units], [dict get $cell main_cgate_side]" um \
+            "gate feed rhigh" [{*}$number [dict get $sizes cgate_feed_r]] ohm \
+            "  W, L" "[dict get $cell main_rfeed_w], [dict get $cell main_rfeed_l]" um \
+            padding [{*}$number [expr {1e12 * [dict get $sizes padding_drawn]}]] pF \
+            "  cap_cmim units, side" "[dict get $cell main_padding_units], [dict get $cell main_padding_side]" um] {
+            lappend lines [{*}$row $label $value $unit]
+        }
+    } else {
+        lappend lines [{*}$row "switch sg13_hv_nmos" [dict get $sizes hv_fingers] fingers]
+    }
+
+    lappend lines "" "drive and bias" [{*}$row quantity value unit]
+    foreach {label key} {"gate peak" gate_peak VB1 vb1 VBC vbc} {
+        lappend lines [{*}$row $label [dict get $parts $key] V]
+    }
+
+    lappend lines "" "feed and downbond set" [{*}$row quantity value unit] \
+        [{*}$row order [dict get $parts wire_order] ""] \
+        [{*}$row "feed wires" [dict get $parts feed_count] "of [{*}$number [dict get $parts feed_length_mm]] mm"] \
+        [{*}$row downbonds [dict get $parts ground_count] "of [{*}$number [dict get $parts ground_length_mm]] mm"]
+    if {[dict get $parts wire_order] ne "separate"} {
+        set placement [talload::bondwire::placement [dict get $parts wire_order] [dict get $parts feed_count] \
+            [dict get $parts ground_count] [dict get $candidate pitch] [dict get $candidate gap] [dict get $candidate edge]]
+        foreach role {feed downbond} {
+            set positions [lmap pad [dict get $placement pads] {
+                if {[lindex $pad 0] ne $role} continue
+                lindex $pad 1
+            }]
+            lappend lines [{*}$row "$role pads" [format "%.3f-%.3f" [tcl::mathfunc::min {*}$positions] \
+                [tcl::mathfunc::max {*}$positions]] "mm along the edge"]
+        }
+    }
+
+    lappend lines "" "predicted on the schematic, VDD1 1.0 V" \
+        [format "%-26s %12s %12s %12s" figure {*}[dict keys $corners]]
+    foreach {name label} {pout_dbm "Pout (dBm)" pae_pct "PAE (%)" de_pct "drain eff. (%)"
+        pgate_mw "drive (mW)" vds_peak_v "peak V_DS (V)"} {
+        lappend lines [format "%-26s %12.4g %12.4g %12.4g" $label \
+            {*}[lmap corner [dict keys $corners] {dict get $point ${name}_$corner}]]
+    }
+    lappend lines [format "%-26s %12.4g %12.4g %12.4g" "AM-AM error (dB)" \
+        {*}[lmap corner [dict keys $corners] {dict get $point amam_db_$corner}]]
+    set fails [dict get $point fails]
+    lappend lines "" "bounds the point fails: [expr {[llength $fails] ? [join $fails {, }] : {none}}]"
+    join $lines \n
+}

@@ -8,14 +8,14 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 
 | Command | Does |
 |---|---|
-| `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the cascode cell and prints the sizing table |
-| `bin/talload check [DESIGN]` | checks the keys of the sizing core, the device step, the bond wires and the benches in that order and names the first missing or bad key, without running ngspice. `make` runs it before `talload size`, which reads only the load-network keys |
+| `make` | sizes the start of the sweep from `designs/pa2g45.tcl`, characterises the unit devices, writes the netlists of the committed point, draws the cascode cell and prints the table of the built main stage: its load network, devices, gate capacitor and feed, padding, feed and downbond set, and the figures the sweep predicted at each corner |
+| `bin/talload check [DESIGN]` | refuses a design key that no step reads, then checks the keys of the sizing core, the device step, the bond wires and the benches in that order and names the first missing or bad key, without running ngspice. `make` runs it before `talload size`, which reads only the load-network keys |
 | `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (19500) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and `doc/main_stage_sweep.md` |
 | `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 | `make venv` | the Python environment `build/venv` of the checks (`make test` makes it when it is missing) |
 
-Results go to `build/pa2g45/`. `bin/talload check|size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice` and `placement.tcl`, the feed and downbond pads of the point along the macro edge for its layout. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
+Results go to `build/pa2g45/`. `bin/talload check|size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` sizes the bond wires of the committed point and writes its bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), `pa2g45_main.spice`, `main_cell.tcl` (the sizes the layout draws) and `placement.tcl`, the feed and downbond pads of the point along the macro edge for its layout. It also writes the ideal-switch deck `ideal.spice` at the design file's network, which is the start of the sweep (R_E 22.67 ohm). It refuses a point file with an unknown, missing or garbled key, a point whose widths the device step no longer gives, and a point of the single switch, which the build no longer draws. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
 Studies outside CI: `make study-idle`, `make study-cell`, `make study-runtime` (both after a signoff run), `make study-settling`, `make study-ideal-settling` `make study-convergence` (after a signoff run) and `decks/study/wiring_nets.sh NETLIST`.
 

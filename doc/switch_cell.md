@@ -1,6 +1,6 @@
 # Main switch cell pa2g45_switch
 
-This cell is the record of attempt 1 of the main-stage sweep (`doc/main_stage.md`). It left the signed-off set when the cascode cell pa2g45_main replaced it (`doc/main_cell.md`), and its generator (`layout/switch.tcl`, `layout/switch_cell.tcl`) was removed at commit d5b2701. The figures below were made on the commits they name; the build steps work on those commits (the last is 1860cee), not on the current tree.
+This cell is the record of attempt 1 of the main-stage sweep (`doc/main_stage.md`). It left the signed-off set when the cascode cell pa2g45_main replaced it (`doc/main_cell.md`), and its generator (`layout/switch.tcl`, `layout/switch_cell.tcl`) was removed at commit d5b2701. The figures below were made on the commits they name; the build steps work on those commits (the last is 1860cee), not on the current tree. The device step stopped sizing this switch, and the netlist step stopped writing `pa2g45_switch.spice`, with issue 19. The template `templates/pa2g45_switch.spice` stays, because the sweep still runs attempt 1 on it.
 
 The class-E main switch is a single `sg13_hv_nmos` of `fingers` fingers (W = `finger_w`, L = `length`) with its C_DS padding bank of `mim_units` square `cap_cmim` units beside it. The cell is drawn by a Magic Tcl generator from the sizing in `build/pa2g45/device.tcl`, so it follows any change of `groups`, `group_fingers`, `finger_w`, `length`, `mim_side` or `mim_units`.
 
