@@ -55,7 +55,8 @@ ideal: netlist $(PYTHON_READY)
 	$(PYTHON) benches/ideal_check.py $(BUILD)/ideal/ideal.raw $(BUILD)/network.tcl
 
 # main-stage sweep outside CI, its run budget by count; writes the committed
-# point and doc/main_stage_sweep.md
+# point, its record doc/main_stage_sweep.md and the table of every point
+# $(BUILD)/sweep/points.md
 SWEEP_WORKERS ?= 6
 SWEEP_RUNS ?= 19500
 

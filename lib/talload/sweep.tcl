@@ -117,12 +117,18 @@ namespace eval talload::sweep {
     }
     variable cascode_bounds {lv_stress cg_settle}
 
+    # bounds that static judges before any run
+    variable static_bounds {vb1 mim_area}
+
     # a point this close under the thin-oxide bound counts as on it
     variable stress_margin 0.005
 
     # tolerance runs of the chosen point, every wire of the set longer
     variable wire_tolerance 1.1
     variable tolerance_runs {main_slow_hot_1.0 amam_slow_hot amam_fast_cold}
+
+    # best points of each attempt in the committed record
+    variable record_rows 20
 
 }
 
@@ -1256,12 +1262,178 @@ proc talload::sweep::cellvalue {figures run name format} {
     format $format [dict get $figures $run $name]
 }
 
-# the generated table of every point run
-proc talload::sweep::table {result grid design_file grid_file chosen workers limit} {
+# the order in which a point's failed bounds are taken for its first
+proc talload::sweep::fail_order {} {
+    variable static_bounds
+    variable bounds
+    concat $static_bounds [lmap {name sense limit unit pairs} $bounds {set name}] stack_cap
+}
+
+# the bound a point counts under: refused, failed, none or the first of fail_order it fails
+proc talload::sweep::first_fail {point} {
+    if {[dict get $point failure] ne ""} {
+        return [expr {[dict exists $point candidate] ? "failed" : "refused"}]
+    }
+    set order [fail_order]
+    set names [dict keys [dict get $point fails]]
+    foreach name $names {
+        if {$name ni $order} {
+            error "sweep point [dict get $point id] fails '$name', which is not a bound of the sweep"
+        }
+    }
+    foreach name $order {
+        if {$name in $names} {
+            return $name
+        }
+    }
+    return none
+}
+
+# a sweep result as run writes it, before any table is made of it
+proc talload::sweep::check_result {result grid} {
+    if {[catch {dict size $result}]} {
+        error "sweep result is not a dict"
+    }
+    foreach key {points runs core_seconds} {
+        if {![dict exists $result $key]} {
+            error "sweep result key $key is missing"
+        }
+    }
+    set runs [dict get $result runs]
+    if {![string is integer -strict $runs] || $runs < 0} {
+        error "sweep result runs must be a whole number (got '$runs')"
+    }
+    talload::core::finite "sweep result core_seconds" [dict get $result core_seconds]
+    set count [llength [attempts $grid]]
+    set seen [dict create]
+    set index 0
+    foreach point [dict get $result points] {
+        incr index
+        if {[catch {dict size $point}]} {
+            error "sweep result point $index is not a dict"
+        }
+        if {![dict exists $point id]} {
+            error "sweep result point $index has no id"
+        }
+        set id [dict get $point id]
+        foreach key {attempt topology finished stage fails failure pae_worst values figures} {
+            if {![dict exists $point $key]} {
+                error "sweep point $id: key $key is missing"
+            }
+        }
+        set attempt [dict get $point attempt]
+        if {![string is integer -strict $attempt] || $attempt < 1 || $attempt > $count} {
+            error "sweep point $id: attempt '$attempt' is not one of the grid's $count attempts"
+        }
+        if {![regexp {^([0-9]+)\.[0-9]+$} $id -> prefix] || $prefix != $attempt} {
+            error "sweep point $id: the id is not attempt $attempt's number and index"
+        }
+        if {[dict exists $seen $id]} {
+            error "sweep point $id is listed twice"
+        }
+        dict set seen $id 1
+        set stage [dict get $point stage]
+        if {![string is integer -strict $stage] || $stage < 0 || $stage > 3} {
+            error "sweep point $id: stage must be 0 to 3 (got '$stage')"
+        }
+        if {[dict get $point finished] ni {0 1}} {
+            error "sweep point $id: finished must be 0 or 1 (got '[dict get $point finished]')"
+        }
+        if {[catch {dict size [dict get $point fails]}]} {
+            error "sweep point $id: fails is not a list of bounds and texts"
+        }
+        talload::core::finite "sweep point $id pae_worst" [dict get $point pae_worst]
+        if {![dict exists $point candidate] && [dict get $point failure] eq ""} {
+            error "sweep point $id has neither a candidate nor a failure"
+        }
+        first_fail $point
+    }
+    return $result
+}
+
+# an attempt's points best first: the finished ones by rank, then the others by the
+# stage they reached, later first, each by rank
+proc talload::sweep::ordered {points} {
+    set groups [dict create finished {} 3 {} 2 {} 1 {} 0 {}]
+    foreach point $points {
+        if {[dict get $point finished]} {
+            dict lappend groups finished $point
+        } else {
+            dict lappend groups [dict get $point stage] $point
+        }
+    }
+    concat {*}[lmap {key members} $groups {rank $members}]
+}
+
+proc talload::sweep::members {result number} {
+    lmap point [dict get $result points] {
+        if {[dict get $point attempt] != $number} continue
+        set point
+    }
+}
+
+proc talload::sweep::stage_text {} {
+    return "Stage 1 runs tt at 1.0 V and the stack capacitance, stage 2 adds slow_hot and fast_cold at 1.0 V and fast_cold at 1.1 V, and stage 3 adds tt and slow_hot at 1.1 V, AM-AM at every corner and idle at every corner and supply. A point is judged over every run of the stages it reached, so a bound whose runs are all in a later stage is not judged yet."
+}
+
+proc talload::sweep::point_header {} {
+    list "| Point | Topology | Feed and downbond set | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | fast_cold (dBm) | fast_cold PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+}
+
+proc talload::sweep::point_row {point} {
+    set values [dict get $point values]
+    set figures [dict get $point figures]
+    set get [lambda {values key} {expr {[dict exists $values $key] ? [dict get $values $key] : ""}}]
+    if {[dict exists $point candidate]} {
+        set sizes [dict get $point candidate sizes]
+        set cells [list [dict get $sizes lv_fingers] [dict get $sizes hv_fingers] \
+            [format %.1f [expr {1e12 * [dict get $sizes cgate]}]] \
+            [format %.2f [expr {1e12 * [dict get $sizes padding_drawn]}]] \
+            [format %.2f [expr {1e12 * [dict get $point candidate cds]}]]]
+    } else {
+        set cells {"" "" "" "" ""}
+    }
+    lassign $cells lv hv cgate padding cds
+    set re [{*}$get $values re]
+    set set ""
+    if {[dict exists $point candidate]} {
+        set re [format %.3f [dict get $point candidate re]]
+        set parts [dict get $point candidate parts]
+        set set [format "%s %d/%d, %.3g/%.3g mm, %.4g nH" [dict get $parts wire_order] \
+            [dict get $parts feed_count] [dict get $parts ground_count] [dict get $parts feed_length_mm] \
+            [dict get $parts ground_length_mm] [expr {1e9 * [dict get $parts supply_inductance]}]]
+        if {[dict get $parts wire_order] eq "apart"} {
+            append set [format ", gap %g mm" [dict get $point candidate gap]]
+        }
+    }
+    if {[dict get $point failure] ne ""} {
+        set fails "refused or failed: [dict get $point failure]"
+    } else {
+        set fails [join [dict keys [dict get $point fails]] ", "]
+    }
+    format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
+        [dict get $point id] [dict get $point topology] $set $re $lv $hv \
+        [{*}$get $values gate_peak] [{*}$get $values vb1] [{*}$get $values vbc] $cgate $padding \
+        [{*}$get $values c1_ratio] [dict get $point stage] \
+        [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
+        [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
+        [cellvalue $figures main_fast_cold_1.0 main_pout_dbm %.2f] [cellvalue $figures main_fast_cold_1.0 main_pae_pct %.1f] \
+        [cellvalue $figures main_tt_1.0 main_duty_pct %.1f] [cellvalue $figures main_tt_1.0 main_vds_turnon_v %.2f] \
+        [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails
+}
+
+# the committed record of a sweep: the chosen point, each attempt's best, the count
+# of points by first failed bound and each attempt's best points
+proc talload::sweep::table {result grid design_file grid_file chosen workers limit points_file} {
+    variable record_rows
+
+    check_result $result $grid
     set lines [list "# Main-stage sweep" "" \
         "This file was written by `talload sweep` from $design_file with the grid $grid_file and is not edited by hand." \
         "Every point is run on the schematic with the main, AM-AM, idle and stack capacitance benches." \
         "The sweep made [dict get $result runs] ngspice runs of the limit of $limit, with $workers workers, and its runs took [format %.3f [expr {[dict get $result core_seconds] / 3600.0}]] core-hours[wall $result]." \
+        "The table of every point is written to `$points_file` beside the sweep's run folders, which are not committed, and `make sweep` writes it again." \
         ""]
     if {$chosen ne ""} {
         lappend lines "The chosen point is [dict get $chosen id] (attempt [dict get $chosen attempt]): [describe $chosen]." ""
@@ -1309,20 +1481,18 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
     lappend lines "## Attempts" "" \
         "| Attempt | Name | Topology | Points | Best point | Worst-corner PAE (%) | Failed bounds |" \
         "|---|---|---|---|---|---|---|"
+    set attempts [attempts $grid]
     set number 0
-    foreach attempt [attempts $grid] {
+    foreach attempt $attempts {
         incr number
-        set members [lmap point [dict get $result points] {
-            if {[dict get $point attempt] != $number} continue
-            set point
-        }]
+        set members [members $result $number]
         set finished [lmap point $members {
             if {![dict get $point finished]} continue
             set point
         }]
         if {[llength $finished]} {
             set best [lindex [rank $finished] 0]
-            set names [join [dict keys [dict create {*}[dict get $best fails]]] ", "]
+            set names [join [dict keys [dict get $best fails]] ", "]
             if {$names eq ""} {
                 set names none
             }
@@ -1335,50 +1505,51 @@ proc talload::sweep::table {result grid design_file grid_file chosen workers lim
         }
     }
 
-    lappend lines "" "## Every point" "" \
-        "Stage 1 runs tt at 1.0 V and the stack capacitance, stage 2 adds slow_hot and fast_cold at 1.0 V and fast_cold at 1.1 V, and stage 3 adds tt and slow_hot at 1.1 V, AM-AM at every corner and idle at every corner and supply. A point is judged over every run of the stages it reached, so a bound whose runs are all in a later stage is not judged yet." "" \
-        "| Point | Topology | Feed and downbond set | R_E (ohm) | Thin fingers | Thick fingers | Peak (V) | VB1 (V) | VBC (V) | C_gate (pF) | Padding (pF) | C1 ratio | Stage | tt (dBm) | tt PAE (%) | slow_hot (dBm) | slow_hot PAE (%) | fast_cold (dBm) | fast_cold PAE (%) | tt duty (%) | tt V_DS at turn-on (V) | Stack (pF) | C_DS (pF) | Failed bounds |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    # counts by first failed bound, a row only for a bound some point fails first
+    set counts [dict create]
     foreach point [dict get $result points] {
-        set values [dict get $point values]
-        set figures [dict get $point figures]
-        set get [lambda {values key} {expr {[dict exists $values $key] ? [dict get $values $key] : ""}}]
-        if {[dict exists $point candidate]} {
-            set sizes [dict get $point candidate sizes]
-            set cells [list [dict get $sizes lv_fingers] [dict get $sizes hv_fingers] \
-                [format %.1f [expr {1e12 * [dict get $sizes cgate]}]] \
-                [format %.2f [expr {1e12 * [dict get $sizes padding_drawn]}]] \
-                [format %.2f [expr {1e12 * [dict get $point candidate cds]}]]]
-        } else {
-            set cells {"" "" "" "" ""}
+        dict incr counts "[first_fail $point] [dict get $point attempt]"
+    }
+    set numbers {}
+    for {set number 1} {$number <= [llength $attempts]} {incr number} {
+        lappend numbers $number
+    }
+    set columns [lmap number $numbers {string cat "Attempt " $number}]
+    lappend lines "" "## Points by first failed bound" "" \
+        "A point counts under the first bound it fails in the order [join [fail_order] {, }], which takes the bounds judged before any run first, then the bounds in the order that the sweep judges them and the stack capacitance last." \
+        "A point whose candidate was refused counts as refused, one with a failed run as failed, and one that failed no bound over the stages it reached as none." "" \
+        "| First failed bound | [join $columns { | }] |" "|---[string repeat |--- [llength $columns]]|"
+    foreach name [concat none [fail_order] failed refused] {
+        set row [lmap number $numbers {
+            expr {[dict exists $counts "$name $number"] ? [dict get $counts "$name $number"] : 0}
+        }]
+        if {[tcl::mathop::+ {*}$row] > 0} {
+            lappend lines "| $name | [join $row { | }] |"
         }
-        lassign $cells lv hv cgate padding cds
-        set re [{*}$get $values re]
-        set set ""
-        if {[dict exists $point candidate]} {
-            set re [format %.3f [dict get $point candidate re]]
-            set parts [dict get $point candidate parts]
-            set set [format "%s %d/%d, %.3g/%.3g mm, %.4g nH" [dict get $parts wire_order] \
-                [dict get $parts feed_count] [dict get $parts ground_count] [dict get $parts feed_length_mm] \
-                [dict get $parts ground_length_mm] [expr {1e9 * [dict get $parts supply_inductance]}]]
-            if {[dict get $parts wire_order] eq "apart"} {
-                append set [format ", gap %g mm" [dict get $point candidate gap]]
-            }
+    }
+
+    lappend lines "" "## Best points of each attempt" "" \
+        "The $record_rows best points of each attempt are listed below. Points that finished every run come first, ranked by fewest failed bounds, then the highest worst-corner PAE and then the lower id, and points that stopped at an earlier stage follow, the later stage first." \
+        [stage_text]
+    set number 0
+    foreach attempt $attempts {
+        incr number
+        lappend lines "" "### Attempt $number, [dict get $attempt name]" "" {*}[point_header]
+        foreach point [lrange [ordered [members $result $number]] 0 [expr {$record_rows - 1}]] {
+            lappend lines [point_row $point]
         }
-        if {[dict get $point failure] ne ""} {
-            set fails "refused or failed: [dict get $point failure]"
-        } else {
-            set fails [join [dict keys [dict create {*}[dict get $point fails]]] ", "]
-        }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" \
-            [dict get $point id] [dict get $point topology] $set $re $lv $hv \
-            [{*}$get $values gate_peak] [{*}$get $values vb1] [{*}$get $values vbc] $cgate $padding \
-            [{*}$get $values c1_ratio] [dict get $point stage] \
-            [cellvalue $figures main_tt_1.0 main_pout_dbm %.2f] [cellvalue $figures main_tt_1.0 main_pae_pct %.1f] \
-            [cellvalue $figures main_slow_hot_1.0 main_pout_dbm %.2f] [cellvalue $figures main_slow_hot_1.0 main_pae_pct %.1f] \
-            [cellvalue $figures main_fast_cold_1.0 main_pout_dbm %.2f] [cellvalue $figures main_fast_cold_1.0 main_pae_pct %.1f] \
-            [cellvalue $figures main_tt_1.0 main_duty_pct %.1f] [cellvalue $figures main_tt_1.0 main_vds_turnon_v %.2f] \
-            [cellvalue $figures stack_tt stack_cap_pf %.2f] $cds $fails]
+    }
+    join $lines \n
+}
+
+# the table of every point run, for the build folder
+proc talload::sweep::points_table {result grid design_file grid_file record_file} {
+    check_result $result $grid
+    set lines [list "# Main-stage sweep, every point" "" \
+        "This file was written by `talload sweep` from $design_file with the grid $grid_file beside the sweep's run folders, and `make sweep` writes it again. The sweep's committed record is `$record_file`." \
+        "" [stage_text] "" {*}[point_header]]
+    foreach point [dict get $result points] {
+        lappend lines [point_row $point]
     }
     join $lines \n
 }

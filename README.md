@@ -10,7 +10,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 |---|---|
 | `make` | sizes `designs/pa2g45.tcl`, runs the device step, writes the netlists, draws the cascode cell and prints the sizing table |
 | `bin/talload check [DESIGN]` | checks the keys of the sizing core, the device step, the bond wires and the benches in that order and names the first missing or bad key, without running ngspice. `make` runs it before `talload size`, which reads only the load-network keys |
-| `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (19500) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and `doc/main_stage_sweep.md` |
+| `make sweep` | the main-stage sweep on the schematic, at most `SWEEP_RUNS` ngspice runs (19500) on `SWEEP_WORKERS` workers (6), which rewrites `designs/pa2g45.point.tcl` and its short record `doc/main_stage_sweep.md`, and writes the table of every point to `build/pa2g45/sweep/points.md` |
 | `make ideal` | runs the closed-form load network with an ideal switch and checks ZVS and Pout (`doc/benches.md`) |
 | `make test` | every Tcl and Python test (the pytest suite includes the guard ring check on the built cell), then `signoff run signoff/pa2g45.toml` |
 | `make venv` | the Python environment `build/venv` of the checks (`make test` makes it when it is missing) |

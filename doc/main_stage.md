@@ -116,7 +116,7 @@ In the committed run every point of attempt 2 fails the settling bound, because 
 
 Point 2.1113 of the earlier run has the same devices, VBC and gate capacitor with a 1.4 V peak, 0.8 of C_DS of padding and C1 at 0.7. It also fails Pout (14.88 dBm) and AM-AM (0.699, 0.429 and 0.876 dB at tt, slow_hot and fast_cold), and loses the tie on worst-corner PAE (41.60 % against 42.25 %). Its AM-AM miss is the smaller one, 0.18 dB against 0.36 dB, which the rule of the sweep does not weigh.
 
-Pout and the stack capacitance are not met together anywhere in attempts 1 to 3. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the record holds them, 2.003 (15.50 dBm, 8.48 pF, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF). Both also miss AM-AM at fast_cold (0.864 and 0.899 dB), so they fail two bounds, as 2.1181 does, and lose the tie on worst-corner PAE. Among the finalists whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
+Pout and the stack capacitance are not met together anywhere in attempts 1 to 3. Three cascode points reach 15.5 dBm at slow_hot, and each has a stack above C_DS: the reproduction point 2.002 (10.07 pF), and two points of narrower probe runs before the committed one, listed in the grid so that the sweep's table of every point holds them, 2.003 (15.50 dBm, 8.48 pF, 39.86 % worst-corner PAE) and 2.004 (15.54 dBm, 8.20 pF). Both also miss AM-AM at fast_cold (0.864 and 0.899 dB), so they fail two bounds, as 2.1181 does, and lose the tie on worst-corner PAE. Among the finalists whose stack stays below C_DS, the best Pout at slow_hot is 15.14 dBm (2.749, which also misses AM-AM). Lower VBC lowers the stack capacitance and the power together, and the best point at R_E = 6.2 ohm gives 15.10 dBm at slow_hot. The plan's point met Pout only at R_E = 4.5 ohm, where C_DS is 9.9 pF.
 
 AM-AM is the other bound that no point of attempts 1 to 3 meets: all 48 cascode finalists of attempts 2 and 3 miss it at some corner. At tt and fast_cold their largest error sits mostly at VDD1 = 0.316 V, where Pout falls under the square law, and at slow_hot about half of them sit at 0.178 V, where it lies above it. Judged at tt and slow_hot alone, eight finalists met it. fast_cold is the worst corner of every finalist of attempt 2 (0.81 to 1.17 dB), and slow_hot that of every finalist of attempt 3 (0.79 to 1.20 dB). The smallest worst-corner error of attempts 1 to 3 is 0.790 dB (3.141, at slow_hot), and the smallest of attempt 2 is 0.812 dB (2.1299, at fast_cold).
 
