@@ -28,6 +28,15 @@ Ikick vss main_gate dc 0 pulse(0 1m {tkick} 10p 10p 50p 1)
 .control
 set num_threads=1
 tran 20p $&tstop 0 20p
+
+* an aborted transient leaves the control block running on the points it reached
+let last_time = 0
+let last_time = time[length(time) - 1]
+if tstop - last_time > 20p
+  echo "error: the transient stopped at $&last_time s, short of its stop time $&tstop s"
+  quit 1
+end
+
 write idle.raw v(main_gate) v(vss) v(main_drain) i(vdd1)
 
 let gate = v(main_gate) - v(vss)

@@ -39,6 +39,15 @@ let span = tstop - tstart
 * output from two steps early, so that every measure interpolates at the window start
 let tsave = tstart - 2*tstep
 tran $&tstep $&tstop $&tsave $&tstep
+
+* an aborted transient leaves the control block running on the points it reached
+let last_time = 0
+let last_time = time[length(time) - 1]
+if tstop - last_time > tstep
+  echo "error: the transient stopped at $&last_time s, short of its stop time $&tstop s"
+  quit 1
+end
+
 let vds = v(main_drain) - v(vss)
 let vgs = v(main_gate) - v(vss)
 let vgd = v(main_gate) - v(main_drain)
@@ -52,7 +61,7 @@ if cascode > 0.5
   let inner_nodes = 0
   let inner_nodes = length(v(xdut.mid)) * length(v(xdut.cg_gate))
   if inner_nodes eq 0
-    echo "error: no data of xdut.mid or xdut.cg_gate, the cell lacks a node or the transient stopped"
+    echo "error: no data of xdut.mid or xdut.cg_gate, the cell lacks a node"
     quit 1
   end
   let mid = v(xdut.mid) - v(vss)

@@ -48,6 +48,12 @@ while k < 5
   let supply = vdd*levels[k]
   alter vdd1 dc = $&supply
   tran $&tstep $&tstop $&tstart $&tstep
+  let last_time = 0
+  let last_time = time[length(time) - 1]
+  if tstop - last_time > tstep
+    echo "error: the transient at VDD1 = $&supply V stopped at $&last_time s, short of its stop time $&tstop s"
+    quit 1
+  end
   write main_amam.raw v(rf_out) v(vss) v(main_drain) v(main_gate) i(vdd1)
   meas tran load_c integ v(load_cos) from=$&tstart to=$&tstop
   meas tran load_s integ v(load_sin) from=$&tstart to=$&tstop
@@ -58,7 +64,7 @@ while k < 5
     let inner_nodes = 0
     let inner_nodes = length(v(xdut.cg_gate))
     if inner_nodes eq 0
-      echo "error: no data of xdut.cg_gate, the cell lacks the node or the transient stopped"
+      echo "error: no data of xdut.cg_gate, the cell lacks the node"
       quit 1
     end
     let cg_gate = v(xdut.cg_gate) - v(vss)

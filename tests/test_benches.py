@@ -349,7 +349,7 @@ def test_amam_switch_cell_has_no_settle_figure():
 SETTLE_STEPS = ("full", "562", "316", "178", "0")
 
 
-def cascode_run(name, deck, cell, offsets, drop=""):
+def cascode_run(name, deck, cell, offsets, drop="", extra=""):
     parts = (BUILD / "pa2g45_parts.spice").read_text()
     assert parts.count(" cascode=1\n") == 1, "the built parts file sets no cascode=1"
     if drop:
@@ -361,7 +361,7 @@ def cascode_run(name, deck, cell, offsets, drop=""):
     text = hand_deck(deck, [
         (str(BUILD / "pa2g45_main.spice"), str(CASES / cell)),
         (str(BUILD / "pa2g45_parts.spice"), "parts.spice"),
-        (".param vdd=1.0\n", f".param vdd=1.0\n.param {values}\n"),
+        (".param vdd=1.0\n", f".param vdd=1.0\n.param {values}{extra}\n"),
     ])
     return ngspice(RUNS / name, text, {"parts.spice": parts})
 
@@ -439,6 +439,7 @@ def test_missing_cg_gate_fails(deck):
     status, log = cascode_run(f"{name}_no_cg_gate", deck, "cascode_no_cg_gate.spice", [23.0] * 5)
     assert status != 0
     assert "error: no data of xdut." in log
+    assert "error: the transient" not in log
     assert "cg_settle_mv =" not in log
     assert "_dbm =" not in log
 
@@ -451,6 +452,116 @@ def test_parts_without_vbc_fails(deck):
     assert status != 0
     assert "Undefined parameter [vbc]" in log
     assert "cg_settle_mv =" not in log
+
+
+# stand-in cascode cell whose transient aborts at stop_time while VDD1 is at stop_vdd,
+# and a stop_time of 1 s lets it run to its end
+def stopped_run(name, deck, stop_time, stop_vdd=1.0):
+    return cascode_run(name, deck, "cascode_stops.spice", [0.0] * 5,
+                       extra=f" stop_time={stop_time!r} stop_vdd={stop_vdd!r}")
+
+
+STOPPED = re.compile(r"^error: the transient (?:at VDD1 = (\S+) V )?stopped at (\S+) s, "
+                     r"short of its stop time (\S+) s$", re.MULTILINE)
+
+
+def rf_timing():
+    found = re.findall(r"^\.param settle_periods=(\d+) measure_periods=(\d+) tstep=([0-9.]+)p$",
+                       (ROOT / "benches" / "main.sp").read_text(), re.MULTILINE)
+    assert len(found) == 1, "benches/main.sp has no single '.param settle_periods=... tstep=...p' line"
+    settle, measure, step = found[0]
+    return (int(settle) + int(measure)) / parts()["f0"], float(step) * 1e-12
+
+
+def idle_step():
+    found = re.findall(r"^tran ([0-9.]+)p \$&tstop 0 \1p$", (ROOT / "benches" / "idle.sp").read_text(),
+                       re.MULTILINE)
+    assert len(found) == 1, "benches/idle.sp has no single 'tran STEPp $&tstop 0 STEPp' line"
+    return float(found[0]) * 1e-12
+
+
+def bench_timing(deck):
+    if deck == "benches/idle.sp":
+        return idle_timing()[1][1], idle_step()
+    return rf_timing()
+
+
+FIGURE_OF = {
+    "benches/main.sp": "main_pout_dbm",
+    "benches/main_amam.sp": "main_amam_err_db",
+    "benches/idle.sp": "idle_decay",
+}
+BENCHES = list(FIGURE_OF)
+BENCH_IDS = ["main", "amam", "idle"]
+
+
+def assert_stopped(status, log, stop_time, stop, supply=None):
+    assert status != 0
+    found = STOPPED.findall(log)
+    assert len(found) == 1, log[-2000:]
+    level, last, named_stop = found[0]
+    assert float(last) == pytest.approx(stop_time, abs=1e-12)
+    assert float(named_stop) == pytest.approx(stop, rel=1e-5)
+    if supply is not None:
+        assert float(level) == pytest.approx(supply, abs=1e-6)
+    assert not re.search(r"^(main|idle)_\w+ = ", log, re.MULTILINE), "a figure is printed"
+
+
+@pytest.mark.parametrize("deck", BENCHES, ids=BENCH_IDS)
+def test_stand_in_runs_to_end_passes(deck):
+    status, log = stopped_run(f"{Path(deck).stem}_to_end", deck, 1.0)
+    assert status == 0, log[-2000:]
+    assert "error:" not in log
+    assert FIGURE_OF[deck] in figures(log)
+
+
+# mid-run, and 1.5 steps before the stop time, where the last point misses it by more than a step
+@pytest.mark.parametrize("deck", ["benches/main.sp", "benches/idle.sp"], ids=["main", "idle"])
+@pytest.mark.parametrize("where", ["mid_run", "past_limit"])
+def test_stopped_transient_fails(deck, where):
+    stop, step = bench_timing(deck)
+    stop_time = stop / 2 if where == "mid_run" else stop - 1.5 * step
+    status, log = stopped_run(f"{Path(deck).stem}_stopped_{where}", deck, stop_time)
+    assert_stopped(status, log, stop_time, stop)
+    assert "no data of xdut." not in log
+    folder = RUNS / f"{Path(deck).stem}_stopped_{where}"
+    assert not list(folder.glob("*.raw"))
+
+
+# half a step before the stop time the check lets the figures through, and ngspice itself
+# then exits with status 1 because its only transient was aborted
+@pytest.mark.parametrize("deck", ["benches/main.sp", "benches/idle.sp"], ids=["main", "idle"])
+def test_stopped_within_step_passes_check(deck):
+    stop, step = bench_timing(deck)
+    status, log = stopped_run(f"{Path(deck).stem}_stopped_inside", deck, stop - 0.5 * step)
+    assert "Timestep too small" in log
+    assert not STOPPED.search(log)
+    assert FIGURE_OF[deck] in figures(log)
+    assert status == 1
+
+
+# every supply step has its own transient and its own check
+AMAM_SUPPLIES = (1.0, 0.562, 0.316, 0.178, 0.0)
+AMAM_STOPS = {f"{name}_mid_run": (level, "mid_run") for name, level in zip(SETTLE_STEPS, AMAM_SUPPLIES)}
+AMAM_STOPS["0_past_limit"] = (0.0, "past_limit")
+
+
+@pytest.mark.parametrize("case", AMAM_STOPS)
+def test_amam_stopped_step_fails(case):
+    level, where = AMAM_STOPS[case]
+    stop, step = rf_timing()
+    stop_time = stop / 2 if where == "mid_run" else stop - 1.5 * step
+    status, log = stopped_run(f"amam_stopped_{case}", "benches/main_amam.sp", stop_time, level)
+    assert_stopped(status, log, stop_time, stop, level)
+    assert log.count("cg_gate_mean") == AMAM_SUPPLIES.index(level)
+
+
+# the operating point has no solution, so the transient leaves no point at all
+@pytest.mark.parametrize("deck", BENCHES, ids=BENCH_IDS)
+def test_transient_without_points_fails(deck):
+    stop, step = bench_timing(deck)
+    status, log = stopped_run(f"{Path(deck).stem}_no_points", deck, -1e-9)
+    assert_stopped(status, log, 0.0, stop, 1.0 if deck == "benches/main_amam.sp" else None)
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

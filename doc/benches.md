@@ -39,7 +39,9 @@ The main bench starts from the operating point, runs 5 settling periods and meas
 
 The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
 
-The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid. A transient that stops before its window leaves no data of those nodes either, and the benches stop the same way.
+The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid.
+
+Every transient of the three benches is followed by a check of its end. ngspice in batch mode goes on with the control block after it aborts a transient (for example on "timestep too small"), and `meas` then reads the points it reached without an error. A bench whose last time point lies more than one step (4 ps, 20 ps for idle) before the stop time therefore prints `error: the transient stopped at T s, short of its stop time T_STOP s` and stops with exit status 1 before it prints a figure. The main and idle benches have not written their raw files at that point. The AM-AM bench names the supply step in that line and checks each of its five transients.
 
 The sweep's schematic of point 2.1181 at main_tt_1.0 read (run at commit 169f549, about 0.6 s of ngspice each):
 
@@ -71,6 +73,8 @@ The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, r
 `tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
 
 The settling figures are checked on stand-in cascode cells from `tests/cases/benches/`, which take the place of the cascode cell, with the built parts. The stand-in's common-gate node is VBC plus a set offset and a 1 V sine at f0, and the offset follows VDD1 in steps, so each supply step of the AM-AM bench has its own. The main bench must read +23.0 and -23.0 mV within 0.05 mV, and offsets 0.1 mV either side of 10 mV must fall on their own sides. The AM-AM bench must print the step with the largest magnitude, with that step first, later, at VDD1 = 0 and negative against a positive runner-up. Copies of the pick block that compare signed values or keep only the last step must miss at least one case. A stand-in without the node and a parts file without vbc must make both benches fail, and a stand-in switch cell with the parts at cascode=0 must print neither figure. `tests/test_sweep_benches.py` also compares main_cg_settle_mv with the mean of the node in `main_stack.raw`.
+
+The end check runs on a stand-in cascode cell (`cascode_stops.spice`) that has no solution after a set time while VDD1 is at a set value, so ngspice aborts the transient there. The main and idle benches must fail with the error line when the transient stops half way and when it stops 1.5 steps before its end, and the AM-AM bench must fail at each of its five supply steps. A transient that stops half a step before its end passes the check, and ngspice itself then exits with status 1. An operating point without a solution leaves no time point and must fail at 0 s, and the same stand-in run to its end must pass on all three benches.
 
 ## Settling and step
 
