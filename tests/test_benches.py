@@ -161,6 +161,79 @@ def test_main_second_calculation(main_run):
     assert deck["main_vds_turnon_v"] == pytest.approx(turnon, abs=0.01)
 
 
+# meas integ interpolates at both window edges, meas avg takes the samples inside the
+# window over their own span
+def window_integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    return np.trapezoid(np.concatenate(([edges[0]], values[inside], [edges[1]])),
+                        np.concatenate(([start], time[inside], [stop])))
+
+
+def sample_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+# in the printed units, far below the 20 points of a halved efficiency
+EFFICIENCY_TOLERANCE = {
+    "main_pout_dbm": 0.005,
+    "main_pdc_mw": 0.01,
+    "main_pgate_mw": 0.001,
+    "main_de_pct": 0.02,
+    "main_pae_pct": 0.02,
+}
+
+
+def efficiency_misses(folder, deck):
+    wave = waves(folder / "main.raw", ("v(rf_out)", "v(vss)", "v(vdd1)", "i(vdd1)", "v(main_gate)", "i(vdrive)"))
+    time = wave["time"]
+    start, stop = deck["main_window_start_s"], deck["main_window_stop_s"]
+    phase = 2 * math.pi * deck["main_f0_hz"] * time
+    load = wave["v(rf_out)"] - wave["v(vss)"]
+    fundamental = 2 * abs(window_integral(time, load * np.cos(phase), start, stop)
+                          + 1j * window_integral(time, load * np.sin(phase), start, stop)) / (stop - start)
+    pout = fundamental ** 2 / (2 * deck["main_load_ohm"])
+    pdc = sample_mean(time, -wave["v(vdd1)"] * wave["i(vdd1)"], start, stop)
+    drive = wave["v(main_gate)"] - wave["v(vss)"]
+    pgate = sample_mean(time, -drive * wave["i(vdrive)"], start, stop)
+    hand = {
+        "main_pout_dbm": 10 * math.log10(pout / 1e-3),
+        "main_pdc_mw": 1e3 * pdc,
+        "main_pgate_mw": 1e3 * pgate,
+        "main_de_pct": 100 * pout / pdc,
+        "main_pae_pct": 100 * (pout - pgate) / pdc,
+    }
+    return {name: (deck[name], value) for name, value in hand.items()
+            if abs(deck[name] - value) > EFFICIENCY_TOLERANCE[name]}
+
+
+def test_main_efficiency_second_calculation(main_run):
+    folder, deck = main_run
+    assert efficiency_misses(folder, deck) == {}
+
+
+def patched(source, patch, copy):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    result = subprocess.run(["patch", "--quiet", f"--output={copy}", str(source), str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def test_main_efficiency_catches_half_de():
+    copy = patched(ROOT / "benches" / "main.sp", CASES / "main_de_half.patch", RUNS / "main_de_half.sp")
+    folder = RUNS / "main_de_half"
+    status, log = ngspice(folder, hand_deck(copy))
+    assert status == 0, log[-2000:]
+    misses = efficiency_misses(folder, figures(log))
+    assert list(misses) == ["main_de_pct"], misses
+    printed, hand = misses["main_de_pct"]
+    assert printed == pytest.approx(hand / 2, abs=EFFICIENCY_TOLERANCE["main_de_pct"])
+
+
 # the raw starts two steps before the window, so the bench's 2 f0 integrals begin
 # at the window start and not at the first sample after it
 def test_main_hd2_second_calculation(main_run):

@@ -70,7 +70,7 @@ The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, r
 
 `benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the supply power and the drive power separately by the trapezoid rule for PAE. P_DC is the window mean of -v(vdd1) i(vdd1) and not the product of the mean voltage and the mean current, because the two differ once the VDD1 node carries ripple. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner.
 
-`tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
+`tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: Pout, P_DC, the gate power, the drain efficiency and PAE from the raw file (the efficiencies within 0.02 points), the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. A copy of the main bench with 50 in place of 100 in main_de_pct (`tests/cases/benches/main_de_half.patch`) must fail the efficiency comparison on main_de_pct alone. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
 
 The settling figures are checked on stand-in cascode cells from `tests/cases/benches/`, which take the place of the cascode cell, with the built parts. The stand-in's common-gate node is VBC plus a set offset and a 1 V sine at f0, and the offset follows VDD1 in steps, so each supply step of the AM-AM bench has its own. The main bench must read +23.0 and -23.0 mV within 0.05 mV, and offsets 0.1 mV either side of 10 mV must fall on their own sides. The AM-AM bench must print the step with the largest magnitude, with that step first, later, at VDD1 = 0 and negative against a positive runner-up. Copies of the pick block that compare signed values or keep only the last step must miss at least one case. A stand-in without the node and a parts file without vbc must make both benches fail, and a stand-in switch cell with the parts at cascode=0 must print neither figure. `tests/test_sweep_benches.py` also compares main_cg_settle_mv with the mean of the node in `main_stack.raw`.
 
