@@ -146,7 +146,7 @@ def deck_values(deck, element):
     for line in (DECKS / deck).read_text().splitlines():
         fields = line.replace("(", " ").replace(")", " ").split()
         if fields and fields[0].lower() == element.lower():
-            return [spice_value(field) for field in fields[3:] if field.lower() not in ("dc", "pulse")]
+            return [spice_value(field) for field in fields[3:] if field.lower() not in ("dc", "pulse", "pwl")]
     pytest.fail(f"{deck} has no {element}")
 
 
@@ -377,6 +377,54 @@ def test_coarse_raw_catches_second_sample_mutant(folder):
     first, result = coarse_case(folder, 0.011, script=mutant)
     assert_refused(result, "main.raw", "periods after the window start")
     assert f"first sample at {first:.6g} s" not in result.stderr
+
+
+# supply current ramping across the window, the window start a tenth of a sample
+# after one, so the two edges differ in power and in their gap to the samples inside
+
+def patched(source, patch, copy):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    result = subprocess.run(["patch", "--quiet", f"--output={copy}", str(source), str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def ramp_case(folder, script=SCRIPT):
+    simulate("supply_ramp.sp", folder)
+    time, waves = read_waves(folder)
+    step = time[1] - time[0]
+    start = START + 0.1 * step
+    stop = start + 4 * PERIOD
+    power = -waves["v(vdd1)"] * waves["i(vdd1)"]
+    gaps = (time[time > start][0] - start, stop - time[time < stop][-1])
+    assert gaps[0] > 0.8 * step and gaps[1] < 0.2 * step, gaps
+    assert np.interp(stop, time, power) - np.interp(start, time, power) > 0.1, "supply_ramp.sp no longer ramps"
+    write_log(folder, start=start, stop=stop)
+    return start, post(folder, script=script)
+
+
+def ramp_hand(start):
+    supply, = deck_values("supply_ramp.sp", "Vdd1")
+    begin, low, end, high = deck_values("supply_ramp.sp", "Iload")
+    assert begin == 0
+    # a straight line has its window mean at the middle of the window
+    return supply * (low + (high - low) * (start + 2 * PERIOD) / end) * 1e3
+
+
+RAMP_TOLERANCE = 0.01
+
+
+def test_supply_ramp_pdc_edges_in_order(folder):
+    start, result = ramp_case(folder)
+    assert figures_of(result)["main_pdc_int_mw"] == pytest.approx(ramp_hand(start), abs=RAMP_TOLERANCE)
+
+
+def test_supply_ramp_catches_reversed_edges(folder):
+    mutant = patched(SCRIPT, DECKS / "edges_reversed.patch", folder / "main_post_edges_reversed.py")
+    start, result = ramp_case(folder, script=mutant)
+    assert abs(figures_of(result)["main_pdc_int_mw"] - ramp_hand(start)) > RAMP_TOLERANCE
 
 
 # missing or garbled inputs

@@ -68,7 +68,7 @@ The stack capacitance bench holds the switch gate at 0 V and main_bias at VBC, r
 
 ## Independent checks
 
-`benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the supply power and the drive power separately by the trapezoid rule for PAE. P_DC is the window mean of -v(vdd1) i(vdd1) and not the product of the mean voltage and the mean current, because the two differ once the VDD1 node carries ripple. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner.
+`benches/main_post.py` runs after each main run. It reads `main.raw` of the run folder with spicelib's RawRead, takes the FFT of the load voltage over the measured window (64 points per period) for Pout, and integrates the supply power and the drive power separately by the trapezoid rule for PAE. P_DC is the window mean of -v(vdd1) i(vdd1) and not the product of the mean voltage and the mean current, because the two differ once the VDD1 node carries ripple. The rows main_pout_fft_err (0.2 dB) and main_pae_int_err (1 % point) hold the differences from the bench's own figures at every corner. The window edges fall between samples, where both integrals take interpolated values. `tests/test_main_post.py` holds P_DC within 0.01 mW of the hand value on a supply current that ramps across a window starting a tenth of a sample after one, and a copy of the script with the two edges swapped (`tests/cases/post/edges_reversed.patch`) misses it by 0.75 mW.
 
 `tests/test_benches.py` runs the main and AM-AM benches by hand on the schematic at tt and compares every other kind of figure with a second calculation: Pout, P_DC, the gate power, the drain efficiency and PAE from the raw file (the efficiencies within 0.02 points), the peaks and HD2 from the raw file, the duty from the drive waveform by hand, the turn-on voltage by interpolation, the AM-AM error from the printed steps, and the worst-step choice of the AM-AM error on set values with the worst step at each of the three reduced supplies in both orders of the other two, a case just past and just inside the limit at each step, and two copies of the error block that keep only the first or the last step, which those cases must catch. A copy of the main bench with 50 in place of 100 in main_de_pct (`tests/cases/benches/main_de_half.patch`) must fail the efficiency comparison on main_de_pct alone. The idle measurement runs on a synthetic damped ring with a linear drift and is compared with a numpy fit, once inside and once past the 0.1 limit, and the idle bench on the schematic fails with VB1 raised to 1.1 V, where the stage has gm.
 
