@@ -9,9 +9,10 @@ pa2g45 main stage, cascode cell with the driver's stand-in
 .include build/pa2g45/pa2g45_parts.spice
 .include benches/main_stage.cir
 .param vdd=1.0
-* 5 settling periods from the operating point and a 4 ps step keep the extracted
-* cell within the ci budget (doc/runtime.md)
-.param settle_periods=5 measure_periods=10 tstep=4p
+* 10 settling periods from the operating point leave the common-gate node within
+* 0.6 mV of its settled mean at 4 ps; the step keeps the extracted cell within the
+* ci budget (doc/runtime.md)
+.param settle_periods=10 measure_periods=10 tstep=4p
 .options klu
 .csparam f0={f0} rl={rl} vth={vth} cascode={cascode} vbc={vbc} settle_periods={settle_periods} measure_periods={measure_periods} tstep={tstep}
 

@@ -538,10 +538,10 @@ STOPPED = re.compile(r"^error: the transient (?:at VDD1 = (\S+) V )?stopped at (
                      r"short of its stop time (\S+) s$", re.MULTILINE)
 
 
-def rf_timing():
+def rf_timing(deck="benches/main.sp"):
     found = re.findall(r"^\.param settle_periods=(\d+) measure_periods=(\d+) tstep=([0-9.]+)p$",
-                       (ROOT / "benches" / "main.sp").read_text(), re.MULTILINE)
-    assert len(found) == 1, "benches/main.sp has no single '.param settle_periods=... tstep=...p' line"
+                       (ROOT / deck).read_text(), re.MULTILINE)
+    assert len(found) == 1, f"{deck} has no single '.param settle_periods=... tstep=...p' line"
     settle, measure, step = found[0]
     return (int(settle) + int(measure)) / parts()["f0"], float(step) * 1e-12
 
@@ -556,7 +556,7 @@ def idle_step():
 def bench_timing(deck):
     if deck == "benches/idle.sp":
         return idle_timing()[1][1], idle_step()
-    return rf_timing()
+    return rf_timing(deck)
 
 
 FIGURE_OF = {
@@ -622,7 +622,7 @@ AMAM_STOPS["0_past_limit"] = (0.0, "past_limit")
 @pytest.mark.parametrize("case", AMAM_STOPS)
 def test_amam_stopped_step_fails(case):
     level, where = AMAM_STOPS[case]
-    stop, step = rf_timing()
+    stop, step = rf_timing("benches/main_amam.sp")
     stop_time = stop / 2 if where == "mid_run" else stop - 1.5 * step
     status, log = stopped_run(f"amam_stopped_{case}", "benches/main_amam.sp", stop_time, level)
     assert_stopped(status, log, stop_time, stop, level)

@@ -143,13 +143,13 @@ def test_thick_oxide_figures(stack):
 # common-gate node at main_tt_1.0, and whether it is expected still settling after the
 # bench's settling periods: 1 C_GG behind 10 kohm, 1 C_GG on the three-period feed, the
 # committed point on its three-period feed, and the committed point behind 10 kohm (point
-# 4.3614 reads -24.9 mV after 5 settling periods)
+# 4.3614 reads -24.8 mV after 10 settling periods)
 SETTLING = {"cgate_1_feed_10k": True, "cgate_1": False, "point": False, "point_feed_10k": True}
 # listed miss: the expectation for cgate_1 was made with 15 settling periods
 SETTLE_MISSES = {
-    "cgate_1": "1 C_GG on the three-period feed reads main_cg_settle_mv -24.02 at main_tt_1.0; the bench "
-               "now measures 5 to 15 periods after the start, where the 1 C_GG gate on its three-period "
-               "feed has not settled",
+    "cgate_1": "1 C_GG on the three-period feed reads main_cg_settle_mv -10.07 at main_tt_1.0 (-24.02 "
+               "with 5 settling periods); the bench measures 10 to 20 periods after the start, where the "
+               "1 C_GG gate on its three-period feed has not settled within 10 mV",
 }
 
 
