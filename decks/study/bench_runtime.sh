@@ -3,21 +3,17 @@
 # RUNS is a spec folder that signoff left, for example build/signoff/pa2g45/spec
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$(dirname "$0")/common.sh"
 runs=$(realpath "${1:?usage: bench_runtime.sh RUNS [jobs]}")
 jobs=${2:-4}
 out=$root/build/study/runtime
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1
 python=$root/build/venv/bin/python
 
-command -v ngspice >/dev/null || { echo "bench_runtime: ngspice not found" >&2; exit 1; }
-[[ -x $python ]] || { echo "bench_runtime: $python missing, run make venv" >&2; exit 1; }
+[[ -x $python ]] || fail "$python missing, run make venv"
 for folder in main/tt_vdd_1.0 main_amam/tt idle/tt_vdd_1.0; do
     for file in run.sp cells.spice; do
-        [[ -f $runs/$folder/$file ]] || { echo "bench_runtime: missing $runs/$folder/$file" >&2; exit 1; }
+        need_file "$runs/$folder/$file"
     done
 done
 
@@ -60,7 +56,7 @@ run_variant() {
     local name=$1 source=$2 edits=$3
     local dir=$out/$name
     mkdir -p "$dir"
-    cp "$runs/$source/cells.spice" "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$dir/"
+    cp "$runs/$source/cells.spice" "$spiceinit" "$dir/"
     if [[ $edits == none ]]; then
         cp "$runs/$source/run.sp" "$dir/run.sp"
     else
@@ -80,11 +76,11 @@ run_variant() {
         | tr -s ' ' > "$dir/result.txt"
 }
 export -f run_variant
-export out runs root python
+export out runs root python spiceinit
 
 echo "$variants" | xargs -P "$jobs" -L 1 bash -c 'run_variant "$@"' _
 for name in $(echo "$variants" | cut -d' ' -f1); do
-    [[ -s $out/$name/result.txt ]] || { echo "bench_runtime: no result for $name" >&2; exit 1; }
+    [[ -s $out/$name/result.txt ]] || fail "no result for $name"
     tr '\n' ' ' < "$out/$name/result.txt"
     echo
 done
@@ -94,7 +90,7 @@ steps=(full 562 316 178)
 pouts=()
 for level in 0 1 2 3; do
     value=$(awk -v name="main_amam_pout_${steps[$level]}_dbm" '$1 == name {print $3}' "$out/main_amam_committed_$level/result.txt")
-    [[ -n $value ]] || { echo "bench_runtime: no step $level in the committed AM-AM runs" >&2; exit 1; }
+    [[ -n $value ]] || fail "no step $level in the committed AM-AM runs"
     pouts+=("$value")
 done
 awk -v p0="${pouts[0]}" -v p1="${pouts[1]}" -v p2="${pouts[2]}" -v p3="${pouts[3]}" 'BEGIN {

@@ -2,17 +2,15 @@
 # Usage: decks/study/ideal_settling.sh
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$(dirname "$0")/common.sh"
 deck=$root/build/pa2g45/ideal.spice
 network=$root/build/pa2g45/network.tcl
 out=$root/build/study/ideal_settling
 windows=8
 window_periods=10
 
-export OMP_NUM_THREADS=1
-command -v ngspice >/dev/null || { echo "ideal_settling: ngspice not found" >&2; exit 1; }
 for file in "$deck" "$network"; do
-    [[ -f $file ]] || { echo "ideal_settling: missing $file, run make netlist first" >&2; exit 1; }
+    need_file "$file" "run make netlist first"
 done
 
 rm -rf "$out"

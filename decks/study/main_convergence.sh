@@ -2,20 +2,14 @@
 # Usage: decks/study/main_convergence.sh NETLIST [jobs]
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$(dirname "$0")/common.sh"
 deck=$root/benches/main.sp
 netlist=$(realpath "${1:?usage: main_convergence.sh NETLIST [jobs]}")
 jobs=${2:-4}
 out=$root/build/study/convergence
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
-
-command -v ngspice >/dev/null || { echo "main_convergence: ngspice not found" >&2; exit 1; }
 for file in "$spiceinit" "$deck" "$netlist" "$root/build/pa2g45/pa2g45_parts.spice"; do
-    [[ -f $file ]] || { echo "main_convergence: missing $file" >&2; exit 1; }
+    need_file "$file"
 done
 
 # name, solver, step, settling periods

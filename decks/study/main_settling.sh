@@ -2,21 +2,15 @@
 # Usage: decks/study/main_settling.sh [jobs]
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$(dirname "$0")/common.sh"
 deck=$root/benches/main.sp
 out=$root/build/study/settling
 jobs=${1:-4}
 windows=10
 window_periods=10
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
-
-command -v ngspice >/dev/null || { echo "main_settling: ngspice not found" >&2; exit 1; }
 for file in "$spiceinit" "$deck" "$root/build/pa2g45/pa2g45_main.spice" "$root/build/pa2g45/pa2g45_parts.spice"; do
-    [[ -f $file ]] || { echo "main_settling: missing $file, run make first" >&2; exit 1; }
+    need_file "$file" "run make first"
 done
 
 # corner, mos section, cap section, temperature

@@ -2,25 +2,17 @@
 # Usage: decks/study/run_idle.sh [corners|damping|all]
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
-deck=$root/decks/study/idle_stability.sp
-out=$root/build/study/idle
 selection=${1:-all}
-
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
-
 case $selection in
     corners|damping|all) ;;
     *) echo "run_idle: unknown selection '$selection'" >&2; exit 2 ;;
 esac
 
-# tools and inputs
-command -v ngspice >/dev/null || { echo "run_idle: ngspice not found" >&2; exit 1; }
-[[ -f $spiceinit ]] || { echo "run_idle: missing $spiceinit" >&2; exit 1; }
-[[ -f $deck ]] || { echo "run_idle: missing $deck" >&2; exit 1; }
+source "$(dirname "$0")/common.sh"
+deck=$root/decks/study/idle_stability.sp
+out=$root/build/study/idle
+need_file "$spiceinit"
+need_file "$deck"
 
 keys=(cgg_f l4_h r4_ohm damp_f0_w l4_loss_f0_w rg_loss_f0_w id_a gm_s rg_ohm
       vdrain_v zgate_re_min_ohm zgate_re_min_hz zgate_xings zgate_xing_re_ohm

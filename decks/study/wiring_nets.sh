@@ -4,21 +4,15 @@
 # scaled by 0.01, to find the nets whose wiring costs the stage its power
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/../.." && pwd)
+source "$(dirname "$0")/common.sh"
 netlist=$(realpath "${1:?usage: wiring_nets.sh NETLIST [jobs]}")
 jobs=${2:-3}
 out=$root/build/study/wiring
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
-spiceinit=$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit
-
-command -v ngspice >/dev/null || { echo "wiring_nets: ngspice not found" >&2; exit 1; }
 for file in "$spiceinit" "$netlist" "$root/benches/main.sp" "$root/build/pa2g45/pa2g45_parts.spice"; do
-    [[ -f $file ]] || { echo "wiring_nets: missing $file" >&2; exit 1; }
+    need_file "$file"
 done
-grep -q '^\.subckt pa2g45_main ' "$netlist" || { echo "wiring_nets: $netlist holds no pa2g45_main" >&2; exit 1; }
+grep -q '^\.subckt pa2g45_main ' "$netlist" || fail "$netlist holds no pa2g45_main"
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -50,6 +44,6 @@ nets="none all vss mid main_drain cg_gate main_gate"
 printf '%s\n' $nets | xargs -P "$jobs" -I{} bash -c 'run_net {}'
 echo "net pout_dbm pae_pct"
 for net in $nets; do
-    [[ -s $out/$net/result.txt ]] || { echo "wiring_nets: no result for $net" >&2; exit 1; }
+    [[ -s $out/$net/result.txt ]] || fail "no result for $net"
     cat "$out/$net/result.txt"
 done
