@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-cell study-settling study-ideal-settling study-convergence study-runtime clean
+.PHONY: all size device netlist ideal sweep layout table test tcltest pytest ringcheck signoff venv study-idle study-cell study-settling study-settling-extracted study-ideal-settling study-convergence study-runtime clean
 
 all: table netlist layout
 
@@ -91,6 +91,10 @@ study-idle:
 
 study-settling: netlist
 	bash decks/study/main_settling.sh
+
+# settling periods of the main bench at tt on signoff's rc decks, after signoff run
+study-settling-extracted:
+	bash decks/study/main_settling.sh extracted build/signoff/$(DESIGN)/spec
 
 study-ideal-settling: netlist
 	bash decks/study/ideal_settling.sh

@@ -1,8 +1,131 @@
 #!/usr/bin/env bash
 # Usage: decks/study/main_settling.sh [jobs]
+#        decks/study/main_settling.sh extracted RUNS [jobs] [folders]
+#        decks/study/main_settling.sh table RESULTS
+# RUNS is a spec folder that signoff left, for example build/signoff/pa2g45/spec,
+# and folders are main bench folders in it, main/tt_vdd_1.0 unless given
 set -euo pipefail
 
 source "$(dirname "$0")/common.sh"
+
+# the common-gate figure of the short step, against the committed long form
+tolerance_mv=1
+reference="15 1p"
+short_step=4p
+
+# results: folder settle step cg_settle_mv pout_dbm pae_pct core_s, a line a run
+tabulate() {
+    local results=$1
+    need_file "$results"
+    awk -v tolerance="$tolerance_mv" -v reference="$reference" -v short="$short_step" '
+        function number(text) { return text ~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/ }
+        function garbled(why) { printf "main_settling: %s line %d %s\n", FILENAME, FNR, why > "/dev/stderr"; bad = 1; exit 1 }
+        {
+            if (NF != 7) garbled("has " NF " fields, not 7")
+            if ($2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.]+p$/) garbled("has no settle periods and step")
+            for (field = 4; field <= 7; field++) if (!number($field)) garbled("has no number in field " field)
+            key = $1 " " $2 " " $3
+            if (key in cg) garbled("repeats " key)
+            cg[key] = $4; pout[key] = $5; pae[key] = $6; core[key] = $7
+            folders[$1] = 1
+        }
+        END {
+            if (bad) exit 1
+            if (NR == 0) { print "main_settling: no runs in " FILENAME > "/dev/stderr"; exit 1 }
+            for (folder in folders) if (!((folder " " reference) in cg)) {
+                print "main_settling: no reference run " reference " for " folder > "/dev/stderr"; exit 1
+            }
+            sorter = "sort -k1,1 -k3,3 -k2,2n"
+            printf "%-22s %6s %5s %13s %13s %9s %13s %8s %11s %7s\n", "folder", "settle", "step",
+                "cg_settle_mv", "cg_change_mv", "pout_dbm", "pout_change_db", "pae_pct", "pae_change", "core_s"
+            fflush()
+            for (key in cg) {
+                split(key, part, " ")
+                base = part[1] " " reference
+                printf "%-22s %6d %5s %13.3f %13.3f %9.4f %13.4f %8.3f %11.3f %7.1f\n", part[1], part[2], part[3],
+                    cg[key], cg[key] - cg[base], pout[key], pout[key] - pout[base],
+                    pae[key], pae[key] - pae[base], core[key] | sorter
+            }
+            close(sorter)
+
+            # smallest settle of the short step from which every longer one is within the tolerance
+            for (folder in folders) {
+                least = ""; outside = -1
+                for (key in cg) {
+                    split(key, part, " ")
+                    if (part[1] != folder || part[3] != short) continue
+                    change = cg[key] - cg[folder " " reference]
+                    if (change < 0) change = -change
+                    if (change > tolerance + 1e-9) { if (part[2] + 0 > outside) outside = part[2] + 0 }
+                }
+                for (key in cg) {
+                    split(key, part, " ")
+                    if (part[1] != folder || part[3] != short || part[2] + 0 <= outside) continue
+                    if (least == "" || part[2] + 0 < least) least = part[2] + 0
+                }
+                printf "%s within %s mV at %s from settle_periods = %s\n", folder, tolerance, short, (least == "" ? "none" : least) | "sort"
+            }
+            close("sort")
+        }' "$results"
+}
+
+# runs: folder settle step, a line a run
+run_extracted() {
+    local runs jobs folders folder file
+    runs=$(realpath "${1:?usage: main_settling.sh extracted RUNS [jobs] [folders]}")
+    jobs=${2:-4}
+    folders=${3:-main/tt_vdd_1.0}
+    out=$root/build/study/settling_extracted
+    [[ -x /usr/bin/time ]] || fail "/usr/bin/time not found"
+    need_file "$spiceinit"
+    for folder in $folders; do
+        for file in run.sp cells.spice; do
+            need_file "$runs/$folder/$file"
+        done
+        [[ $(grep -c '^\.param settle_periods=5 measure_periods=10 tstep=4p$' "$runs/$folder/run.sp") -eq 1 ]] \
+            || fail "$runs/$folder/run.sp has no single line .param settle_periods=5 measure_periods=10 tstep=4p"
+    done
+
+    rm -rf "$out"
+    mkdir -p "$out"
+
+    run_case() {
+        local folder=$1 settle=$2 step=$3
+        local dir=$out/${folder//\//_}_${settle}_$step
+        local line=".param settle_periods=$settle measure_periods=10 tstep=$step"
+        mkdir -p "$dir"
+        cp "$runs/$folder/cells.spice" "$spiceinit" "$dir/"
+        sed "s|^\.param settle_periods=5 measure_periods=10 tstep=4p\$|$line|" "$runs/$folder/run.sp" > "$dir/run.sp"
+        [[ $(grep -cxF "$line" "$dir/run.sp") -eq 1 ]] || { echo "main_settling: $dir/run.sp lacks $line" >&2; return 1; }
+        (cd "$dir" && /usr/bin/time -f %U -o core.txt ngspice -b run.sp > run.log 2>&1) \
+            || { echo "main_settling: $dir failed" >&2; return 1; }
+        local figures
+        figures=$(awk '$2 == "=" {value[$1] = $3}
+            END {print value["main_cg_settle_mv"], value["main_pout_dbm"], value["main_pae_pct"]}' "$dir/run.log")
+        [[ $(wc -w <<< "$figures") -eq 3 ]] || { echo "main_settling: figures missing in $dir/run.log" >&2; return 1; }
+        echo "$folder $settle $step $figures $(cat "$dir/core.txt")" > "$dir/result.txt"
+    }
+    export -f run_case
+    export out runs spiceinit
+
+    for folder in $folders; do
+        for variant in "15 1p" "5 1p" "5 4p" "8 4p" "10 4p" "12 4p" "15 4p"; do
+            echo "$folder $variant"
+        done
+    done | xargs -P "$jobs" -L 1 bash -c 'run_case "$@"' _
+
+    cat "$out"/*/result.txt > "$out/results.txt"
+    tabulate "$out/results.txt" | tee "$out/settling.txt"
+}
+
+case ${1:-} in
+    extracted)
+        run_extracted "${@:2}"
+        exit 0 ;;
+    table)
+        tabulate "${2:?usage: main_settling.sh table RESULTS}"
+        exit 0 ;;
+esac
 deck=$root/benches/main.sp
 out=$root/build/study/settling
 jobs=${1:-4}
