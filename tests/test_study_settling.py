@@ -22,12 +22,12 @@ def table(tmp_path, case):
                           env=environment, capture_output=True, text=True, timeout=60)
 
 
-def picks(result):
+def picks(result, step="4p"):
     assert result.returncode == 0, result.stderr
     found = {}
     for line in result.stdout.splitlines():
-        if " within 1 mV at 4p from settle_periods = " in line:
-            folder, value = line.split(" within 1 mV at 4p from settle_periods = ")
+        if f" within 1 mV at {step} from settle_periods = " in line:
+            folder, value = line.split(f" within 1 mV at {step} from settle_periods = ")
             found[folder] = value
     return found
 
@@ -40,6 +40,7 @@ def rows(result):
 def test_two_folders(tmp_path):
     result = table(tmp_path, "two_folders.txt")
     assert picks(result) == {"main/tt_vdd_1.0": "10", "main/slow_hot_vdd_1.0": "8"}
+    assert picks(result, "1p") == {"main/tt_vdd_1.0": "15", "main/slow_hot_vdd_1.0": "15"}
     found = rows(result)
     assert len(found) == 13
     assert found[("main/tt_vdd_1.0", "5", "4p")][:2] == ["-1.610", "-2.750"]
@@ -92,3 +93,12 @@ def test_extracted_needs_short_form(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "main/tt_vdd_1.0/run.sp has no single line .param settle_periods=5" in result.stderr
+
+
+@pytest.mark.parametrize("variants", ["15 1ps", "15,5 4p", "15 1p,,5 4p", "5 -4p"])
+def test_extracted_refuses_garbled_variants(tmp_path, variants):
+    runs = CASES / "runs_short"
+    result = subprocess.run([shutil.which("bash"), SCRIPT, "extracted", runs, "1", "main/tt_vdd_1.0", variants],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "is not settle periods and a step in ps" in result.stderr

@@ -1,23 +1,24 @@
 #!/usr/bin/env bash
 # Usage: decks/study/main_settling.sh [jobs]
-#        decks/study/main_settling.sh extracted RUNS [jobs] [folders]
+#        decks/study/main_settling.sh extracted RUNS [jobs] [folders] [variants]
 #        decks/study/main_settling.sh table RESULTS
 # RUNS is a spec folder that signoff left, for example build/signoff/pa2g45/spec,
-# and folders are main bench folders in it, main/tt_vdd_1.0 unless given
+# folders are main bench folders in it (main/tt_vdd_1.0 unless given) and variants
+# are settle periods and step, comma separated ("15 1p,5 4p"); the default list is below
 set -euo pipefail
 
 source "$(dirname "$0")/common.sh"
 
-# the common-gate figure of the short step, against the committed long form
+# the common-gate figure of each step, against the committed long form
 tolerance_mv=1
 reference="15 1p"
-short_step=4p
+variants="15 1p,5 1p,5 4p,8 4p,10 4p,12 4p,15 4p"
 
 # results: folder settle step cg_settle_mv pout_dbm pae_pct core_s, a line a run
 tabulate() {
     local results=$1
     need_file "$results"
-    awk -v tolerance="$tolerance_mv" -v reference="$reference" -v short="$short_step" '
+    awk -v tolerance="$tolerance_mv" -v reference="$reference" '
         function number(text) { return text ~ /^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$/ }
         function garbled(why) { printf "main_settling: %s line %d %s\n", FILENAME, FNR, why > "/dev/stderr"; bad = 1; exit 1 }
         {
@@ -27,7 +28,7 @@ tabulate() {
             key = $1 " " $2 " " $3
             if (key in cg) garbled("repeats " key)
             cg[key] = $4; pout[key] = $5; pae[key] = $6; core[key] = $7
-            folders[$1] = 1
+            folders[$1] = 1; steps[$1 " " $3] = 1
         }
         END {
             if (bad) exit 1
@@ -48,33 +49,37 @@ tabulate() {
             }
             close(sorter)
 
-            # smallest settle of the short step from which every longer one is within the tolerance
-            for (folder in folders) {
+            # smallest settle of each step from which every longer one is within the tolerance
+            for (pair in steps) {
+                split(pair, chosen, " ")
+                folder = chosen[1]; step = chosen[2]
                 least = ""; outside = -1
                 for (key in cg) {
                     split(key, part, " ")
-                    if (part[1] != folder || part[3] != short) continue
+                    if (part[1] != folder || part[3] != step) continue
                     change = cg[key] - cg[folder " " reference]
                     if (change < 0) change = -change
                     if (change > tolerance + 1e-9) { if (part[2] + 0 > outside) outside = part[2] + 0 }
                 }
                 for (key in cg) {
                     split(key, part, " ")
-                    if (part[1] != folder || part[3] != short || part[2] + 0 <= outside) continue
+                    if (part[1] != folder || part[3] != step || part[2] + 0 <= outside) continue
                     if (least == "" || part[2] + 0 < least) least = part[2] + 0
                 }
-                printf "%s within %s mV at %s from settle_periods = %s\n", folder, tolerance, short, (least == "" ? "none" : least) | "sort"
+                printf "%s within %s mV at %s from settle_periods = %s\n", folder, tolerance, step, (least == "" ? "none" : least) | "sort"
             }
             close("sort")
         }' "$results"
 }
 
-# runs: folder settle step, a line a run
+# every run folder left under build/study/settling_extracted goes into the table,
+# so a later call with other variants adds to it and reruns only its own
 run_extracted() {
-    local runs jobs folders folder file
-    runs=$(realpath "${1:?usage: main_settling.sh extracted RUNS [jobs] [folders]}")
+    local runs jobs folders folder file variant
+    runs=$(realpath "${1:?usage: main_settling.sh extracted RUNS [jobs] [folders] [variants]}")
     jobs=${2:-4}
     folders=${3:-main/tt_vdd_1.0}
+    variants=${4:-$variants}
     out=$root/build/study/settling_extracted
     [[ -x /usr/bin/time ]] || fail "/usr/bin/time not found"
     need_file "$spiceinit"
@@ -85,14 +90,18 @@ run_extracted() {
         [[ $(grep -c '^\.param settle_periods=5 measure_periods=10 tstep=4p$' "$runs/$folder/run.sp") -eq 1 ]] \
             || fail "$runs/$folder/run.sp has no single line .param settle_periods=5 measure_periods=10 tstep=4p"
     done
+    IFS=, read -ra variant_list <<< "$variants"
+    for variant in "${variant_list[@]}"; do
+        [[ $variant =~ ^[0-9]+\ [0-9.]+p$ ]] || fail "variant '$variant' is not settle periods and a step in ps"
+    done
 
-    rm -rf "$out"
     mkdir -p "$out"
 
     run_case() {
         local folder=$1 settle=$2 step=$3
         local dir=$out/${folder//\//_}_${settle}_$step
         local line=".param settle_periods=$settle measure_periods=10 tstep=$step"
+        rm -rf "$dir"
         mkdir -p "$dir"
         cp "$runs/$folder/cells.spice" "$spiceinit" "$dir/"
         sed "s|^\.param settle_periods=5 measure_periods=10 tstep=4p\$|$line|" "$runs/$folder/run.sp" > "$dir/run.sp"
@@ -109,12 +118,17 @@ run_extracted() {
     export out runs spiceinit
 
     for folder in $folders; do
-        for variant in "15 1p" "5 1p" "5 4p" "8 4p" "10 4p" "12 4p" "15 4p"; do
+        for variant in "${variant_list[@]}"; do
             echo "$folder $variant"
         done
     done | xargs -P "$jobs" -L 1 bash -c 'run_case "$@"' _
 
-    cat "$out"/*/result.txt > "$out/results.txt"
+    local dir
+    : > "$out/results.txt"
+    for dir in "$out"/*/; do
+        [[ -s $dir/result.txt ]] || fail "no result in $dir"
+        cat "$dir/result.txt" >> "$out/results.txt"
+    done
     tabulate "$out/results.txt" | tee "$out/settling.txt"
 }
 
