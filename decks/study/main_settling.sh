@@ -36,7 +36,7 @@ tabulate() {
             for (folder in folders) if (!((folder " " reference) in cg)) {
                 print "main_settling: no reference run " reference " for " folder > "/dev/stderr"; exit 1
             }
-            sorter = "sort -k1,1 -k3,3 -k2,2n"
+            sorter = "sort -b -k1,1 -k3,3 -k2,2n"
             printf "%-22s %6s %5s %13s %13s %9s %13s %8s %11s %7s\n", "folder", "settle", "step",
                 "cg_settle_mv", "cg_change_mv", "pout_dbm", "pout_change_db", "pae_pct", "pae_change", "core_s"
             fflush()
