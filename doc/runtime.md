@@ -78,4 +78,62 @@ The benches were shortened for this cell (`doc/benches.md`): 4 ps and 5 settling
 | main_cg_settle_mv | 1.14 | -1.61 | -2.75 mV |
 | main_amam, core time | one step a run: 703 and 687 s for the first two of five | 635 s for all five | |
 
-Pout, PAE and the peak V_DS stay within 0.05 dB, 0.5 point and 10 mV. The settling figure moves by 2.75 mV, because after 5 periods the node still carries part of its start. The AM-AM error and the idle decay of the committed forms were still running when this file was committed, so they are not given here. An idle run in the short form took 235 s of core time on the default solver and 13 minutes of wall time on KLU beside nine other runs.
+Pout, PAE and the peak V_DS stay within 0.05 dB, 0.5 point and 10 mV. The settling figure moves by 2.75 mV, about 1.2 mV of it from the step and the rest because after 5 periods the node still carries part of its start (see below). The AM-AM error and the idle decay of the committed forms were still running when this file was committed, so they are not given here. An idle run in the short form took 235 s of core time on the default solver and 13 minutes of wall time on KLU beside nine other runs.
+
+## Settling of the main bench
+
+The settling row main_cg_settle is held to the committed long form of the main bench (15 settling periods, 1 ps) within 1 mV, a tenth of its 10 mV bound. `decks/study/main_settling.sh extracted` (`make study-settling-extracted` after a signoff run) copies signoff's main decks, replaces the line `.param settle_periods=5 measure_periods=10 tstep=4p` with each form and runs it as one ngspice process on one thread, at most four at a time at nice 19. Core time is the user time from `/usr/bin/time`. The decks come from a signoff run whose benches, models and built netlists have the sha256 of commit 898798f. The runs were made by the script at commits e31ea5e and 1496957 and tabulated at 985d904. Other ngspice runs shared the 8-core machine, so the core times carry some noise.
+
+At tt, VDD1 = 1.0 V:
+
+| Step | Settling periods | main_cg_settle_mv | Change (mV) | main_pout_dbm | main_pae_pct | Core time (s) |
+|---|---|---|---|---|---|---|
+| 0.5 ps | 15 | 1.112 | -0.029 | 13.0168 | 20.180 | 1397.5 |
+| 1 ps | 5 | -0.459 | -1.600 | 13.0096 | 20.160 | 446.2 |
+| 1 ps | 15 | 1.141 | 0 | 13.0174 | 20.172 | 726.2 |
+| 1 ps | 25 | 1.324 | +0.183 | 13.0181 | 20.177 | 973.1 |
+| 2 ps | 5 | -1.035 | -2.176 | 13.0014 | 20.120 | 237.3 |
+| 2 ps | 10 | 0.096 | -1.045 | 13.0074 | 20.142 | 314.7 |
+| 2 ps | 12 | 0.298 | -0.843 | 13.0082 | 20.146 | 376.8 |
+| 2 ps | 15 | 0.475 | -0.666 | 13.0091 | 20.152 | 397.6 |
+| 4 ps | 5 | -1.612 | -2.753 | 12.9977 | 20.100 | 138.7 |
+| 4 ps | 8 | -0.837 | -1.978 | 13.0021 | 20.118 | 165.5 |
+| 4 ps | 10 | -0.536 | -1.677 | 13.0035 | 20.122 | 182.7 |
+| 4 ps | 12 | -0.342 | -1.483 | 13.0043 | 20.125 | 196.0 |
+| 4 ps | 15 | -0.170 | -1.311 | 13.0051 | 20.131 | 240.2 |
+| 4 ps | 20 | -0.048 | -1.189 | 13.0056 | 20.138 | 254.2 |
+| 4 ps | 25 | -0.010 | -1.151 | 13.0057 | 20.146 | 305.4 |
+
+At slow_hot, VDD1 = 1.0 V:
+
+| Step | Settling periods | main_cg_settle_mv | Change (mV) | main_pout_dbm | main_pae_pct | Core time (s) |
+|---|---|---|---|---|---|---|
+| 1 ps | 5 | -0.879 | -1.680 | 11.6867 | 16.084 | 407.9 |
+| 1 ps | 15 | 0.801 | 0 | 11.6998 | 16.112 | 702.1 |
+| 2 ps | 12 | -0.049 | -0.850 | 11.6873 | 16.072 | 342.0 |
+| 2 ps | 15 | 0.162 | -0.639 | 11.6889 | 16.079 | 400.4 |
+| 4 ps | 5 | -1.773 | -2.574 | 11.6726 | 16.018 | 141.2 |
+| 4 ps | 8 | -0.999 | -1.800 | 11.6794 | 16.041 | 154.8 |
+| 4 ps | 10 | -0.677 | -1.478 | 11.6818 | 16.047 | 165.1 |
+| 4 ps | 12 | -0.456 | -1.257 | 11.6833 | 16.052 | 184.2 |
+| 4 ps | 15 | -0.250 | -1.051 | 11.6849 | 16.059 | 200.8 |
+| 4 ps | 25 | -0.032 | -0.833 | 11.6862 | 16.072 | 305.7 |
+
+The change is taken from the 1 ps, 15-period run of the same corner. At 4 ps no settling count reaches 1 mV at tt. The figure approaches -0.01 mV at 25 periods, 1.15 mV below the long form, so the offset that remains is the step's and more settling cannot remove it. At slow_hot the 4 ps figure comes within 1 mV only at 25 periods (0.83 mV off). At 15 periods the figure reads 1.112, 1.141, 0.475 and -0.170 mV at 0.5, 1, 2 and 4 ps, so 1 ps has converged in the step within 0.03 mV and 2 and 4 ps have not. The long form itself has not quite settled, because 25 periods at 1 ps read 0.18 mV more.
+
+At 2 ps, 12 periods are the fewest within 1 mV at both corners (0.84 and 0.85 mV off), and 10 periods miss at tt by 0.045 mV. Against the 25-period run at 1 ps, 12 periods at 2 ps miss by 0.03 mV and 15 periods are 0.85 mV off, so only 15 periods at 2 ps hold the tolerance with margin. Pout and PAE stay within 0.03 dB and 0.1 point of the long form in every run.
+
+The CI main bench took 14.4 core-minutes in the short form (the run at 13775d4 above). Scaled by the mean of the tt and slow_hot core-time ratios to the short form, the other forms would take:
+
+| Form | CI main bench (core-min) | Extra (core-min) |
+|---|---|---|
+| 4 ps, 8 periods | 16.5 | 2.1 |
+| 4 ps, 10 periods | 17.9 | 3.5 |
+| 4 ps, 12 periods | 19.6 | 5.2 |
+| 4 ps, 15 periods | 22.7 | 8.3 |
+| 4 ps, 25 periods | 31.5 | 17.1 |
+| 2 ps, 12 periods | 37.0 | 22.6 |
+| 2 ps, 15 periods | 41.1 | 26.7 |
+| 1 ps, 15 periods | 73.5 | 59.1 |
+
+Either 2 ps form would take the 75.9 core-minutes of the CI run at 13775d4 past the 90 core-minute budget.
