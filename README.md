@@ -17,7 +17,7 @@ The proving design is `pa2g45`, a 2.45 GHz driver and main stage at VDD1 = 1.0 V
 
 Results go to `build/pa2g45/`. `bin/talload check|size|device|netlist|table [DESIGN]` runs one step, and `bin/talload sweep [DESIGN] -workers N -runs N` the sweep. `talload netlist` also sizes the bond wires and writes the bench parts (`pa2g45_parts.spice`, with its values in `parts.tcl`), the ideal-switch deck `ideal.spice` and, from the committed point, `pa2g45_main.spice` and `placement.tcl`, the feed and downbond pads of the point along the macro edge for its layout. It refuses a point file with an unknown, missing or garbled key, and a point whose widths the device step no longer gives. `tclsh tests/all.tcl` runs the Tcl tests alone. Design files and step results are read in a safe Tcl interpreter that allows only `dict create`, so a file can hold a dict and nothing that runs.
 
-Studies outside CI: `make study-idle`, `make study-cell`, `make study-runtime` (both after a signoff run), `make study-settling`, `make study-ideal-settling` `make study-convergence` (after a signoff run) and `decks/study/wiring_nets.sh NETLIST`.
+Studies outside CI: `make study-idle`, `make study-cell`, `make study-runtime` (both after a signoff run), `make study-settling`, `make study-settling-extracted` (after a signoff run), `make study-ideal-settling`, `make study-convergence` (after a signoff run) and `decks/study/wiring_nets.sh NETLIST`.
 
 ## Tools
 
