@@ -92,7 +92,7 @@ def test_extracted_needs_short_form(tmp_path):
     result = subprocess.run([shutil.which("bash"), SCRIPT, "extracted", runs, "1"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
-    assert "main/tt_vdd_1.0/run.sp has no single line .param settle_periods=5" in result.stderr
+    assert "main/tt_vdd_1.0/run.sp has no single line .param settle_periods=N" in result.stderr
 
 
 @pytest.mark.parametrize("variants", ["15 1ps", "15,5 4p", "15 1p,,5 4p", "5 -4p"])
@@ -102,3 +102,30 @@ def test_extracted_refuses_garbled_variants(tmp_path, variants):
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert "is not settle periods and a step in ps" in result.stderr
+
+
+def bench_form():
+    text = (ROOT / "benches" / "main.sp").read_text()
+    found = [line.split() for line in text.splitlines() if line.startswith(".param settle_periods=")]
+    assert len(found) == 1
+    values = dict(word.split("=") for word in found[0][1:])
+    return values["settle_periods"], values["tstep"]
+
+
+# the bench's form on the committed extracted runs: its settling against 25 periods at the
+# same step, and the whole form against the 15-period 1 ps form of the earlier bench
+def test_bench_form_settled(tmp_path):
+    settle, step = bench_form()
+    found = rows(table(tmp_path, "extracted.txt"))
+    for corner in ("main/tt_vdd_1.0", "main/slow_hot_vdd_1.0"):
+        settled = float(found[(corner, "25", step)][0])
+        assert abs(float(found[(corner, settle, step)][0]) - settled) <= 1.0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 10 periods at 4 ps read main_cg_settle_mv 1.68 mV under "
+                   "the 15-period 1 ps form at tt; the 4 ps step alone leaves 1.15 mV at 25 periods, and the "
+                   "2 ps forms within 1 mV cost 23 to 27 more core-minutes, past the 90 of CI")
+def test_bench_form_within_tolerance(tmp_path):
+    settle, step = bench_form()
+    found = rows(table(tmp_path, "extracted.txt"))
+    assert abs(float(found[("main/tt_vdd_1.0", settle, step)][1])) <= 1.0

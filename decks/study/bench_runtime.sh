@@ -23,7 +23,7 @@ mkdir -p "$out"
 # the benches as committed before the runtime changes: 1 ps and 15 settling periods,
 # idle ramped over 20 ns with the kick at 30 ns and a 5 ps step
 cat > "$out/rf.sed" <<'SED'
-s|^\.param settle_periods=5 measure_periods=10 tstep=4p$|.param settle_periods=15 measure_periods=10 tstep=1p|
+s|^\.param settle_periods=[0-9]* measure_periods=10 tstep=4p$|.param settle_periods=15 measure_periods=10 tstep=1p|
 SED
 cat > "$out/idle.sed" <<'SED'
 s|^\.param tkick=4n tstop=29n$|.param tramp=20n tkick=30n tstop=55n|

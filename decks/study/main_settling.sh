@@ -87,8 +87,8 @@ run_extracted() {
         for file in run.sp cells.spice; do
             need_file "$runs/$folder/$file"
         done
-        [[ $(grep -c '^\.param settle_periods=5 measure_periods=10 tstep=4p$' "$runs/$folder/run.sp") -eq 1 ]] \
-            || fail "$runs/$folder/run.sp has no single line .param settle_periods=5 measure_periods=10 tstep=4p"
+        [[ $(grep -cE '^\.param settle_periods=[0-9]+ measure_periods=10 tstep=4p$' "$runs/$folder/run.sp") -eq 1 ]] \
+            || fail "$runs/$folder/run.sp has no single line .param settle_periods=N measure_periods=10 tstep=4p"
     done
     IFS=, read -ra variant_list <<< "$variants"
     for variant in "${variant_list[@]}"; do
@@ -104,7 +104,7 @@ run_extracted() {
         rm -rf "$dir"
         mkdir -p "$dir"
         cp "$runs/$folder/cells.spice" "$spiceinit" "$dir/"
-        sed "s|^\.param settle_periods=5 measure_periods=10 tstep=4p\$|$line|" "$runs/$folder/run.sp" > "$dir/run.sp"
+        sed -E "s|^\.param settle_periods=[0-9]+ measure_periods=10 tstep=4p\$|$line|" "$runs/$folder/run.sp" > "$dir/run.sp"
         [[ $(grep -cxF "$line" "$dir/run.sp") -eq 1 ]] || { echo "main_settling: $dir/run.sp lacks $line" >&2; return 1; }
         (cd "$dir" && /usr/bin/time -f %U -o core.txt ngspice -b run.sp > run.log 2>&1) \
             || { echo "main_settling: $dir failed" >&2; return 1; }

@@ -78,9 +78,9 @@ The end check runs on a stand-in cascode cell (`cascode_stops.spice`) that has n
 
 ## Settling and step
 
-The benches on the rc netlist of the cascode would not fit the CI budget at the step and settling of the switch cell (1 ps, 15 settling periods, idle ramped over 20 ns). From commit 4924f54 the main and AM-AM benches use a 4 ps step and 5 settling periods from the operating point, and the idle bench starts at full bias with the kick at 4 ns and a 20 ps step. `decks/study/bench_runtime.sh` (`make study-runtime` after a signoff run) runs both forms at tt on signoff's decks and gives their figures and core time (`doc/runtime.md`). On the schematic of point 4.3398 the short form moved Pout by -0.008 dB, PAE by -0.05 point, the peak V_DS by 0.2 mV and AM-AM by -0.019 dB (0.3785 against 0.3973 dB).
+The benches on the rc netlist of the cascode would not fit the CI budget at the step and settling of the switch cell (1 ps, 15 settling periods, idle ramped over 20 ns). From commit 4924f54 the main and AM-AM benches use a 4 ps step and 5 settling periods from the operating point (10 for the main bench from issue 19), and the idle bench starts at full bias with the kick at 4 ns and a 20 ps step. `decks/study/bench_runtime.sh` (`make study-runtime` after a signoff run) runs both forms at tt on signoff's decks and gives their figures and core time (`doc/runtime.md`). On the schematic of point 4.3398 the short form moved Pout by -0.008 dB, PAE by -0.05 point, the peak V_DS by 0.2 mV and AM-AM by -0.019 dB (0.3785 against 0.3973 dB).
 
-The settling figures move more. The common-gate node's feed has a time constant of three periods, so after 5 periods the node still carries part of its start. On point 4.3398 main_cg_settle_mv read -1.17 mV against 0.89 mV with 15 periods, and main_amam_cg_settle_mv -1.07 against 1.41 mV. The 1 C_GG case of `tests/test_sweep_benches.py`, settled within 10 mV after 15 periods, reads -24.0 mV after 5 and is kept as a listed miss. The settling rows therefore read the start of the node as well as its offset.
+The settling figures move more. The common-gate node's feed has a time constant of three periods, so after 5 periods the node still carries part of its start, and the 4 ps step itself shifts the node's mean. On point 4.3398 main_cg_settle_mv read -1.17 mV against 0.89 mV with 15 periods at 1 ps, and main_amam_cg_settle_mv -1.07 against 1.41 mV. On the rc netlist of point 4.3614 at tt, 5, 10 and 25 periods at 4 ps read -1.61, -0.54 and -0.01 mV, against 1.14 mV at 15 periods and 1 ps (`doc/runtime.md`), so the main bench takes 10 periods and the 1.15 mV that remains at 4 ps is the step's. The 1 C_GG case of `tests/test_sweep_benches.py`, settled within 10 mV after 15 periods, reads -10.07 mV after 10 and is kept as a listed miss.
 
 `decks/study/main_settling.sh` runs the main bench on the schematic for ten consecutive 10-period windows at each corner and at VDD1 = 1.1, 1.0, 0.562, 0.316 and 0.178 V (run at commit ec80b31 on the switch cell at 1 ps): Pout of the first window lay 0.27 dB or more under the second, and from the second window on no window moved more than 0.003 dB. The script now runs at 4 ps and was not rerun on the cascode.
 

@@ -82,7 +82,7 @@ Pout, PAE and the peak V_DS stay within 0.05 dB, 0.5 point and 10 mV. The settli
 
 ## Settling of the main bench
 
-The settling row main_cg_settle is held to the committed long form of the main bench (15 settling periods, 1 ps) within 1 mV, a tenth of its 10 mV bound. `decks/study/main_settling.sh extracted` (`make study-settling-extracted` after a signoff run) copies signoff's main decks, replaces the line `.param settle_periods=5 measure_periods=10 tstep=4p` with each form and runs it as one ngspice process on one thread, at most four at a time at nice 19. Core time is the user time from `/usr/bin/time`. The decks come from a signoff run whose benches, models and built netlists have the sha256 of commit 898798f. The runs were made by the script at commits e31ea5e and 1496957 and tabulated at 985d904. Other ngspice runs shared the 8-core machine, so the core times carry some noise.
+The settling row main_cg_settle is held to the committed long form of the main bench (15 settling periods, 1 ps) within 1 mV, a tenth of its 10 mV bound. `decks/study/main_settling.sh extracted` (`make study-settling-extracted` after a signoff run) copies signoff's main decks, replaces the line `.param settle_periods=N measure_periods=10 tstep=4p` with each form and runs it as one ngspice process on one thread, at most four at a time at nice 19. Core time is the user time from `/usr/bin/time`. The decks come from a signoff run whose benches, models and built netlists have the sha256 of commit 898798f. The runs were made by the script at commits e31ea5e and 1496957 and tabulated at 985d904. Other ngspice runs shared the 8-core machine, so the core times carry some noise.
 
 At tt, VDD1 = 1.0 V:
 
@@ -137,3 +137,5 @@ The CI main bench took 14.4 core-minutes in the short form (the run at 13775d4 a
 | 1 ps, 15 periods | 73.5 | 59.1 |
 
 Either 2 ps form would take the 75.9 core-minutes of the CI run at 13775d4 past the 90 core-minute budget.
+
+The main bench now takes 10 settling periods at 4 ps. That leaves the node 0.53 mV (tt) and 0.65 mV (slow_hot) from its 25-period value at the same step, for about 3.5 more core-minutes in CI, but 1.68 mV under the long form at tt, so the 1 mV tolerance is missed by the step's share. `tests/test_study_settling.py` reads the runs above from `tests/cases/study/settling/extracted.txt` and keeps that as a listed miss. The AM-AM bench stays at 5 periods.
