@@ -30,40 +30,40 @@ dict create \
     padding_pf 9.7024 \
     c1_pf 3.67841 \
     cds_pf 9.69723 \
-    pout_dbm_tt 16.5597 \
-    pae_pct_tt 41.6317 \
-    de_pct_tt 45.1217 \
-    pgate_mw_tt 3.50281 \
-    duty_pct_tt 38.6412 \
-    vds_turnon_v_tt 0.843786 \
-    vds_peak_v_tt 2.01941 \
-    pout_dbm_slow_hot 15.7253 \
-    pae_pct_slow_hot 37.7621 \
-    de_pct_slow_hot 41.5837 \
-    pgate_mw_slow_hot 3.43442 \
-    duty_pct_slow_hot 38.6421 \
-    vds_turnon_v_slow_hot 0.953794 \
-    vds_peak_v_slow_hot 1.89031 \
-    pout_dbm_fast_cold 17.2739 \
-    pae_pct_fast_cold 45.0407 \
-    de_pct_fast_cold 48.329 \
-    pgate_mw_fast_cold 3.63214 \
-    duty_pct_fast_cold 38.6426 \
-    vds_turnon_v_fast_cold 0.746483 \
-    vds_peak_v_fast_cold 2.15383 \
+    pout_dbm_tt 16.5648 \
+    pae_pct_tt 41.666 \
+    de_pct_tt 45.164 \
+    pgate_mw_tt 3.51158 \
+    duty_pct_tt 38.6424 \
+    vds_turnon_v_tt 0.8415 \
+    vds_peak_v_tt 2.01896 \
+    pout_dbm_slow_hot 15.7335 \
+    pae_pct_slow_hot 37.7073 \
+    de_pct_slow_hot 41.5296 \
+    pgate_mw_slow_hot 3.44605 \
+    duty_pct_slow_hot 38.6416 \
+    vds_turnon_v_slow_hot 0.94707 \
+    vds_peak_v_slow_hot 1.89044 \
+    pout_dbm_fast_cold 17.2759 \
+    pae_pct_fast_cold 44.9547 \
+    de_pct_fast_cold 48.2447 \
+    pgate_mw_fast_cold 3.64196 \
+    duty_pct_fast_cold 38.6409 \
+    vds_turnon_v_fast_cold 0.748899 \
+    vds_peak_v_fast_cold 2.15325 \
     amam_db_tt 0.3169 \
     amam_db_slow_hot 0.735804 \
     amam_db_fast_cold 0.613394 \
-    idle_decay 6.12509e-7 \
-    vds_peak_1v1_v 2.38545 \
-    hv_vds_v 1.57513 \
-    hv_vgs_v 1.40677 \
-    hv_vgd_v 1.32162 \
-    lv_stress_v 1.49988 \
-    cg_settle_mv -2.737 \
+    idle_decay 6.12821e-7 \
+    vds_peak_1v1_v 2.38527 \
+    hv_vds_v 1.57163 \
+    hv_vgs_v 1.40731 \
+    hv_vgd_v 1.32173 \
+    lv_stress_v 1.5 \
+    cg_settle_mv -2.677 \
     stack_cap_pf 9.68261 \
     on_stress_bound 1 \
-    pout_dbm_long_slow_hot 15.6147 \
+    pout_dbm_long_slow_hot 15.6209 \
     amam_db_long_slow_hot 0.722131 \
     amam_db_long_fast_cold 0.475327 \
     fails amam
