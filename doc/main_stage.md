@@ -23,7 +23,7 @@ Each point is a topology with R_E (so Pout_design = 1.365 VDD1^2 / R_E), the pla
 
 The common-gate capacitor is fed from main_bias through rhigh sized for a time constant of three periods (3.78 ohm for the 324 pF of the chosen point, 19 times the capacitor's impedance at f0), which settled the node within the 15 settling periods that the benches had then. The feed of attempts 2 and 3 was 10 kohm, which the grid of those attempts still states. Behind 10 kohm the node of point 2.1181 sat 13.5 mV under VBC at tt.
 
-The committed run (`make sweep SWEEP_WORKERS=6` on a clean clone of commit 5e602fb) made 19203 ngspice runs of the 19500 allowed in the Makefile, on 6 workers, in 19.4 minutes and 1.28 core-hours, with two other ngspice runs on the machine. It is the first run with the MIM bound (the cell's gate capacitor and padding within 0.12 mm2, `doc/main_cell.md`) and with the benches at a 4 ps step and 5 settling periods (`doc/benches.md`), so its figures differ a little from the run before it (`make sweep SWEEP_WORKERS=6` on a clean clone of 8b60242, 1 ps and 15 periods, 2.43 core-hours), which chose point 4.3398. The run on 8b60242 reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in the run on 8b60242, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
+The committed run (`make sweep SWEEP_WORKERS=6` on a clean clone of commit 28d1417) made 19203 ngspice runs of the 19500 allowed in the Makefile, on 6 workers, in 25.0 minutes and 1.66 core-hours, with one or two other ngspice runs on the machine. Its main bench settles for 10 periods, and it chose the same point 4.3614 as the run before it (`make sweep SWEEP_WORKERS=6` on a clean clone of 5e602fb, 5 settling periods, 19203 runs in 19.4 minutes and 1.28 core-hours). Its record `doc/main_stage_sweep.md` holds the chosen point, the best point of each attempt, the count of points by first failed bound and the twenty best points of each attempt, and `make sweep` writes the table of every point to `build/pa2g45/sweep/points.md`. The run on 5e602fb was the first run with the MIM bound (the cell's gate capacitor and padding within 0.12 mm2, `doc/main_cell.md`) and with the benches at a 4 ps step and 5 settling periods (`doc/benches.md`), so its figures differ a little from the run before it (`make sweep SWEEP_WORKERS=6` on a clean clone of 8b60242, 1 ps and 15 periods, 2.43 core-hours), which chose point 4.3398. The run on 8b60242 reran attempts 1 to 3 with their own feed model and wrote the same figures for every run of theirs as the run before it (`make sweep SWEEP_WORKERS=5` on a clean clone of commit 22c4831, 6672 runs, 1.08 core-hours). The settling bound, new in the run on 8b60242, fails every finalist of attempts 2 and 3, so their finalists and best points differ from that run's, as the sections below say. The figures of attempts 1 to 3 below come from the run on 22c4831 unless a section names another. An earlier run of the same grid (6619 runs, 0.77 core-hours) judged Pout and PAE at slow_hot only, the peak V_DS at fast_cold only and AM-AM at tt and slow_hot only, and chose point 2.1113 as meeting every bound but Pout. AM-AM at fast_cold, which that run never simulated, gives 0.876 dB on that point, so its choice does not stand.
 
 The DC feed sets a floor on R_E that the plan's search did not have. In attempts 1 to 3 the feed is one to three bond wires of 0.3 mm or more, and the downbond array (three 0.3 mm wires, 0.138 nH) is in series with it, with no coupling between the two arrays, so L cannot fall below 0.276 nH, which is R_E = 5.8 ohm. The sweep refuses R_E below that with the feed wire named. In attempt 4 the feed and the downbonds are one coupled set (`doc/benches.md`), and R_E follows the loop of its placement (R_E loop, every wire of the downbonds' length).
 
@@ -155,11 +155,11 @@ Point 4.3614 of attempt 4 is the design. Point 4.3398 (324.2 pF at 20 C_GG), the
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Pout on the schematic (dBm) | 16.56 | 15.73 | 17.27 |
+| Pout on the schematic (dBm) | 16.56 | 15.73 | 17.28 |
 | Pout on the rc netlist (dBm) | 13.00 | 11.67 | 14.03 |
-| PAE on the schematic (%) | 41.63 | 37.76 | 45.04 |
+| PAE on the schematic (%) | 41.67 | 37.71 | 44.95 |
 | PAE on the rc netlist (%) | 20.10 | 16.02 | 23.30 |
-| gate drive power, schematic / rc netlist (mW) | 3.50 / 2.90 | 3.43 / 2.89 | 3.63 / 3.00 |
+| gate drive power, schematic / rc netlist (mW) | 3.51 / 2.90 | 3.45 / 2.89 | 3.64 / 3.00 |
 | AM-AM error, schematic / rc netlist (dB) | 0.317 / 1.025 | 0.736 / 1.714 | 0.613 / 0.739 |
 | peak V_DS at 1.1 V, rc netlist (V) | 1.78 | 1.66 | 1.91 |
 | thick-oxide V_GD at 1.1 V, rc netlist (V) | 1.10 | 1.03 | 1.15 |
@@ -167,6 +167,6 @@ Point 4.3614 of attempt 4 is the design. Point 4.3398 (324.2 pF at 20 C_GG), the
 | common-gate settling, main at 1.0 / 1.1 V, rc netlist (mV) | -1.61 / -1.54 | -1.77 / -1.73 | -1.38 / -1.30 |
 | common-gate settling, AM-AM, rc netlist (mV) | -1.26 | -1.19 | 1.76 |
 
-The schematic figures are the sweep's run on 5e602fb (benches at 4 ps and 5 settling periods). The rc netlist figures come from `signoff run signoff/pa2g45.toml` on commit 866b4d6. The rc netlist loses 3.6 dB of Pout and half of the PAE to wire resistance, most of it in vss, the cg_gate rail and mid (`doc/main_cell.md`), so main_pout, main_pae and main_amam stay in `signoff/pending`. main_pae was met by the switch cell of attempt 1 (35.12 % at slow_hot) and is missed by the cascode as drawn. The peak V_DS, the thick-oxide stress, the settling rows and idle are met. The thin-oxide stress reads the drive's 1.5 V peak, on its bound.
+The schematic figures are the sweep's run on 28d1417 (benches at 4 ps, the main bench at 10 settling periods). The rc netlist figures come from `signoff run signoff/pa2g45.toml` on commit 866b4d6. The rc netlist loses 3.6 dB of Pout and half of the PAE to wire resistance, most of it in vss, the cg_gate rail and mid (`doc/main_cell.md`), so main_pout, main_pae and main_amam stay in `signoff/pending`. main_pae was met by the switch cell of attempt 1 (35.12 % at slow_hot) and is missed by the cascode as drawn. The peak V_DS, the thick-oxide stress, the settling rows and idle are met. The thin-oxide stress reads the drive's 1.5 V peak, on its bound.
 
-The run on 8b60242 also gave, for point 4.3398, every wire 10 % longer: 15.62 dBm at slow_hot and AM-AM 0.600 and 0.551 dB at slow_hot and fast_cold. For point 4.3614 the run on 5e602fb gives 15.61 dBm and 0.722 and 0.475 dB.
+The run on 8b60242 also gave, for point 4.3398, every wire 10 % longer: 15.62 dBm at slow_hot and AM-AM 0.600 and 0.551 dB at slow_hot and fast_cold. For point 4.3614 the run on 28d1417 gives 15.62 dBm and 0.722 and 0.475 dB.
