@@ -52,7 +52,7 @@ The schematic times are those of `signoff sim signoff/pa2g45.toml BENCH --schema
 
 ## Main-stage sweep
 
-`make sweep` runs outside CI. The run committed with `doc/main_stage_sweep.md` (`make sweep SWEEP_WORKERS=6` in a clean clone of 8b60242, four attempts) made 19203 ngspice runs on the schematic (limit 19500) with 6 workers in 33.8 minutes and 2.43 core-hours, so a schematic run averages 0.46 core-seconds. A `.ci/run` in another clean clone shared the machine for its first 12 minutes. Attempt 4 took 12531 of the runs, with its three tolerance runs. Three runs of earlier grids of the same attempt, in clean clones of ef22a5f (12723 runs, 1.64 core-hours in 15.6 minutes, 7 workers), f00bd3e (15315 runs, 1.96 core-hours in 27.4 minutes, 6 workers, beside a signoff run) and f273c34 (15315 runs, 2.25 core-hours in 21.6 minutes, 7 workers), were not committed. The run before them, in a clean clone of 22c4831 (every bound judged at every corner, three attempts), made 6672 runs (limit 8000) with 5 workers in 13.3 minutes and 1.08 core-hours, 0.58 core-seconds a run. Other jobs (test suites of two other clones) shared the machine for part of that run. The run before it (6619 runs, 8 workers, AM-AM at two corners) took 6.2 minutes and 0.77 core-hours, 0.42 core-seconds a run. The core time is that of the ngspice processes, read from the sweep's own process status after they end. `make sweep` in a clean clone of 2555184 (size and device steps included) wrote the same point and the same table rows, with 0.91 core-hours of ngspice in 7.4 minutes of sweep, while another job shared the machine.
+`make sweep` runs outside CI. The run committed with `doc/main_stage_sweep.md` (`make sweep SWEEP_WORKERS=6` in a clean clone of 28d1417, the main bench at 10 settling periods) made 19203 ngspice runs with 6 workers in 25.0 minutes and 1.66 core-hours, 0.31 core-seconds a run, while one or two study runs shared the machine. The run in a clean clone of 5e602fb (5 settling periods) took 19.4 minutes and 1.28 core-hours for the same runs. The run in a clean clone of 8b60242 (four attempts, 1 ps and 15 settling periods) made 19203 ngspice runs on the schematic (limit 19500) with 6 workers in 33.8 minutes and 2.43 core-hours, so a schematic run averages 0.46 core-seconds. A `.ci/run` in another clean clone shared the machine for its first 12 minutes. Attempt 4 took 12531 of the runs, with its three tolerance runs. Three runs of earlier grids of the same attempt, in clean clones of ef22a5f (12723 runs, 1.64 core-hours in 15.6 minutes, 7 workers), f00bd3e (15315 runs, 1.96 core-hours in 27.4 minutes, 6 workers, beside a signoff run) and f273c34 (15315 runs, 2.25 core-hours in 21.6 minutes, 7 workers), were not committed. The run before them, in a clean clone of 22c4831 (every bound judged at every corner, three attempts), made 6672 runs (limit 8000) with 5 workers in 13.3 minutes and 1.08 core-hours, 0.58 core-seconds a run. Other jobs (test suites of two other clones) shared the machine for part of that run. The run before it (6619 runs, 8 workers, AM-AM at two corners) took 6.2 minutes and 0.77 core-hours, 0.42 core-seconds a run. The core time is that of the ngspice processes, read from the sweep's own process status after they end. `make sweep` in a clean clone of 2555184 (size and device steps included) wrote the same point and the same table rows, with 0.91 core-hours of ngspice in 7.4 minutes of sweep, while another job shared the machine.
 
 ## Cascode cell
 
