@@ -14,6 +14,7 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 | `make test` at cf0fe0f, in a clean clone with no venv, beside the run above | 12 min 47 s | 46.2 min |
 | `.ci/run` at 140b6b2, in a clean clone under /work, with the coupled feed set and the settling rows | 6 min 37 s | 37.0 min |
 | `.ci/run` at 13775d4, in a clean clone under /work with an empty HOME, on the drawn cascode pa2g45_main, beside five studies at nice 19 | 15 min 17 s | 75.9 min |
+| `.ci/run` at 428f3bb, in a clean clone under /tmp with an empty HOME, the main bench at 10 settling periods | 15 min 7 s | 75.7 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
@@ -65,6 +66,8 @@ The cascode cell's rc netlist holds about 29800 wire resistors and 3264 transist
 | main_amam | 3, five transients each | 30.9 min | 624 s |
 | idle | 6: three corners at 1.0 and 1.1 V | 24.5 min | 266 s |
 | faults (5 entries) | 5 | about 1 min | |
+
+In the run at 428f3bb the main bench, now at 10 settling periods, took 17.3 core-minutes (longest run 179 s), the AM-AM bench 28.5 and the idle bench 23.0, from the file times of the run folders.
 
 The benches were shortened for this cell (`doc/benches.md`): 4 ps and 5 settling periods for main and AM-AM, and the idle bench from the operating point with the kick at 4 ns and a 20 ps step. The main rows at VDD1 = 1.0 V now name that supply, so they share the 1.0 V run with the settling row instead of a run of their own. `decks/study/bench_runtime.sh /tmp/rtspec` compared both forms at tt on signoff's decks of commit 866b4d6, with the idle deck taken without KLU as the bench now runs, at nice 19 beside the CI run above:
 
