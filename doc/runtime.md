@@ -15,6 +15,7 @@ CI is held to 90 core-minutes in all, because a later build machine may have onl
 | `.ci/run` at 140b6b2, in a clean clone under /work, with the coupled feed set and the settling rows | 6 min 37 s | 37.0 min |
 | `.ci/run` at 13775d4, in a clean clone under /work with an empty HOME, on the drawn cascode pa2g45_main, beside five studies at nice 19 | 15 min 17 s | 75.9 min |
 | `.ci/run` at 428f3bb, in a clean clone under /tmp with an empty HOME, the main bench at 10 settling periods | 15 min 7 s | 75.7 min |
+| `.ci/run` at 30953ff, in a clean clone under /work with an empty HOME | 16 min 20 s | 83.8 min |
 
 On 2 cores the benches, which make up nearly all of it, would take about 25 minutes of wall time.
 
