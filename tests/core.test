@@ -28,23 +28,6 @@ test core-l2-paper {L2 of eq. (4) at R_E 21.5 ohm, RL 50 ohm, 2.5 GHz} -body {
     set value
 } -result {L2 = 1.182 nH}
 
-test core-paper-table {the printed comparison rows: R_E 21.5 ohm into RL 50 ohm at 2.5 GHz against the paper} -body {
-    set rows [dict create]
-    foreach line [lrange [split [talload::core::paper_table] \n] 1 end] {
-        if {![regexp {^(\w+)\s+(\S+)\s+(\S+)\s+(\w+)$} $line -> key computed paper unit]} {
-            error "row not read: $line"
-        }
-        dict set rows $key [list $computed $paper $unit]
-    }
-    # by hand: w0 = 1.5708e10 rad/s, sqrt(50/21.5 - 1) = 1.1523
-    set w0 [expr {2 * 3.14159265358979 * 2.5e9}]
-    list [dict keys $rows] [dict get $rows l2] \
-        [near [lindex [dict get $rows l] 0] [expr {0.732 * 21.5 / $w0 * 1e9}] 1e-3] \
-        [near [lindex [dict get $rows cds] 0] [expr {0.685 / ($w0 * 21.5) * 1e12}] 1e-3] \
-        [near [lindex [dict get $rows l2] 0] [expr {3 * 21.5 / (8 * 3.14159265358979 * 2.5e9) * 1.1523 * 1e9}] 1e-3] \
-        [lrange [dict get $rows l] 1 2] [lrange [dict get $rows cds] 1 2]
-} -result {{l cds l2} {1.182 1.18 nH} 1 1 1 {0.93 nH} {2.17 pF}}
-
 test core-angle {eq. (1) gives 34.24 degrees for the parallel-circuit tank} -body {
     set phi [dict get [talload::core::tank 21.5 50.0 2.5e9] phi_deg]
     # 0.732 and 0.685 are rounded, which moves the angle by 0.02 degree
@@ -166,11 +149,6 @@ test core-c2-bank-edge {srf_ratio just above 2 leaves a small bank} -body {
     set net [talload::core::size [dict replace $design srf_ratio 2.001]]
     expr {[dict get $net c2_bank] > 0.0 && [dict get $net c2_bank] < 1e-3 * [dict get $net c2]}
 } -result 1
-
-test core-table-bank {the table has the bank and the self-capacitance of L2} -body {
-    set lines [split [talload::core::table [talload::core::size $design]] \n]
-    list [llength [lsearch -all -regexp $lines {^C2 bank +0\.65}]] [llength [lsearch -all -regexp $lines {^C\(L2\) +0\.21}]]
-} -result {1 1}
 
 test core-negative-vdd {VDD1 = -1.0 V is refused naming vdd1} -body {
     talload::core::size [dict replace $design vdd1 -1.0]

@@ -11,9 +11,6 @@ namespace eval talload::core {
     # commands a dict file may run
     variable read_limit 1000
 
-    # paper's values for the comparison column
-    variable paper {re 21.5 f0 2.5e9 l 0.93e-9 cds 2.17e-12 l2 1.18e-9}
-
     # every key a design file may hold, with the steps that read it
     variable design_keys {
         name             {size device netlist sweep}
@@ -263,40 +260,4 @@ proc talload::core::read {path} {
         error "$path does not hold a dict with keys"
     }
     return $value
-}
-
-proc talload::core::table {network} {
-    variable paper
-    set rows {
-        pout_design "Pout_design" mW 1e-3
-        re          "R_E"         ohm 1
-        cds         "C_DS"        pF 1e-12
-        l           "L"           nH 1e-9
-        f_tank      "f(L C_DS)"   GHz 1e9
-        phi_deg     "phi"         deg 1
-        c1          "C1"          pF 1e-12
-        l2          "L2"          nH 1e-9
-        c2          "C2"          pF 1e-12
-        r2          "R(L2)"       ohm 1
-        srf         "SRF(L2)"     GHz 1e9
-        c2_self     "C(L2)"       pF 1e-12
-        c2_bank     "C2 bank"     pF 1e-12
-    }
-    set lines [list [format "%-12s %10s  %s" quantity value unit]]
-    foreach {key label unit scale} $rows {
-        lappend lines [format "%-12s %10.4g  %s" $label [expr {[dict get $network $key] / $scale}] $unit]
-    }
-    return [join $lines \n]
-}
-
-# paper comparison, printed only
-proc talload::core::paper_table {} {
-    variable paper
-    set net [tank [dict get $paper re] 50.0 [dict get $paper f0]]
-    set lines [list [format "%-6s %10s %10s  %s" quantity computed paper unit]]
-    foreach {key unit scale} {l nH 1e-9 cds pF 1e-12 l2 nH 1e-9} {
-        lappend lines [format "%-6s %10.4g %10.4g  %s" $key \
-            [expr {[dict get $net $key] / $scale}] [expr {[dict get $paper $key] / $scale}] $unit]
-    }
-    return [join $lines \n]
 }

@@ -1139,7 +1139,7 @@ proc talload::sweep::record {point design_file} {
 }
 
 # pads of the feed and downbond set along the macro edge, for the layout
-proc talload::sweep::write_placement {path candidate} {
+proc talload::sweep::placement {candidate} {
     set parts [dict get $candidate parts]
     set order [dict get $parts wire_order]
     if {$order eq "separate"} {
@@ -1153,9 +1153,13 @@ proc talload::sweep::write_placement {path candidate} {
         set length [dict get $parts [expr {$role eq "feed" ? "feed_length_mm" : "ground_length_mm"}]]
         lappend pads [list $role [format %.4f $position] [format %.6g $length]]
     }
-    set record [dict create order $order pitch_mm [dict get $candidate pitch] gap_mm [dict get $candidate gap] \
+    dict create order $order pitch_mm [dict get $candidate pitch] gap_mm [dict get $candidate gap] \
         edge_mm [dict get $candidate edge] span_mm [format %.4f [dict get $placement span]] pads $pads \
-        loop_nh [format %.6g [expr {1e9 * [dict get $parts supply_inductance]}]]]
+        loop_nh [format %.6g [expr {1e9 * [dict get $parts supply_inductance]}]]
+}
+
+proc talload::sweep::write_placement {path candidate} {
+    set record [placement $candidate]
     set out [open $path.tmp w]
     puts $out "# written by talload netlist from the committed point, not edited by hand"
     puts $out "# pads along the macro edge: role, position (mm), wire length (mm)"
@@ -1227,6 +1231,15 @@ proc talload::sweep::read_point {path design_file} {
         error "$path: $message"
     }
     return $point
+}
+
+# the committed cascode point and its candidate, as the build draws it
+proc talload::sweep::built {design device path design_file} {
+    set point [read_point $path $design_file]
+    if {[dict get $point topology] ne "cascode"} {
+        error "point [dict get $point point] chooses the single switch of attempt 1, which the build no longer draws (doc/switch_cell.md)"
+    }
+    list $point [point_cell $design $device $point]
 }
 
 # the chosen topology's cell from a point, refused when the device step no longer gives its sizes
@@ -1593,26 +1606,22 @@ proc talload::sweep::build_table {point candidate} {
     }
 
     lappend lines "" "devices" [{*}$row quantity value unit]
-    if {[dict get $point topology] eq "cascode"} {
-        set lv_w [dict get $cell lv_finger_w]
-        set hv_w [dict get $cell finger_w]
-        foreach {label value unit} [list \
-            "switch sg13_lv_nmos" [dict get $cell main_lv_fingers] fingers \
-            "  finger W, L" "$lv_w, [dict get $cell lv_length]" um \
-            "  width" [{*}$number [expr {[dict get $cell main_lv_fingers] * $lv_w}]] um \
-            "common gate sg13_hv_nmos" [dict get $cell main_hv_fingers] fingers \
-            "  finger W, L" "$hv_w, [dict get $cell length]" um \
-            "  width" [{*}$number [expr {[dict get $cell main_hv_fingers] * $hv_w}]] um \
-            "gate capacitor" [{*}$number [expr {1e12 * [dict get $sizes cgate]}]] pF \
-            "  cap_cmim units, side" "[dict get $cell main_cgate_units], [dict get $cell main_cgate_side]" um \
-            "gate feed rhigh" [{*}$number [dict get $sizes cgate_feed_r]] ohm \
-            "  W, L" "[dict get $cell main_rfeed_w], [dict get $cell main_rfeed_l]" um \
-            padding [{*}$number [expr {1e12 * [dict get $sizes padding_drawn]}]] pF \
-            "  cap_cmim units, side" "[dict get $cell main_padding_units], [dict get $cell main_padding_side]" um] {
-            lappend lines [{*}$row $label $value $unit]
-        }
-    } else {
-        lappend lines [{*}$row "switch sg13_hv_nmos" [dict get $sizes hv_fingers] fingers]
+    set lv_w [dict get $cell lv_finger_w]
+    set hv_w [dict get $cell finger_w]
+    foreach {label value unit} [list \
+        "switch sg13_lv_nmos" [dict get $cell main_lv_fingers] fingers \
+        "  finger W, L" "$lv_w, [dict get $cell lv_length]" um \
+        "  width" [{*}$number [expr {[dict get $cell main_lv_fingers] * $lv_w}]] um \
+        "common gate sg13_hv_nmos" [dict get $cell main_hv_fingers] fingers \
+        "  finger W, L" "$hv_w, [dict get $cell length]" um \
+        "  width" [{*}$number [expr {[dict get $cell main_hv_fingers] * $hv_w}]] um \
+        "gate capacitor" [{*}$number [expr {1e12 * [dict get $sizes cgate]}]] pF \
+        "  cap_cmim units, side" "[dict get $cell main_cgate_units], [dict get $cell main_cgate_side]" um \
+        "gate feed rhigh" [{*}$number [dict get $sizes cgate_feed_r]] ohm \
+        "  W, L" "[dict get $cell main_rfeed_w], [dict get $cell main_rfeed_l]" um \
+        padding [{*}$number [expr {1e12 * [dict get $sizes padding_drawn]}]] pF \
+        "  cap_cmim units, side" "[dict get $cell main_padding_units], [dict get $cell main_padding_side]" um] {
+        lappend lines [{*}$row $label $value $unit]
     }
 
     lappend lines "" "drive and bias" [{*}$row quantity value unit]
@@ -1624,17 +1633,14 @@ proc talload::sweep::build_table {point candidate} {
         [{*}$row order [dict get $parts wire_order] ""] \
         [{*}$row "feed wires" [dict get $parts feed_count] "of [{*}$number [dict get $parts feed_length_mm]] mm"] \
         [{*}$row downbonds [dict get $parts ground_count] "of [{*}$number [dict get $parts ground_length_mm]] mm"]
-    if {[dict get $parts wire_order] ne "separate"} {
-        set placement [talload::bondwire::placement [dict get $parts wire_order] [dict get $parts feed_count] \
-            [dict get $parts ground_count] [dict get $candidate pitch] [dict get $candidate gap] [dict get $candidate edge]]
-        foreach role {feed downbond} {
-            set positions [lmap pad [dict get $placement pads] {
-                if {[lindex $pad 0] ne $role} continue
-                lindex $pad 1
-            }]
-            lappend lines [{*}$row "$role pads" [format "%.3f-%.3f" [tcl::mathfunc::min {*}$positions] \
-                [tcl::mathfunc::max {*}$positions]] "mm along the edge"]
-        }
+    set pads [dict get [placement $candidate] pads]
+    foreach role {feed downbond} {
+        set positions [lmap pad $pads {
+            if {[lindex $pad 0] ne $role} continue
+            lindex $pad 1
+        }]
+        lappend lines [{*}$row "$role pads" [format "%.3f-%.3f" [tcl::mathfunc::min {*}$positions] \
+            [tcl::mathfunc::max {*}$positions]] "mm along the edge"]
     }
 
     lappend lines "" "predicted on the schematic, VDD1 1.0 V" \
