@@ -37,7 +37,7 @@ The L4 branch takes the fewest wires (one to three, 0.3 to 3 mm at the design's 
 
 The main bench starts from the operating point, runs 5 settling periods and measures the next 10, with `.options klu` and a 4 ps step. The transient writes from two steps before the window, so that the integrals begin at the window start (`meas avg` takes the samples inside the window over their own span). Pout is the fundamental of the load voltage, from the integrals of v cos(w t) and v sin(w t) over the measured periods. P_DC and the gate drive power are the means of -v i of VDD1 and of the drive. PAE is (Pout - P_gate) / P_DC and the drain efficiency Pout / P_DC. HD2 comes from the same integrals at 2 f0. Peaks are taken over the measured periods on the simulator's samples. The duty is the time per period that V_GS stays above the thick-oxide threshold of the device step at tt (0.589 V, I_D = 100 nA W/L at V_DS = VDD1), and main_vds_turnon_v is V_DS where V_GS first rises through that threshold.
 
-The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, and main_feedthrough_dbm is Pout at VDD1 = 0.
+The AM-AM bench runs the same circuit five times with VDD1 at 1.0, 0.562, 0.316, 0.178 and 0 times `{vdd}`, the drive unchanged. main_amam_err_db is the largest |Pout - Pout(nominal) - 20 log10(VDD1/nominal)| over the three reduced supplies, so an error that peaks between the steps is not seen. main_feedthrough_dbm is Pout at VDD1 = 0.
 
 The gate of the common-gate device (xdut.cg_gate) sits on its capacitor bank behind the rhigh feed from main_bias. The operating point starts the node at VBC. Under RF its mean moves off VBC and only the feed brings it back, because in the steady state no mean current flows in the feed. main_cg_settle_mv is the mean of the node over the measured periods less VBC, in mV and signed. main_amam_cg_settle_mv is the same figure at each of the five supply steps, and the step with the largest magnitude is printed with its sign. A figure far from zero means that the node is still settling and the other figures of the run are not those of the steady state. On a cascode cell without the node xdut.cg_gate both benches stop with exit status 1 and print no figure, and the main bench does the same without xdut.mid.
 
