@@ -60,7 +60,7 @@ set lv_columns [expr {round(sqrt(double($lv_groups) * [dict get $trial group_pit
     / ([dict get $trial column_width] + $spine_width)))}]
 set lv_columns [expr {max(1, min($lv_groups, $lv_columns))}]
 set lv [plan_array $thin $lv_finger_w $lv_length $lv_group_fingers $lv_groups $lv_columns 0 $y_origin]
-set hv_x0 [expr {[dict get $lv x_max] + $block_gap}]
+set hv_x0 [expr {[dict get $lv x_max] + $array_gap}]
 set hv [plan_array $thick $finger_w $length $group_fingers $hv_groups $hv_columns $hv_x0 $y_origin]
 
 prepare_cell $build $cell

@@ -65,6 +65,9 @@ dict set layout_rules block_gap 3.0
 dict set layout_rules riser_width 6.0
 dict set layout_rules rail_width 10.0
 
+# the two arrays' TopMetal2 spines run side by side: TM2.bR (5.25)
+dict set layout_rules array_gap 5.0
+
 # via field insets from the metal they join
 dict set layout_rules bus_via_inset 0.15
 dict set layout_rules header_via_inset 0.2
