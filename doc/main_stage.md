@@ -158,17 +158,17 @@ Point 4.3614 of attempt 4 is the design. Point 4.3398 (324.2 pF at 20 C_GG), the
 | Pout on the schematic (dBm) | 16.56 | 15.73 | 17.28 |
 | Pout on the rc netlist (dBm) | 13.00 | 11.68 | 14.03 |
 | PAE on the schematic (%) | 41.67 | 37.71 | 44.95 |
-| PAE on the rc netlist (%) | 20.12 | 16.05 | 23.32 |
-| gate drive power, schematic / rc netlist (mW) | 3.51 / 2.91 | 3.45 / 2.89 | 3.64 / 3.01 |
-| AM-AM error at 5, 10 and 15 dB down, schematic / rc netlist (dB) | 0.317 / 1.025 | 0.736 / 1.714 | 0.613 / 0.739 |
+| PAE on the rc netlist (%) | 20.09 | 16.02 | 23.29 |
+| gate drive power, schematic / rc netlist (mW) | 3.51 / 2.92 | 3.45 / 2.90 | 3.64 / 3.02 |
+| AM-AM error at 5, 10 and 15 dB down, schematic / rc netlist (dB) | 0.317 / 1.019 | 0.736 / 1.709 | 0.613 / 0.739 |
 | peak V_DS at 1.1 V, rc netlist (V) | 1.78 | 1.66 | 1.91 |
 | thick-oxide V_GD at 1.1 V, rc netlist (V) | 1.10 | 1.03 | 1.15 |
 | thin-oxide stress at 1.1 V, rc netlist (V) | 1.50 | 1.50 | 1.50 |
 | common-gate settling, main at 1.0 / 1.1 V, rc netlist (mV) | -0.54 / -0.51 | -0.68 / -0.65 | -0.37 / -0.34 |
-| common-gate settling, AM-AM, rc netlist (mV) | -1.26 | -1.19 | 1.76 |
+| common-gate settling, AM-AM, rc netlist (mV) | -1.21 | -1.19 | 1.74 |
 
 Between those steps the schematic's error is larger at tt and fast_cold, and at fast_cold it fails the 0.7 dB bound.
 
-The schematic figures are the sweep's run on 28d1417 (benches at 4 ps, the main bench at 10 settling periods). The rc netlist figures come from `.ci/run` on a clean clone of commit 428f3bb (the main bench at 10 settling periods). The rc netlist loses 3.6 dB of Pout and half of the PAE to wire resistance, most of it in vss, the cg_gate rail and mid (`doc/main_cell.md`), so main_pout, main_pae and main_amam stay in `signoff/pending`. main_pae was met by the switch cell of attempt 1 (35.12 % at slow_hot) and is missed by the cascode as drawn. The peak V_DS, the thick-oxide stress, the settling rows and idle are met. The thin-oxide stress reads the drive's 1.5 V peak, on its bound.
+The schematic figures are the sweep's run on 28d1417 (benches at 4 ps, the main bench at 10 settling periods). The rc netlist figures come from `.ci/run` on a clean clone of commit a260b52 (the main bench at 10 settling periods). The rc netlist loses 3.6 dB of Pout and half of the PAE to wire resistance, most of it in vss, the cg_gate rail and mid (`doc/main_cell.md`), so main_pout, main_pae and main_amam stay in `signoff/pending`. main_pae was met by the switch cell of attempt 1 (35.12 % at slow_hot) and is missed by the cascode as drawn. The peak V_DS, the thick-oxide stress, the settling rows and idle are met. The thin-oxide stress reads the drive's 1.5 V peak, on its bound.
 
 The run on 8b60242 also gave, for point 4.3398, every wire 10 % longer: 15.62 dBm at slow_hot and AM-AM 0.600 and 0.551 dB at slow_hot and fast_cold. For point 4.3614 the run on 28d1417 gives 15.62 dBm and 0.722 and 0.475 dB.
