@@ -23,7 +23,7 @@ The inner nets mid (switch drain, common-gate source) and cg_gate carry plain la
 | gate feed | rhigh 90.03 um wide and 0.5 um long, 7.55 ohm |
 | padding | 64 cap_cmim units of 10 um, main_drain to vss |
 
-The two arrays sit side by side 5.0 um apart, each about square, each in its own p+ ring tied to vss, and share `layout/array.tcl`: columns of finger groups between alternating spines, gate bars between the groups, a metal1 and metal2 bus per column with via stacks to metal5, a gate header and TopMetal1 straps down every column. The thin-oxide gate header has a single Metal2 feed up to the main_gate pad. The mid band runs under both arrays on metal5 and TopMetal1 and joins their mid spines. The gate capacitor bank lies under the band, and the cg_gate rail runs from the rhigh head up to the thick-oxide gate header. The padding bank sits beside the thick-oxide array under its TopMetal2 drain header. vss is a TopMetal2 header over the thin-oxide array.
+The two arrays sit side by side, each about square, each in its own p+ ring tied to vss, and share `layout/array.tcl`: columns of finger groups between alternating spines, gate bars between the groups, a metal1 and metal2 bus per column with via stacks to metal5, a gate header and TopMetal1 straps down every column. The thin-oxide gate header has a single Metal2 feed up to the main_gate pad. The mid band runs under both arrays on metal5 and TopMetal1 and joins their mid spines. The gate capacitor bank lies under the band, and the cg_gate rail runs from the rhigh head up to the thick-oxide gate header. The padding bank sits beside the thick-oxide array under its TopMetal2 drain header. vss is a TopMetal2 header over the thin-oxide array.
 
 The outer TopMetal2 spines of the two arrays, 8 um wide, face each other over the height of the arrays, so `array_gap` in `layout/rules.tcl` holds them 5.0 um apart for TM2.bR of the SG13G2 layout rules (section 5.25). signoff's drc does not hold that rule here: the kit deck's TM2.bR check reports no item for two such spines 3.0 um apart over 77.4 um (the drawing of commit d056425, the kit's `run_drc.py` in deep and in flat mode, KLayout 0.30.8, run here).
 
